@@ -1,0 +1,96 @@
+`timescale 1ns / 1ps
+
+module pha_seq #(
+    parameter int HOLD_AT   = 86,
+    parameter int STROBE_AT = 94,
+    parameter int RANGE_AT  = 95,
+    parameter int VALID_AT  = 127
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic trig,
+    input  logic manual,
+    input  logic man_range,
+    input  logic cmp,
+    output logic hold,
+    output logic strobe,
+    output logic sel,
+    output logic range,
+    output logic valid
+);
+
+  typedef enum logic [1:0] {
+    IDLE,
+    COUNT,
+    DONE
+  } state_t;
+
+  state_t     state;
+  logic       trig_meta;
+  logic       trig_sync;
+  logic [7:0] count;
+
+  // trig synchroniser
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      trig_meta <= 1'b0;
+      trig_sync <= 1'b0;
+    end else begin
+      trig_meta <= trig;
+      trig_sync <= trig_meta;
+    end
+  end
+
+  // the count starts at the edge that first samples trig, so the
+  // synchroniser's two edges are counts 0 and 1
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state  <= IDLE;
+      count  <= '0;
+      hold   <= 1'b0;
+      strobe <= 1'b0;
+      sel    <= 1'b0;
+      valid  <= 1'b0;
+    end else begin
+      case (state)
+        IDLE: begin
+          if (trig_sync) begin
+            state <= COUNT;
+            count <= 8'd2;
+          end
+        end
+
+        COUNT: begin
+          if (!trig_sync) begin
+            state  <= IDLE;
+            hold   <= 1'b0;
+            strobe <= 1'b0;
+            valid  <= 1'b0;
+          end else begin
+            count  <= count + 8'd1;
+            hold   <= (count + 8'd1 >= 8'(HOLD_AT));
+            strobe <= (count + 8'd1 == 8'(STROBE_AT));
+            if (count + 8'd1 == 8'(RANGE_AT)) sel <= manual ? man_range : cmp;
+            if (count + 8'd1 == 8'(VALID_AT)) begin
+              valid <= 1'b1;
+              state <= DONE;
+            end
+          end
+        end
+
+        DONE: begin
+          if (!trig_sync) begin
+            state <= IDLE;
+            hold  <= 1'b0;
+            valid <= 1'b0;
+          end
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+  end
+
+  assign range = sel;
+
+endmodule

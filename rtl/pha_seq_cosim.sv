@@ -1,0 +1,23 @@
+`timescale 1ns / 1ps
+
+// d_cosim joins the instance's first node to the vector's top bit
+module pha_seq_cosim (
+    input  logic [5:0] in,
+    output logic [4:0] out
+);
+
+  pha_seq seq (
+      .clk      (in[5]),
+      .rst_n    (in[4]),
+      .trig     (in[3]),
+      .manual   (in[2]),
+      .man_range(in[1]),
+      .cmp      (in[0]),
+      .hold     (out[4]),
+      .strobe   (out[3]),
+      .sel      (out[2]),
+      .range    (out[1]),
+      .valid    (out[0])
+  );
+
+endmodule

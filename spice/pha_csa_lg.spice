@@ -1,0 +1,41 @@
+.subckt pha_csa_lg vdd vss vgl vcm outl ib
+
+* bias
+XMB0 ib ib vss vss sg13_hv_nmos w=8u l=2u ad=2.4p as=2.4p pd=17.2u ps=17.2u ; 10u reference diode
+XMB2 vbp ib vss vss sg13_hv_nmos w=4u l=2u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; 5u into the pmos reference
+XMB1 vbp vbp vdd vdd sg13_hv_pmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u ; pmos unit, 5u per 10u of width
+XMB4 vbpc ib vss vss sg13_hv_nmos w=4u l=2u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; 5u
+XMB3 vbpc vbpc vdd vdd sg13_hv_pmos w=3u l=1u ad=0.9p as=0.9p pd=6.6u ps=6.6u ; output cascode gate near vdd - 1 v
+XMB5 vbnc vbp vdd vdd sg13_hv_pmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u ; 5u
+XMB6 vbnc vbnc vss vss sg13_hv_nmos w=1u l=4u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; fold nodes near 0.45 v
+
+* pmos input pair, 15u each
+XMPT sp vbp vdd vdd sg13_hv_pmos w=60u l=1u ng=3 ad=18p as=18p pd=121.8u ps=121.8u ; 30u tail
+XM1 fa vgl sp sp sg13_hv_pmos w=200u l=1u ng=8 ad=60p as=60p pd=404.8u ps=404.8u ; weak inversion
+XM2 fb vcm sp sp sg13_hv_pmos w=200u l=1u ng=8 ad=60p as=60p pd=404.8u ps=404.8u ; matches xm1
+
+* folded cascode, 10u per branch
+XMNA fa ib vss vss sg13_hv_nmos w=20u l=2u ng=2 ad=6p as=6p pd=41.2u ps=41.2u ; 25u sink
+XMNB fb ib vss vss sg13_hv_nmos w=20u l=2u ng=2 ad=6p as=6p pd=41.2u ps=41.2u ; 25u sink
+XMCA outl vbnc fa vss sg13_hv_nmos w=20u l=1u ad=6p as=6p pd=40.6u ps=40.6u
+XMCB mg vbnc fb vss sg13_hv_nmos w=20u l=1u ad=6p as=6p pd=40.6u ps=40.6u
+XMPA ta mg vdd vdd sg13_hv_pmos w=40u l=1u ng=2 ad=12p as=12p pd=81.2u ps=81.2u ; wide, outl reaches vdd - 0.5 v
+XMPB tb mg vdd vdd sg13_hv_pmos w=40u l=1u ng=2 ad=12p as=12p pd=81.2u ps=81.2u
+XMQA outl vbpc ta vdd sg13_hv_pmos w=40u l=0.5u ng=2 ad=12p as=12p pd=81.2u ps=81.2u
+XMQB mg vbpc tb vdd sg13_hv_pmos w=40u l=0.5u ng=2 ad=12p as=12p pd=81.2u ps=81.2u
+
+* input capacitance, keeps the feedback factor low
+XCI vgl vss cap_cmim w=75u l=75u ; 8.4p
+
+* feedback, one cap unit and four rf units
+XCF outl vgl cap_cmim w=32.1u l=32.1u ; 1.55p, cf_l
+XRF0 outl f1 vss rhigh w=1u l=152.8u b=0 ; 226k units, rf_l 904k
+XRF1 f1 f2 vss rhigh w=1u l=152.8u b=0
+XRF2 f2 f3 vss rhigh w=1u l=152.8u b=0
+XRF3 f3 vgl vss rhigh w=1u l=152.8u b=0
+
+* wire loads
+Cw_vgl vgl vss 50f ; from the split array
+Cw_outl outl vss 50f
+
+.ends pha_csa_lg

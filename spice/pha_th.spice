@@ -1,0 +1,7 @@
+.subckt pha_th vdd vss in hold holdb out ib
+xhold vdd vss in hold holdb held pha_hold
+xbuf vdd vss held out ib pha_buf
+
+* hold node to buffer gate
+Cw_held held vss 20f
+.ends pha_th
