@@ -36,6 +36,9 @@ xdut vdd vdd_dig 0 pad aout vth clk rst_n trig manual man_range range valid pha_
 .model pha_seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pha_seq.vvp"]
 
 .options method=gear
+* the comparator's latch tail floats while strobe is low, which leaves the
+* operating point singular at -40 C; 10 Tohm from every node fixes it
+.options rshunt=1e13
 * ngspice drops trtol to 1 when XSPICE devices are present, which triples
 * the time points of this bench without changing its readings
 .options xtrtol=7

@@ -17,4 +17,7 @@ rhold hold_drv hold_lv 50
 rstrobe strobe_drv strobe_lv 50
 rsel sel_drv sel_lv 50
 
-.options method=gear reltol=1e-4
+.options method=gear
+* the comparator's latch tail floats while strobe is low, which leaves the
+* operating point singular at -40 C; 10 Tohm from every node fixes it
+.options rshunt=1e13 reltol=1e-4

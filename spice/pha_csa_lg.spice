@@ -17,25 +17,32 @@ XM2 fb vcm sp sp sg13_hv_pmos w=200u l=1u ng=8 ad=60p as=60p pd=404.8u ps=404.8u
 * folded cascode, 10u per branch
 XMNA fa ib vss vss sg13_hv_nmos w=20u l=2u ng=2 ad=6p as=6p pd=41.2u ps=41.2u ; 25u sink
 XMNB fb ib vss vss sg13_hv_nmos w=20u l=2u ng=2 ad=6p as=6p pd=41.2u ps=41.2u ; 25u sink
-XMCA outl vbnc fa vss sg13_hv_nmos w=20u l=1u ad=6p as=6p pd=40.6u ps=40.6u
+XMCA core vbnc fa vss sg13_hv_nmos w=20u l=1u ad=6p as=6p pd=40.6u ps=40.6u
 XMCB mg vbnc fb vss sg13_hv_nmos w=20u l=1u ad=6p as=6p pd=40.6u ps=40.6u
-XMPA ta mg vdd vdd sg13_hv_pmos w=40u l=1u ng=2 ad=12p as=12p pd=81.2u ps=81.2u ; wide, outl reaches vdd - 0.5 v
+XMPA ta mg vdd vdd sg13_hv_pmos w=40u l=1u ng=2 ad=12p as=12p pd=81.2u ps=81.2u ; wide, the output reaches vdd - 0.5 v
 XMPB tb mg vdd vdd sg13_hv_pmos w=40u l=1u ng=2 ad=12p as=12p pd=81.2u ps=81.2u
-XMQA outl vbpc ta vdd sg13_hv_pmos w=40u l=0.5u ng=2 ad=12p as=12p pd=81.2u ps=81.2u
+XMQA core vbpc ta vdd sg13_hv_pmos w=40u l=0.5u ng=2 ad=12p as=12p pd=81.2u ps=81.2u
 XMQB mg vbpc tb vdd sg13_hv_pmos w=40u l=0.5u ng=2 ad=12p as=12p pd=81.2u ps=81.2u
 
 * input capacitance, keeps the feedback factor low
 XCI vgl vss cap_cmim w=75u l=75u ; 8.4p
 
 * feedback, one cap unit and four rf units
-XCF outl vgl cap_cmim w=32.1u l=32.1u ; 1.55p, cf_l
-XRF0 outl f1 vss rhigh w=1u l=152.8u b=0 ; 226k units, rf_l 904k
+XCF core vgl cap_cmim w=32.1u l=32.1u ; 1.55p, cf_l
+XRF0 core f1 vss rhigh w=1u l=152.8u b=0 ; 226k units, rf_l 904k
 XRF1 f1 f2 vss rhigh w=1u l=152.8u b=0
 XRF2 f2 f3 vss rhigh w=1u l=152.8u b=0
 XRF3 f3 vgl vss rhigh w=1u l=152.8u b=0
 
+* output buffer, outside the loop, because the hold pole resistor loads outl
+* with 68 kohm in the signal band and cut the open-loop gain to 40 db, which
+* left the charge gain 6 % dependent on the corner
+XMBB bb vbp vdd vdd sg13_hv_pmos w=20u l=1u ng=2 ad=6p as=6p pd=41.2u ps=41.2u ; 10u into the buffer
+XBUF vdd vss core outl bb pha_buf
+
 * wire loads
 Cw_vgl vgl vss 50f ; from the split array
+Cw_core core vss 20f
 Cw_outl outl vss 50f
 
 .ends pha_csa_lg

@@ -72,6 +72,18 @@ XCI5 vgh vss cap_cmim w=75u l=75u
 XCI6 vgh vss cap_cmim w=75u l=75u
 XCI7 vgh vss cap_cmim w=75u l=75u
 
+* vcm decoupling, equal to the vgh input capacitance, because the input pair's
+* source swing reaches vcm through the gate capacitance of xm2 and xm4 and
+* would otherwise raise the input impedance above 10 khz
+XCV0 vcm vss cap_cmim w=75u l=75u
+XCV1 vcm vss cap_cmim w=75u l=75u
+XCV2 vcm vss cap_cmim w=75u l=75u
+XCV3 vcm vss cap_cmim w=75u l=75u
+XCV4 vcm vss cap_cmim w=75u l=75u
+XCV5 vcm vss cap_cmim w=75u l=75u
+XCV6 vcm vss cap_cmim w=75u l=75u
+XCV7 vcm vss cap_cmim w=75u l=75u
+
 * feedback, four cap units and one rf unit
 XCF0 outh vgh cap_cmim w=32.1u l=32.1u ; 1.55p unit, cf_h 6.2p
 XCF1 outh vgh cap_cmim w=32.1u l=32.1u
