@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pha.toml
 RATIO_RUN := build/signoff/pha.sim.range_ratio/spec/range_ratio/tt
 
-.PHONY: all rtl stimulus range-ratio chain test signoff clean
+.PHONY: all rtl stimulus range-ratio chain chain-plot test signoff clean
 
 all: rtl
 
@@ -25,6 +25,12 @@ range-ratio: rtl
 # the whole circuit at typical, with its five readings
 chain: rtl
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt
+
+# waveforms of the chain bench at typical, committed as doc/chain_tt.png
+# signoff sim exits 1 on a missed row; the waveforms are wanted all the same
+chain-plot: rtl
+	-$(SIGNOFF) sim $(CONFIG) chain --corner tt --samples 0 --out build/signoff/plot
+	$(PYTHON) doc/plot_chain.py build/signoff/plot/spec/chain/tt doc/chain_tt.png
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

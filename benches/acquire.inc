@@ -40,6 +40,8 @@ xdut vdd vdd_dig 0 pad aout vth clk rst_n trig manual man_range range valid pha_
 * operating point singular at -40 C; 10 Tohm from every node fixes it
 .options rshunt=1e13
 * ngspice drops trtol to 1 when XSPICE devices are present, which triples
-* the time points of this bench without changing its readings
-.options xtrtol=7
+* the time points of this bench without changing its readings; 5 rather
+* than 7, with a tighter abstol, because two mismatch samples stopped with
+* 'timestep too small' at the hold and strobe edges
+.options xtrtol=5 abstol=1e-13
 

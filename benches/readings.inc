@@ -2,6 +2,7 @@
 set num_threads=1
 save v(adc) v(valid) v(range) v(xdut.xana.vgh) v(aout)
 tran 1n $&t_stop 0 100n
+rusage time totiter traniter tranpoints accept rejected > usage.txt
 
 * one line per acquisition: the adc reading 1 us after valid rises,
 * the range pin then, and the mean vgh excursion over 3 us from the charge

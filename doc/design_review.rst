@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. A second reading of the plan added S1 to S3, and simulation of the first cut added C1 to C3. Each case is kept here with its severity, the fix or the reason for none, and the test or run that covers it. Figures are on the schematic from ``signoff run signoff/pha.toml`` (the sign-off run of this revision) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and figure
+   * - R1
+     - With two rhigh-tracking poles the 2.90 us design peaks at 4.42 us at slow_cold and 1.80 us at fast_hot. No Rf x Cf brings the spread under 2.45 to 1, against a 2.33 to 1 window.
+     - fatal to peaking
+     - Rf x Cf is 1.40 us in both charge amplifiers and an rppd pole of 0.70 us sits in both pha_hold cells. The pole also follows cmim (C_H), so it moves 1.20x and 0.82x rather than the 1.09x and 0.91x of rppd alone.
+     - peaking bench at the three corners: {peak_tt}, {peak_sc} and {peak_fh} us. The extracted core is not drawn yet (pending ``layout_pha_hgcore``).
+   * - R2
+     - Input resistance with 12 mS is 90 ohm at tt once C_L is counted, and 134 ohm at slow_cold with a constant-gm bias.
+     - serious
+     - Complementary current-reuse input (gm_n + gm_p from one 640 uA tail), a threshold-referenced bias that holds weak-inversion gm within -4 % and +8 % over the corners, 67 pF of cmim at vgh, and 67 pF at vcm so that the input pair's source swing cannot move vcm.
+     - impedance bench at the three corners, row zin_hg: {zin_tt}, {zin_sc} and {zin_fh} ohm. slow_cold misses 86 ohm and is pending.
+   * - R3
+     - Clamp at ff, 85 C, 3.0 V and 1000 MIP needs outh at +0.8 V or more and vgh leaves its window.
+     - serious
+     - Shunt PMOS from vdd into vgh, driven by a degenerated pair that compares 17/21 of outh with vcm, so the onset is set by a resistor ratio. Static outh stays near +0.35 V up to 350 uA.
+     - clamp bench at the three corners: settled vgh within {settle_max} mV at 1000 MIP. The 3.0 V case at fast_hot was run once outside CI on the core alone (17.7 mV mean, 0.18 mV settled). The peak deviation in the first 100 ns is 180 to 250 mV, which misses the specification's 10 mV (row vgh_clamp_peak, pending).
+   * - R4
+     - At 50 MIP each mV of vgh sag reads as 0.65 MIP in low gain.
+     - serious
+     - Mean vgh excursion over 3 us under 1 mV at 50 MIP and under 10 mV at 900 MIP.
+     - chain bench prints both at every corner: 50 MIP {v50_range} mV, 900 MIP {v900_range} mV. 900 MIP misses 10 mV at tt and slow_cold (row vgh_mean_900, pending), which is the main part of its +1.3 % reading.
+   * - R5
+     - The split changes by 1 to 1.5 % when the clamp turns on, so a ratio calibrated unclamped reads every low-gain pulse low.
+     - serious
+     - Range ratio from a clamped 100 MIP pulse in manual low gain (``make range-ratio``, benches/range_ratio.json), Rf x Cf of both charge amplifiers from the same units.
+     - linearity bench prints the low-gain gain at 12 and 30 MIP: the step is {step_tt} % at tt, {step_sc} % at slow_cold and {step_fh} % at fast_hot.
+   * - R6
+     - A 4 MHz clock and an asynchronous charge move the hold by up to 250 ns.
+     - serious
+     - 32 MHz clock, hold at count 86, trig through two flip-flops, and the chain bench puts its eight charges at eight phases of clk (steps of 3/8 of a period).
+     - chain bench at every corner and sample (rows accuracy and range_select). pha_lsup at ss, -40 C, vdd 3.6 V and vdd_dig 1.08 V: 4.8 ns delay, run once outside CI on the cell alone.
+   * - R7
+     - 1200 clock periods with 1 ns edges would cost 70 to 150 s before solves, against 150 s with eight runs at once.
+     - serious
+     - clk runs in bursts around each acquisition, the sequencer keeps its state while clk is stopped, the logic reads its pins directly, and xtrtol=7 stops ngspice from quartering its time step for the XSPICE devices.
+     - chain run time: {chain_time}
+   * - R8
+     - Noise at fast_hot: the floor is 3.64 fC, and the gain stage and VCMG add about 1 fC, so 4.0 fC is not reached there.
+     - minor
+     - Budget redone at fast_hot, ENC referred to the peak.
+     - noise bench at the three corners, with each device's share printed: {noise_tt}, {noise_sc} and {noise_fh} fC.
+   * - R9
+     - An ADC kick settled to 0.1 % lets the ADC read 2.3 mV off, more than the 1 mV droop limit.
+     - minor
+     - pha_buf settles the kick to 0.02 % in 266 to 312 ns.
+     - droop bench at 85 C at every corner (3.0 V at slow_cold, 3.6 V at fast_hot), reading aout at the end of two windows 20 us apart: at most {droop_max} mV.
+   * - R10
+     - VCM from a vdd divider is 1.27 V at 3.0 V.
+     - minor
+     - VCM from the bias current through rhigh and a diode, filtered by 10 MOhm and 34 pF.
+     - VCM 1.402, 1.420 and 1.416 V at the three corners, under 1 mV from 3.0 to 3.6 V, sigma 6.2 mV over 8 samples at tt (unit bench of pha_vref, run once outside CI). The DC sweep of pha_th at slow_cold over 8 samples was not run.
+   * - S1
+     - No recovery time between acquisitions: a 1 MIP pulse a few us after a 900 MIP one reads 0.4 to 0.8 MIP wrong with valid asserted.
+     - serious
+     - Not built. By hand the input needs 10.4 time constants after 900 MIP (30 us at tt, 44 us at slow_cold) before a 1 MIP reading is within 0.1 MIP. A recovery count in the sequencer needs clk to run through it, which the chain bench's clock bursts do not give.
+     - pending ``recovery``. The chain bench spaces its charges by 26 us and puts 900 MIP last.
+   * - S2
+     - The input resistance is 1/gm + Rf/A0, not Rf/A0, and neither it nor the clamp's 10 mV has a bench.
+     - serious
+     - gm of at least 15 mS was designed for (14.8 mS at tt). Project rows zin_hg (10 Hz to 100 kHz), vgh_clamp_peak and vgh_clamp_settled (1000 MIP, full clamp current) at every corner.
+     - impedance and clamp benches, as R2 and R3.
+   * - S3
+     - valid rises on the edge that switches the output mux, so an ADC converting on valid reads the old range.
+     - serious
+     - valid rises at count 127, 32 clocks (1 us) after sel, and the chain bench opens its ADC window on the rise of valid.
+     - chain bench: every reading is taken 1 us after valid rises, with the ADC's 10 pF reset to 0 V before it.
+   * - C1
+     - The low-gain charge amplifier drove the 68 kOhm hold resistor directly. Its open-loop gain fell to about 40 dB in the signal band, its charge gain depended on the corner by 6 %, and 900 MIP read 6.4 % high at fast_hot.
+     - serious
+     - A pha_buf copy inside pha_csa_lg drives outl, outside the charge loop (88 uA more at tt).
+     - chain bench at fast_hot: error_ratio 2.13 before, {err_fh} after.
+   * - C2
+     - The vcm node moved with the input pair's sources through 23 pF of gate capacitance, and the input resistance rose from 74 ohm at 10 Hz to 97 ohm at 100 kHz.
+     - serious
+     - 67 pF of cmim on vcm inside pha_hgcore.
+     - impedance bench, as R2 (97 ohm before at tt).
+   * - C3
+     - The operating point failed at slow_cold, and later at tt, because the comparator's latch tail floats while strobe is low. The run then started from a wrong state with no error.
+     - serious for every bench
+     - ``.options rshunt=1e13`` in the benches (10 Tohm from every node, 0.14 pA at 1.4 V).
+     - every bench; a wrong start shows as a non-positive gain, which the post-processing rejects.
