@@ -21,6 +21,33 @@ pha_vref moved with vdd
 pha_vref mismatch
    A 0.95/1.5 um diode gave a VCM sigma of 8.9 mV. A 3.2/6 um diode gives 6.2 mV.
 
+Charge amplifiers
+-----------------
+
+Input resistance of 154 ohm
+   The 0.5 um NMOS input of pha_hgcore had an Early voltage of about 2 V, so the output resistance was about Rf and the loop gain at the input collapsed. The NMOS inputs are now 1 um long, both input drains are cascoded, and the output NMOS cascode is 1 um long.
+
+Phase margin of 37 to 44 degrees after cascoding
+   The cascode gates were fed from 5 uA diodes (about 20 kOhm) and carried a large gate capacitance, which put poles at a few MHz. A 2.4 pF cmim from each cascode gate to its source rail fixed it.
+
+Output compensation raised the input resistance
+   A capacitor at outh raised the input resistance at 100 kHz to 92 ohm, because R_in is (1 + C_L/Cf)/gm above the open-loop pole. The loop is now compensated by 67 pF of cmim at vgh and carries no output capacitor.
+
+Output cascode in triode at fast_hot
+   The fold node followed the cascode bias down to 1.26 V. A wider bias device holds the fold near 1.0 V.
+
+Clamp divider drawn in parallel
+   The onset divider's units were in parallel, which gave a 4/21 ratio and a 114 kOhm load on outh, and the input resistance rose to 218 ohm. They are now two series chains.
+
+Clamp oscillation and slow clamp
+   With 4 pF at the driver output outh stayed at the supply for about 300 ns; with 1 pF and no degeneration the clamp oscillated at about 6 MHz. A 40 kOhm degeneration of the driver pair and a 60 kOhm plus 2 pF lag-lead give 50 degrees in the clamp loop at tt, at the cost of a 200 mV vgh spike on the charge edge (still open).
+
+Low-gain charge gain moved with the corner
+   pha_csa_lg drove the 68 kOhm pole resistor of pha_th directly, so its open-loop gain in the signal band was about 40 dB and its charge gain, with 8.4 pF at vgl, was about 6 % short and moved with the corner. 900 MIP read 6.4 % high at fast_hot. A pha_buf copy now drives outl, outside the charge loop, and the chain error at fast_hot fell from 2.13 to 0.44.
+
+vcm carried the input signal
+   The input pair's common sources swing with the signal and reach vcm through about 23 pF of gate capacitance, while vcm is a 10 MOhm, 34 pF filter node. The input resistance rose from 74 ohm at 10 Hz to 97 ohm at 100 kHz at tt. 67 pF of cmim on vcm inside pha_hgcore brings 100 kHz to 84 ohm.
+
 Amplifiers
 ----------
 
@@ -59,6 +86,12 @@ Chain run time
 
 Noise contributions
    The kit's compact models report a device line in the integrated noise that disagrees with the device's own mechanisms (an rhigh gate resistor showed 20 times the total). The mechanisms add up to onoise_total exactly, so each device's share is summed from them.
+
+Operating point from a wrong state
+   The operating point failed at slow_cold, and after later changes at tt, because the comparator's latch tail floats while strobe is low. ngspice then starts the transient from a wrong state (vcm at 0.68 V) without an error. ``.options rshunt=1e13`` in the benches removes the singular node; the post-processing rejects a run whose gain is not positive, which is how the failure was seen.
+
+Time-step failures in mismatch samples
+   One fast_hot sample stopped with 'timestep too small' at the hold edge and, after a first fix, one slow_cold sample at the strobe edge. xtrtol of 5 rather than 7 with abstol of 1e-13 passes both at about the same run time.
 
 Ideal switches in the benches
    ngspice switch elements stopped the chain transient with 'timestep too small' when they closed on a capacitor. The ADC load now uses smooth voltage-controlled conductances.

@@ -27,6 +27,48 @@ The design uses only sg13_hv MOS, rhigh, rppd (the shaping pole) and cap_cmim. E
 | pha_seq | sequencer (rtl/pha_seq.sv) |
 | pha_analog, pha_top | parents: every analog block, and the whole IP with the sequencer |
 
+## Results at typical
+
+Figures are on the schematic at tt (tt, 3.3 V, 27 C) from the CI run of this revision (`signoff run signoff/pha.toml`), bench named; the other two corners are given where the row holds at every corner. Mismatch rows are the worst of 8 samples. The limit column gives the specification's limit, or the architecture's budget for a row of the project's own.
+
+| figure | limit | tt | slow_cold | fast_hot | run |
+|---|---|---|---|---|---|
+| whole-circuit error, five pulses (function_typ) | at most 1 of allowed | 0.46 | 0.35 | 0.44 | signoff run, chain |
+| readings of 0.1, 1, 5, 50, 900 MIP | | 0.1004, 1.000, 5.009, 50.36, 912.4 MIP | 0.1005, 1.004, 5.017, 50.00, 909.4 | 0.0999, 1.003, 4.992, 50.62, 912.0 | signoff run, chain |
+| pulses in the wrong range, 8 samples | 0 | 0 | 0 | 0 | signoff run, chain |
+| worst error with mismatch, 8 samples (accuracy) | at most 1 | 1.14 (sample 4) | 0.97 | 1.21 (sample 4) | signoff run, chain, unmet |
+| HG INL, 0.1 to 10 MIP | at most 1 % FS | 0.050 | 0.023 | 0.238 | signoff run, linearity |
+| LG INL, 10 to 1000 MIP | at most 1.5 % FS | 0.307 | 0.332 | 0.338 | signoff run, linearity |
+| LG gain at 30 MIP against 12 MIP | | -0.22 % | +0.35 % | -0.77 % | signoff run, linearity |
+| HG noise, .noise estimate referred to the peak | at most 6.4 fC (stretch 4.0) | 3.74 | 3.26 | 4.23 | signoff run, noise |
+| peaking time at the HG hold capacitor | 1.8 to 4.2 us | 2.89 | 4.12 | 1.97 | signoff run, peaking |
+| hold droop over 20 us at 85 C with the ADC load | at most 1 mV | 0.010 | 0.006 | 0.017 | signoff run, droop |
+| supply current over one acquisition | at most 1.5 mA | 1.449 | | | signoff run, supply |
+| input resistance at vgh, 10 Hz to 100 kHz | below 86 ohm | 83.7 | 89.7 | 75.3 | signoff run, impedance, unmet |
+| vgh deviation at 1000 MIP, peak / 3 us later | within 10 mV | 216 / 0.12 | 196 / 0.09 | 244 / 0.16 | signoff run, clamp, peak unmet |
+| mean vgh excursion over 3 us, 50 MIP | under 1 mV | 0.19 | 0.17 | 0.22 | signoff run, chain |
+| mean vgh excursion over 3 us, 900 MIP | under 10 mV | 10.2 | 14.3 | 8.1 | signoff run, chain, unmet |
+| typical range ratio (HG over LG gain) | | 97.45 | | | make range-ratio |
+
+The range ratio is a design constant measured at tt from a clamped 100 MIP pulse in manual low gain against the 1 MIP high-gain gain, and committed in benches/range_ratio.json. Every reading is scaled by its own corner's 1 MIP gain and by that constant.
+
+![chain bench at tt](doc/chain_tt.png)
+
+The waveforms of the chain bench at tt (`make chain-plot`): the pad falls with each charge and recovers with its 2.9 us time constant, vgh holds within 1 mV at 50 MIP but dips by 0.18 V for about 100 ns on the 900 MIP edge, outh clamps near +0.35 V above 10 MIP while the gain stage saturates, the held outputs stay flat from the hold to the release, and the ADC capacitor charges from 0 V to the held value once valid rises.
+
+## Running it
+
+Two commands, from the project's root:
+
+    make chain      # the whole circuit at typical, with its five readings
+    make test       # the tests of the measurement code
+
+`make chain` runs the chain bench at tt: pha_top with the sequencer RTL, two baselines, a 1 MIP calibration and pulses of 0.1, 1, 5, 50 and 900 MIP, and prints each reading in MIP (`read_p5_mip` and so on), `error_ratio` and `range_errors`. CI runs `bash .ci/run`, which installs pytest, runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
+
+`signoff` is a required tool: it supplies the kit's corner headers and mismatch, runs every bench at the corners of signoff/pha.limits.toml and judges each figure. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. While items stay in signoff/pending the verdict is `SIGNOFF OPEN`.
+
+Other targets: `make rtl` compiles the sequencer for d_cosim, `make stimulus` regenerates the acquisition stimulus (benches/*_stim.inc and *_schedule.json, written by benches/stimulus.py), and `make range-ratio` measures the typical range ratio into benches/range_ratio.json.
+
 ## Pins
 
 | pin | kind | level | use |
@@ -55,23 +97,6 @@ trig passes two synchronising flip-flops, and the count includes them. The micro
 | 127 | assert valid, 1 us after sel so that aout has settled into the ADC load |
 | trig low | clear valid, release hold, return to idle |
 
-## Results at typical
-
-RESULTS_TABLE
-
-## Running it
-
-Two commands, from the project's root:
-
-    make chain      # the whole circuit at typical, with its five readings
-    make test       # the tests of the measurement code
-
-`make chain` runs the chain bench at tt: pha_top with the sequencer RTL, two baselines, a 1 MIP calibration and pulses of 0.1, 1, 5, 50 and 900 MIP, and prints each reading in MIP (`read_p5_mip` and so on), `error_ratio` and `range_errors`. CI runs `bash .ci/run`, which installs pytest, runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
-
-`signoff` is a required tool: it supplies the kit's corner headers and mismatch, runs every bench at the corners of signoff/pha.limits.toml and judges each figure. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. While items stay in signoff/pending the verdict is `SIGNOFF OPEN`.
-
-Other targets: `make rtl` compiles the sequencer for d_cosim, `make stimulus` regenerates the acquisition stimulus (benches/*_stim.inc and *_schedule.json, written by benches/stimulus.py), and `make range-ratio` measures the typical range ratio into benches/range_ratio.json.
-
 ## Benches
 
 | bench | what it runs | figures |
@@ -90,7 +115,14 @@ Charge is fed as a current pulse of 5 ns rise into the 680 pF, the logic pins th
 
 ## Run time of the chain bench
 
-CHAIN_TIME
+R7 of the review asks for one chain run within 150 s on one thread while eight run at once. Nine chain runs at slow_cold (nominal and 8 mismatch samples) were run with `signoff sim signoff/pha.toml chain --corner slow_cold -j 8` on 8 cores, and each wrote ngspice's own counts (`rusage`) to usage.txt in its run folder:
+
+| run | accepted time points | transient iterations | analysis time |
+|---|---|---|---|
+| nominal | 35,529 | 98,704 | 118.6 s |
+| samples 1 to 8 | 35,492 to 35,529 | 98,143 to 98,555 | 136.0 to 158.1 s |
+
+One of the nine (sample 2, 158 s) is over the 150 s aim. The whole sign-off run in CI took 9.5 minutes on 8 cores, of which the spec check took 567 s.
 
 ## Status
 
