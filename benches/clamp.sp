@@ -1,19 +1,9 @@
 hg overload clamp, 900 and 1000 MIP into the pad
-.options method=gear reltol=1e-4
-* the reference, the low-gain amplifier and the gain stage around the core
 .param mip=900
 .param qpulse={mip*0.64p}
 .param ipeak={qpulse/20n}
 
-vdd vdd 0 {vdd}
-xbias vdd 0 ib ib_lg ib_gain ib_thh ib_thl ib_vref ib_cmp pha_bias
-xvref vdd 0 ib_vref vcm vcmg pha_vref
-xlg vdd 0 vgl vcm outl ib_lg pha_csa_lg
-xgain vdd 0 outh vcmg outg ib_gain pha_gain
-cw_outg outg 0 40f
-cpad pad 0 680p
-cw_outh outh 0 50f
-xhg vdd 0 pad vgh vgl vcm outh ib pha_hgcore
+.include core.inc
 
 * anode charge leaves the pad: 5 ns edges, 20 ns equivalent width
 ipmt pad 0 pwl(0 0 1u 0 1.005u {ipeak} 1.02u {ipeak} 1.025u 0)
