@@ -7,6 +7,6 @@ xgain vdd 0 outh vcmg outg ib_gain pha_gain
 cw_outg outg 0 40f
 cpad pad 0 680p
 cw_outh outh 0 50f
-xhg vdd 0 pad vgh vgl vcm outh ib pha_hgcore
+xhg vdd 0 pad vgh vgl vcm outh outh ib pha_hgcore
 
 .options method=gear reltol=1e-4

@@ -1,4 +1,4 @@
-.subckt pha_hgcore vdd vss pad vgh vgl vcm outh ib
+.subckt pha_hgcore vdd vss pad vgh vgl vcm outh fb ib
 
 * split array, 43k units with a dummy at each end
 XRD0 vss vss vss rhigh w=1u l=29u b=0 ; dummy
@@ -85,14 +85,16 @@ XCV6 vcm vss cap_cmim w=75u l=75u
 XCV7 vcm vss cap_cmim w=75u l=75u
 
 * feedback, four cap units and one rf unit
-XCF0 outh vgh cap_cmim w=32.1u l=32.1u ; 1.55p unit, cf_h 6.2p
-XCF1 outh vgh cap_cmim w=32.1u l=32.1u
-XCF2 outh vgh cap_cmim w=32.1u l=32.1u
-XCF3 outh vgh cap_cmim w=32.1u l=32.1u
-XRF outh vgh vss rhigh w=1u l=152.8u b=0 ; 226k unit, rf x cf 1.40 us
+* The network returns from fb, which the parent ties to outh; the stability
+* bench breaks the loop between the two.
+XCF0 fb vgh cap_cmim w=32.1u l=32.1u ; 1.55p unit, cf_h 6.2p
+XCF1 fb vgh cap_cmim w=32.1u l=32.1u
+XCF2 fb vgh cap_cmim w=32.1u l=32.1u
+XCF3 fb vgh cap_cmim w=32.1u l=32.1u
+XRF fb vgh vss rhigh w=1u l=152.8u b=0 ; 226k unit, rf x cf 1.40 us
 
 * clamp onset divider, tap at 17/21 of outh
-XRT0 outh t1 vss rhigh w=1u l=250u b=0 ; 370k units, 7.8m load on outh
+XRT0 fb t1 vss rhigh w=1u l=250u b=0 ; 370k units, 7.8m load on outh
 XRT1 t1 t2 vss rhigh w=1u l=250u b=0
 XRT2 t2 t3 vss rhigh w=1u l=250u b=0
 XRT3 t3 tap vss rhigh w=1u l=250u b=0
@@ -113,7 +115,7 @@ XRB13 b13 b14 vss rhigh w=1u l=250u b=0
 XRB14 b14 b15 vss rhigh w=1u l=250u b=0
 XRB15 b15 b16 vss rhigh w=1u l=250u b=0
 XRB16 b16 vss vss rhigh w=1u l=250u b=0
-XCT outh tap cap_cmim w=33.7u l=33.7u ; 1.7p, compensates the divider
+XCT fb tap cap_cmim w=33.7u l=33.7u ; 1.7p, compensates the divider
 XCBT tap vss cap_cmim w=16.3u l=16.3u ; 0.4p, ratio 17 to 4
 
 * clamp driver, trips where the tap crosses vcm (outh at vcm + 0.33 v)

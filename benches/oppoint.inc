@@ -1,0 +1,23 @@
+* operating-point check, included in a control block after the deck has set
+* vcm_op (volts at vcm) and ib_op (amperes of the master bias), before any figure
+* is printed. ngspice goes on from a transient operating point when gmin and
+* source stepping fail, so a run whose vcm or bias is off stops here with exit 1.
+let op_ok = 1
+if vcm_op < 1.30
+  let op_ok = 0
+end
+if vcm_op > 1.50
+  let op_ok = 0
+end
+if ib_op < 6u
+  let op_ok = 0
+end
+if ib_op > 16u
+  let op_ok = 0
+end
+let ib_op_ua = 1e6 * ib_op
+echo "operating point: vcm $&vcm_op V, master bias $&ib_op_ua uA"
+if op_ok = 0
+  echo "operating point outside vcm 1.30 to 1.50 V or bias 6 to 16 uA: no figures"
+  quit 1
+end
