@@ -1,9 +1,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/pha.toml
-RATIO_RUN := build/signoff/pha.sim.range_ratio/spec/range_ratio/tt
+RATIO_RUN := build/signoff/ratio
+MISMATCH_RUN := build/signoff/mismatch
 
-.PHONY: all rtl stimulus range-ratio chain chain-plot test signoff clean
+.PHONY: all rtl stimulus range-ratio chain chain-plot mismatch-table test signoff clean
 
 all: rtl
 
@@ -19,18 +20,24 @@ stimulus:
 
 # typical range ratio, committed as benches/range_ratio.json
 range-ratio: rtl
-	$(SIGNOFF) sim $(CONFIG) range_ratio --corner tt
-	$(PYTHON) benches/readings.py range_ratio --dir $(RATIO_RUN) --write benches/range_ratio.json
+	$(SIGNOFF) sim $(CONFIG) range_ratio --corner tt --out $(RATIO_RUN)
+	$(PYTHON) benches/readings.py range_ratio --dir $(RATIO_RUN)/spec/range_ratio/tt --write benches/range_ratio.json
 
-# the whole circuit at typical, with its five readings
+# the whole circuit at typical without mismatch, with its five readings
 chain: rtl
-	$(SIGNOFF) sim $(CONFIG) chain --corner tt
+	$(SIGNOFF) sim $(CONFIG) chain --corner tt --samples 0
 
 # waveforms of the chain bench at typical, committed as doc/chain_tt.png
 # signoff sim exits 1 on a missed row; the waveforms are wanted all the same
 chain-plot: rtl
 	-$(SIGNOFF) sim $(CONFIG) chain --corner tt --samples 0 --out build/signoff/plot
 	$(PYTHON) doc/plot_chain.py build/signoff/plot/spec/chain/tt doc/chain_tt.png
+
+# mismatch breakdown of both channels' gains, 8 samples at one corner
+CORNER ?= tt
+mismatch-table:
+	$(SIGNOFF) sim $(CONFIG) mismatch --corner $(CORNER) --samples 8 -j 8 --out $(MISMATCH_RUN)
+	$(PYTHON) benches/mismatch_table.py $(MISMATCH_RUN)/spec/mismatch --corner $(CORNER)
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

@@ -7,6 +7,10 @@ vvth vth_src 0 2.12
 rvth vth_src vth 5k
 cvth vth 0 10p
 
+* unit of the bias reference resistor, for its value at the corner
+vrref rref 0 1
+xrref rref 0 0 rhigh w=1u l=38.5u b=0
+
 * detector: anode charge into the external capacitor
 cpad pad 0 680p
 

@@ -16,7 +16,7 @@ cadc adc 0 10p
 
 .control
 set num_threads=1
-save v(adc) v(xdut.heldh) v(xdut.heldl)
+save v(adc) v(xdut.heldh) v(xdut.heldl) v(xdut.vcm) v(xdut.xbias.vr) i(vrref)
 let worst_mv = -1
 let missing = 0
 * high gain at 90 % of full scale, then low gain at 900 MIP
@@ -29,6 +29,8 @@ foreach q 9 900
   end
   reset
   tran 5n 25u 0 50n
+  set op_path = "xdut."
+  .include oppoint_tran.inc
   let first = -99
   let second = -99
   meas tran first find v(adc) at=4.719u

@@ -3,7 +3,10 @@
 
 Each channel's baseline (zero charge) is subtracted, a straight line is
 fitted by least squares over the channel's range, and the largest residual
-is given as a share of the fitted swing at the top of the range.
+is given as a share of the fitted swing at the top of the range. Each
+low-gain reading is also scaled as the microcontroller scales it, by the
+corner's 1 MIP high-gain gain and the typical range ratio, and its error
+against the charge is given.
 """
 
 import argparse
@@ -11,8 +14,12 @@ import os
 import sys
 from pathlib import Path
 
+from readings import RATIO_FILE, ReadingError, load_ratio
+
 HG_RANGE = (0.1, 10.0)
 LG_RANGE = (10.0, 1000.0)
+# charges that the comparator sends to the low-gain range
+LG_READ_FROM = 12.0
 MIN_POINTS = 8
 COLUMNS = ["mip", "v_hg", "v_lg"]
 
@@ -77,7 +84,21 @@ def gain_mv_per_mip(points, column, mip):
     return 1000.0 * (points[mip][column] - points[0.0][column]) / mip
 
 
-def figures(points):
+def lg_reading_errors(points, ratio):
+    """Error in % of each low-gain reading scaled by the 1 MIP high-gain gain."""
+    hg_gain = points[1.0][0] - points[0.0][0] if 1.0 in points else None
+    if hg_gain is None or hg_gain <= 0:
+        raise PointsError("no positive high-gain gain at 1 MIP")
+    errors = {}
+    for mip in sorted(m for m in points if m >= LG_READ_FROM):
+        reading = (points[mip][1] - points[0.0][1]) * ratio / hg_gain
+        errors[mip] = 100.0 * (reading - mip) / mip
+    if len(errors) < 3:
+        raise PointsError(f"{len(errors)} low-gain readings, need 3")
+    return errors
+
+
+def figures(points, ratio):
     result = {
         "inl_hg_pct_fs": inl_pct_fs(points, 0, HG_RANGE),
         "inl_lg_pct_fs": inl_pct_fs(points, 1, LG_RANGE),
@@ -87,18 +108,23 @@ def figures(points):
     }
     result["lg_gain_step_pct"] = 100.0 * (result["lg_gain_30_mv_per_mip"]
                                           / result["lg_gain_12_mv_per_mip"] - 1.0)
+    errors = lg_reading_errors(points, ratio)
+    for mip, error in errors.items():
+        result[f"lg_error_{mip:g}_pct"] = error
+    result["lg_ratio_error_pct"] = max(abs(error) for error in errors.values())
     return result
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--ratio", default=str(RATIO_FILE))
     args = parser.parse_args(argv)
     try:
         if not args.dir:
             raise PointsError("no run folder: give --dir or set SIGNOFF_DIR")
-        result = figures(load_points(Path(args.dir) / "points.txt"))
-    except (PointsError, OSError, ZeroDivisionError) as error:
+        result = figures(load_points(Path(args.dir) / "points.txt"), load_ratio(args.ratio))
+    except (PointsError, ReadingError, OSError, ValueError, KeyError, ZeroDivisionError) as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():

@@ -10,12 +10,14 @@ vhold hold_drv 0 pwl(0 0 3.22u 0 3.221u {vdd_dig})
 
 .control
 set num_threads=1
-save v(xdut.heldh) v(xdut.heldl)
+save v(xdut.heldh) v(xdut.heldl) v(xdut.vcm) v(xdut.xbias.vr) i(vrref)
 echo "mip v_hg v_lg" > points.txt
 foreach q 0 0.1 0.2 0.5 1 2 3 5 7 10 12 20 30 50 100 200 500 700 1000
   alterparam q_mip=$q
   reset
   tran 5n 4u 0 20n
+  set op_path = "xdut."
+  .include oppoint_tran.inc
   let v_hg = -99
   let v_lg = -99
   meas tran v_hg find v(xdut.heldh) at=3.9u

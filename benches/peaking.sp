@@ -9,8 +9,10 @@ ichg pad 0 pwl(0 0 1u 0 1.005u {i_peak} 1.015u {i_peak} 1.02u 0)
 
 .control
 set num_threads=1
-save v(xdut.xthh.held)
+save v(xdut.xthh.held) v(xdut.vcm) v(xdut.xbias.vr) i(vrref)
 tran 2n 10u 0 10n
+set op_path = "xdut."
+.include oppoint_tran.inc
 let t_peak = -1
 let v_base = -99
 meas tran v_base avg v(xdut.xthh.held) from=0.5u to=0.99u

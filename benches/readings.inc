@@ -1,8 +1,10 @@
 .control
 set num_threads=1
-save v(adc) v(valid) v(range) v(xdut.xana.vgh) v(aout)
+save v(adc) v(valid) v(range) v(xdut.xana.vgh) v(aout) v(xdut.xana.vcm) v(xdut.xana.xbias.vr) i(vrref)
 tran 1n $&t_stop 0 100n
 rusage time totiter traniter tranpoints accept rejected > usage.txt
+set op_path = "xdut.xana."
+.include oppoint_tran.inc
 
 * one line per acquisition: the adc reading 1 us after valid rises,
 * the range pin then, and the mean vgh excursion over 3 us from the charge

@@ -13,6 +13,7 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).parent
+RATIO_FILE = HERE / "range_ratio.json"
 COLUMNS = ["index", "t_valid", "v_adc", "v_range", "vgh_excursion_mv", "vdd_dig"]
 
 
@@ -111,15 +112,18 @@ def chain_figures(acquisitions, ratio):
     return figures
 
 
-def ratio_figures(acquisitions):
+def ratio_figures(acquisitions, committed):
     gain = hg_gain(acquisitions)
     lg = named(acquisitions, "lg_100")
     base = named(acquisitions, "base_lg")["v_adc"]
     gain_lg = (lg["v_adc"] - base) / lg["mip"]
     if gain_lg <= 0:
         raise ReadingError(f"low-gain gain {gain_lg:.4g} V/MIP is not positive")
+    ratio = gain / gain_lg
+    # against the committed typical ratio: at tt this shows a stale constant,
+    # at the other corners how far the ratio moves
     return {"gain_hg_mv_per_mip": 1000 * gain, "gain_lg_mv_per_mip": 1000 * gain_lg,
-            "range_ratio": gain / gain_lg}
+            "range_ratio": ratio, "range_ratio_change_pct": 100 * abs(ratio / committed - 1)}
 
 
 def load_ratio(path):
@@ -134,7 +138,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["chain", "range_ratio"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--ratio", default=str(HERE / "range_ratio.json"))
+    parser.add_argument("--ratio", default=str(RATIO_FILE))
     parser.add_argument("--write", help="range_ratio: write the figure to this JSON file")
     args = parser.parse_args(argv)
     try:
@@ -146,7 +150,7 @@ def main(argv=None):
         if args.bench == "chain":
             figures = chain_figures(acquisitions, load_ratio(args.ratio))
         else:
-            figures = ratio_figures(acquisitions)
+            figures = ratio_figures(acquisitions, load_ratio(args.ratio))
     except (ReadingError, OSError, KeyError, ValueError) as error:
         print(f"readings: {error}", file=sys.stderr)
         return 1

@@ -21,7 +21,9 @@ RESET_RELEASE = 0.5e-6
 FIRST = 2.0e-6
 
 # name, charge in MIP, manual, man_range, expected range, spacing to the next
-# charge in us (six input time constants at slow_cold after a charge)
+# charge in us (six input time constants at slow_cold after a charge; after
+# the last charge, the least time the run goes on), and
+# optionally the clk phase of the charge in eighths of a period
 SCHEDULES = {
     "chain": [
         ("base_hg", 0.0, 1, 0, 0, 7.0),
@@ -36,11 +38,12 @@ SCHEDULES = {
     "range_ratio": [
         ("base_hg", 0.0, 1, 0, 0, 7.0),
         ("base_lg", 0.0, 1, 1, 1, 7.0),
-        ("cal_1", 1.0, 1, 0, 0, 26.0),
-        ("lg_100", 100.0, 1, 1, 1, 0.0),
+        ("cal_1", 1.0, 1, 0, 0, 26.0, 0),
+        ("lg_100", 100.0, 1, 1, 1, 0.0, 0),
     ],
     "supply": [
-        ("p1", 1.0, 0, 0, 0, 0.0),
+        ("p1", 1.0, 0, 0, 0, 26.0),
+        ("p1000", 1000.0, 0, 0, 1, 20.0),
     ],
 }
 
@@ -87,9 +90,11 @@ def build(schedule):
 
     rows = []
     t = FIRST
-    for index, (name, mip, man, mrange, expect, spacing) in enumerate(schedule):
-        # each charge at a new clk phase, in steps of 3/8 of a period
-        phase = ((3 * index) % 8) / 8.0
+    for index, (name, mip, man, mrange, expect, spacing, *eighths) in enumerate(schedule):
+        # each charge at a new clk phase, in steps of 3/8 of a period, unless
+        # the schedule fixes it; the range ratio takes both its charges at one
+        # phase so that the hold instant is the same for both
+        phase = (eighths[0] if eighths else (3 * index) % 8) / 8.0
         t_charge = (int(t / CLK_PERIOD) + phase) * CLK_PERIOD
         t_trig = t_charge + TRIG_DELAY
         t_valid = t_trig + (VALID_COUNT + 2) * CLK_PERIOD
@@ -110,7 +115,7 @@ def build(schedule):
                      "expected_range": expect, "t_charge": t_charge})
         t = t_charge + max(spacing * 1e-6, t_release + 0.5e-6 - t_charge)
 
-    stop = rows[-1]["t_charge"] + (VALID_COUNT + 2) * CLK_PERIOD + 1.6e-6
+    stop = rows[-1]["t_charge"] + max((VALID_COUNT + 2) * CLK_PERIOD + 1.6e-6, schedule[-1][5] * 1e-6)
     return {"clk": clk, "rst": rst, "trig": trig, "manual": manual,
             "man_range": man_range, "charge": charge}, rows, stop
 

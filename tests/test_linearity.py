@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -26,8 +27,11 @@ def write_points(folder, hg=None, lg=None, drop=None, extra=None, header=None, h
     (folder / "points.txt").write_text("\n".join(lines) + "\n")
 
 
-def run(folder, capsys):
-    code = linearity.main(["--dir", str(folder)])
+def run(folder, capsys, ratio=HG_GAIN / LG_GAIN):
+    ratio_file = folder / "ratio.json"
+    if ratio is not None:
+        ratio_file.write_text(json.dumps({"range_ratio": ratio}))
+    code = linearity.main(["--dir", str(folder), "--ratio", str(ratio_file)])
     out = capsys.readouterr().out
     values = dict(line.split(" = ") for line in out.splitlines())
     return code, {k: float(v) for k, v in values.items()}
@@ -110,4 +114,56 @@ def test_broken_input_fails(tmp_path, capsys, damage):
     elif damage == "header":
         write_points(tmp_path, header="charge hg lg")
     code, got = run(tmp_path, capsys)
+    assert code == 1 and got == {}
+
+
+def test_lg_inl_known_answer(tmp_path, capsys):
+    # 9 mV (1 % of the 0.9 V full scale) on the 1000 MIP point alone; the
+    # least-squares line over the ten low-gain charges leaves 0.4054 % FS
+    write_points(tmp_path, lg={1000: 0.009})
+    code, got = run(tmp_path, capsys)
+    assert code == 0
+    assert got["inl_lg_pct_fs"] == pytest.approx(0.40537, abs=0.0005)
+
+
+def test_lg_inl_known_answer_mid_range(tmp_path, capsys):
+    write_points(tmp_path, lg={500: 0.0045})
+    code, got = run(tmp_path, capsys)
+    assert got["inl_lg_pct_fs"] == pytest.approx(0.42399, abs=0.0005)
+
+
+def test_straight_lines_read_without_error(tmp_path, capsys):
+    write_points(tmp_path)
+    code, got = run(tmp_path, capsys)
+    assert code == 0
+    assert got["lg_ratio_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert got["lg_error_12_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert "lg_error_10_pct" not in got
+
+
+def test_lg_reading_error_is_signed_and_scaled(tmp_path, capsys):
+    write_points(tmp_path, lg={500: 500 * LG_GAIN * 0.01})
+    code, got = run(tmp_path, capsys)
+    assert got["lg_error_500_pct"] == pytest.approx(1.0, rel=1e-6)
+    assert got["lg_error_700_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert got["lg_ratio_error_pct"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_wrong_ratio_shows_in_every_reading(tmp_path, capsys):
+    write_points(tmp_path)
+    code, got = run(tmp_path, capsys, ratio=1.02 * HG_GAIN / LG_GAIN)
+    assert got["lg_error_30_pct"] == pytest.approx(2.0, rel=1e-6)
+    assert got["lg_ratio_error_pct"] == pytest.approx(2.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("larger, smaller", [(20, 700), (700, 20)])
+def test_worst_lg_reading_in_either_order(tmp_path, capsys, larger, smaller):
+    write_points(tmp_path, lg={larger: -larger * LG_GAIN * 0.02, smaller: smaller * LG_GAIN * 0.01})
+    code, got = run(tmp_path, capsys)
+    assert got["lg_ratio_error_pct"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_missing_ratio_fails(tmp_path, capsys):
+    write_points(tmp_path)
+    code, got = run(tmp_path, capsys, ratio=None)
     assert code == 1 and got == {}

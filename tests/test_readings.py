@@ -41,8 +41,8 @@ def write_ratio(folder, ratio=RATIO):
     return path
 
 
-def figures(folder, capsys, bench="chain"):
-    code = readings.main([bench, "--dir", str(folder), "--ratio", str(write_ratio(folder))])
+def figures(folder, capsys, bench="chain", ratio=RATIO):
+    code = readings.main([bench, "--dir", str(folder), "--ratio", str(write_ratio(folder, ratio))])
     out = capsys.readouterr().out
     values = dict(line.split(" = ") for line in out.splitlines())
     return code, {k: float(v) for k, v in values.items()}
@@ -145,13 +145,32 @@ def test_broken_input_fails(tmp_path, capsys, damage):
     assert got == {}
 
 
-def test_range_ratio_known_answer(tmp_path, capsys):
+def write_ratio_readings(folder, lg_gain=0.0009):
     schedule = json.loads((Path(readings.HERE) / "range_ratio_schedule.json").read_text())
-    volts = {"base_hg": 1.40, "base_lg": 1.38, "cal_1": 1.49, "lg_100": 1.38 + 100 * 0.0009}
+    volts = {"base_hg": 1.40, "base_lg": 1.38, "cal_1": 1.49, "lg_100": 1.38 + 100 * lg_gain}
     lines = [" ".join(readings.COLUMNS)]
     for index, row in enumerate(schedule["acquisitions"], 1):
         lines.append(f"{index} 1e-6 {volts[row['name']]} 0 0 1.2")
-    (tmp_path / "readings.txt").write_text("\n".join(lines) + "\n")
+    (folder / "readings.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_range_ratio_known_answer(tmp_path, capsys):
+    write_ratio_readings(tmp_path)
     code, got = figures(tmp_path, capsys, bench="range_ratio")
     assert code == 0
     assert got["range_ratio"] == pytest.approx(100.0, rel=1e-6)
+    assert got["range_ratio_change_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("committed, change", [(99.0, 1.0101), (101.0, 0.9901)])
+def test_range_ratio_change_against_committed(tmp_path, capsys, committed, change):
+    write_ratio_readings(tmp_path)
+    code, got = figures(tmp_path, capsys, bench="range_ratio", ratio=committed)
+    assert got["range_ratio_change_pct"] == pytest.approx(change, rel=1e-3)
+
+
+def test_range_ratio_change_follows_the_low_gain(tmp_path, capsys):
+    write_ratio_readings(tmp_path, lg_gain=0.0009 * 1.005)
+    code, got = figures(tmp_path, capsys, bench="range_ratio")
+    assert got["range_ratio"] == pytest.approx(100.0 / 1.005, rel=1e-6)
+    assert got["range_ratio_change_pct"] == pytest.approx(100 * (1 - 1 / 1.005), rel=1e-4)
