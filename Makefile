@@ -3,8 +3,11 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pha.toml
 RATIO_RUN := build/signoff/ratio
 MISMATCH_RUN := build/signoff/mismatch
+CROSSINGS_RUN := build/signoff/crossings
+CROSSINGS := ss_cold_bcs,ff_hot_low,ff_hot_wcs,ff_hot_wcs_low,ss_bcs,tt_cold,tt_hot
+CROSSING_BENCHES := impedance clamp stability startup peaking noise droop linearity mismatch
 
-.PHONY: all rtl stimulus range-ratio chain chain-plot mismatch-table test signoff clean
+.PHONY: all rtl stimulus range-ratio chain chain-plot mismatch-table crossings test signoff clean
 
 all: rtl
 
@@ -38,6 +41,12 @@ CORNER ?= tt
 mismatch-table:
 	$(SIGNOFF) sim $(CONFIG) mismatch --corner $(CORNER) --samples 8 -j 8 --out $(MISMATCH_RUN)
 	$(PYTHON) benches/mismatch_table.py $(MISMATCH_RUN)/spec/mismatch --corner $(CORNER)
+
+# each block's short benches at the crossings, recorded in doc/crossings.rst;
+# a missed row is part of the record, so the table is printed either way
+crossings: rtl
+	-$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 8 --out $(CROSSINGS_RUN)
+	cat $(CROSSINGS_RUN)/spec/table.md
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
