@@ -28,6 +28,10 @@ module pha_seq #(
   state_t     state;
   logic       trig_meta;
   logic       trig_sync;
+  logic       trig_fall_meta;
+  logic       early;
+  logic       hold_rise;
+  logic       hold_fall;
   logic [7:0] count;
 
   // trig synchroniser
@@ -41,13 +45,33 @@ module pha_seq #(
     end
   end
 
+  // trig also sampled on the falling edge: when that edge saw trig before the
+  // rising edge did, the hold is taken half a period early, which halves the
+  // spread of the hold instant against an asynchronous charge
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) trig_fall_meta <= 1'b0;
+    else trig_fall_meta <= trig;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) early <= 1'b0;
+    else if (!trig_meta && trig) early <= trig_fall_meta;
+  end
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) hold_fall <= 1'b0;
+    else hold_fall <= early && state != IDLE && trig_sync && (count + 8'd1 >= 8'(HOLD_AT));
+  end
+
+  assign hold = hold_rise | hold_fall;
+
   // the count starts at the edge that first samples trig, so the
   // synchroniser's two edges are counts 0 and 1
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state  <= IDLE;
       count  <= '0;
-      hold   <= 1'b0;
+      hold_rise <= 1'b0;
       strobe <= 1'b0;
       sel    <= 1'b0;
       valid  <= 1'b0;
@@ -62,13 +86,13 @@ module pha_seq #(
 
         COUNT: begin
           if (!trig_sync) begin
-            state  <= IDLE;
-            hold   <= 1'b0;
-            strobe <= 1'b0;
-            valid  <= 1'b0;
+            state     <= IDLE;
+            hold_rise <= 1'b0;
+            strobe    <= 1'b0;
+            valid     <= 1'b0;
           end else begin
-            count  <= count + 8'd1;
-            hold   <= (count + 8'd1 >= 8'(HOLD_AT));
+            count     <= count + 8'd1;
+            hold_rise <= (count + 8'd1 >= 8'(HOLD_AT));
             strobe <= (count + 8'd1 == 8'(STROBE_AT));
             if (count + 8'd1 == 8'(RANGE_AT)) sel <= manual ? man_range : cmp;
             if (count + 8'd1 == 8'(VALID_AT)) begin
@@ -80,9 +104,9 @@ module pha_seq #(
 
         DONE: begin
           if (!trig_sync) begin
-            state <= IDLE;
-            hold  <= 1'b0;
-            valid <= 1'b0;
+            state     <= IDLE;
+            hold_rise <= 1'b0;
+            valid     <= 1'b0;
           end
         end
 
