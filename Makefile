@@ -22,8 +22,10 @@ stimulus:
 	$(PYTHON) benches/stimulus.py
 
 # typical range ratio, committed as benches/range_ratio.json
+# the run's own rows compare with the old constant and miss when it is stale,
+# so their verdict is not what this target acts on
 range-ratio: rtl
-	$(SIGNOFF) sim $(CONFIG) range_ratio --corner tt --out $(RATIO_RUN)
+	-$(SIGNOFF) sim $(CONFIG) range_ratio --corner tt --out $(RATIO_RUN)
 	$(PYTHON) benches/readings.py range_ratio --dir $(RATIO_RUN)/spec/range_ratio/tt --write benches/range_ratio.json
 
 # the whole circuit at typical without mismatch, with its five readings
@@ -56,3 +58,19 @@ signoff: rtl
 
 clean:
 	rm -rf build
+
+# drawn high-gain core: Magic from the kit's generators, then the resistor layers
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+.PHONY: layout layout-plot
+
+layout:
+	rm -rf build/layout/magic
+	mkdir -p build/layout/magic
+	cd build/layout/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/pha_hgcore.tcl < /dev/null > magic.log 2>&1
+	$(KLAYOUT_PYTHON) layout/resistor_layers.py build/layout/magic/pha_hgcore_magic.gds build/layout/pha_hgcore.gds
+
+# picture of the drawn layout, committed as doc/pha_hgcore_layout.png
+layout-plot: layout
+	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/pha_hgcore.gds -rd png=doc/pha_hgcore_layout.png

@@ -4,16 +4,16 @@
 
 * bias and references
 xbias vdd vss ib_hg ib_lg ib_gain ib_thh ib_thl ib_vref ib_cmp pha_bias
-xvref vdd vss ib_vref vcm vcmg pha_vref
+xvref vdd vss ib_vref vcm vcmg vcmg pha_vref
 
 * high-gain channel
 xhg vdd vss pad vgh vgl vcm outh outh ib_hg pha_hgcore
-xgain vdd vss outh vcmg outg ib_gain pha_gain
-xthh vdd vss outg hold holdb heldh ib_thh pha_th
+xgain vdd vss outh vcmg outg outg ib_gain pha_gain
+xthh vdd vss outg hold holdb heldh heldh ib_thh pha_th
 
 * low-gain channel
-xlg vdd vss vgl vcm outl ib_lg pha_csa_lg
-xthl vdd vss outl hold holdb heldl ib_thl pha_th
+xlg vdd vss vgl vcm corel corel outl outl ib_lg pha_csa_lg
+xthl vdd vss outl hold holdb heldl heldl ib_thl pha_th
 
 * range select and output
 xcmp vdd vss heldh vth strobe cmp_q ib_cmp pha_cmp

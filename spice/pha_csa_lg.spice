@@ -1,4 +1,4 @@
-.subckt pha_csa_lg vdd vss vgl vcm outl ib
+.subckt pha_csa_lg vdd vss vgl vcm core fb outl fbl ib
 
 * bias
 XMB0 ib ib vss vss sg13_hv_nmos w=8u l=2u ad=2.4p as=2.4p pd=17.2u ps=17.2u ; 10u reference diode
@@ -11,14 +11,14 @@ XMB6 vbnc vbnc vss vss sg13_hv_nmos w=1u l=4u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; 
 
 * pmos input pair, 15u each
 XMPT sp vbp vdd vdd sg13_hv_pmos w=60u l=1u ng=3 ad=18p as=18p pd=121.8u ps=121.8u ; 30u tail
-XM1 fa vgl sp sp sg13_hv_pmos w=200u l=1u ng=8 ad=60p as=60p pd=404.8u ps=404.8u ; weak inversion
-XM2 fb vcm sp sp sg13_hv_pmos w=200u l=1u ng=8 ad=60p as=60p pd=404.8u ps=404.8u ; matches xm1
+XM1 folda vgl sp sp sg13_hv_pmos w=200u l=1u ng=8 ad=60p as=60p pd=404.8u ps=404.8u ; weak inversion
+XM2 foldb vcm sp sp sg13_hv_pmos w=200u l=1u ng=8 ad=60p as=60p pd=404.8u ps=404.8u ; matches xm1
 
 * folded cascode, 10u per branch
-XMNA fa ib vss vss sg13_hv_nmos w=20u l=2u ng=2 ad=6p as=6p pd=41.2u ps=41.2u ; 25u sink
-XMNB fb ib vss vss sg13_hv_nmos w=20u l=2u ng=2 ad=6p as=6p pd=41.2u ps=41.2u ; 25u sink
-XMCA core vbnc fa vss sg13_hv_nmos w=20u l=1u ad=6p as=6p pd=40.6u ps=40.6u
-XMCB mg vbnc fb vss sg13_hv_nmos w=20u l=1u ad=6p as=6p pd=40.6u ps=40.6u
+XMNA folda ib vss vss sg13_hv_nmos w=20u l=2u ng=2 ad=6p as=6p pd=41.2u ps=41.2u ; 25u sink
+XMNB foldb ib vss vss sg13_hv_nmos w=20u l=2u ng=2 ad=6p as=6p pd=41.2u ps=41.2u ; 25u sink
+XMCA core vbnc folda vss sg13_hv_nmos w=20u l=1u ad=6p as=6p pd=40.6u ps=40.6u
+XMCB mg vbnc foldb vss sg13_hv_nmos w=20u l=1u ad=6p as=6p pd=40.6u ps=40.6u
 XMPA ta mg vdd vdd sg13_hv_pmos w=40u l=1u ng=2 ad=12p as=12p pd=81.2u ps=81.2u ; wide, the output reaches vdd - 0.5 v
 XMPB tb mg vdd vdd sg13_hv_pmos w=40u l=1u ng=2 ad=12p as=12p pd=81.2u ps=81.2u
 XMQA core vbpc ta vdd sg13_hv_pmos w=40u l=0.5u ng=2 ad=12p as=12p pd=81.2u ps=81.2u
@@ -27,18 +27,31 @@ XMQB mg vbpc tb vdd sg13_hv_pmos w=40u l=0.5u ng=2 ad=12p as=12p pd=81.2u ps=81.
 * input capacitance, keeps the feedback factor low
 XCI vgl vss cap_cmim w=75u l=75u ; 8.4p
 
-* feedback, one cap unit and four rf units
-XCF core vgl cap_cmim w=32.1u l=32.1u ; 1.55p, cf_l
-XRF0 core f1 vss rhigh w=1u l=152.8u b=0 ; 226k units, rf_l 904k
-XRF1 f1 f2 vss rhigh w=1u l=152.8u b=0
-XRF2 f2 f3 vss rhigh w=1u l=152.8u b=0
-XRF3 f3 vgl vss rhigh w=1u l=152.8u b=0
+* feedback, one cap unit and sixteen rf units
+* returned from fb, which the parent ties to core
+XCF fb vgl cap_cmim w=32.1u l=32.1u ; 1.55p, cf_l
+XRF0 fb f1 vss rhigh w=2.5u l=97.8u b=0 ; rf_h units, sixteen in series make rf_l = 4 rf_h, so both rf x cf follow the corners alike
+XRF1 f1 f2 vss rhigh w=2.5u l=97.8u b=0
+XRF2 f2 f3 vss rhigh w=2.5u l=97.8u b=0
+XRF3 f3 f4 vss rhigh w=2.5u l=97.8u b=0
+XRF4 f4 f5 vss rhigh w=2.5u l=97.8u b=0
+XRF5 f5 f6 vss rhigh w=2.5u l=97.8u b=0
+XRF6 f6 f7 vss rhigh w=2.5u l=97.8u b=0
+XRF7 f7 f8 vss rhigh w=2.5u l=97.8u b=0
+XRF8 f8 f9 vss rhigh w=2.5u l=97.8u b=0
+XRF9 f9 f10 vss rhigh w=2.5u l=97.8u b=0
+XRF10 f10 f11 vss rhigh w=2.5u l=97.8u b=0
+XRF11 f11 f12 vss rhigh w=2.5u l=97.8u b=0
+XRF12 f12 f13 vss rhigh w=2.5u l=97.8u b=0
+XRF13 f13 f14 vss rhigh w=2.5u l=97.8u b=0
+XRF14 f14 f15 vss rhigh w=2.5u l=97.8u b=0
+XRF15 f15 vgl vss rhigh w=2.5u l=97.8u b=0
 
 * output buffer, outside the loop, because the hold pole resistor loads outl
 * with 68 kohm in the signal band and cut the open-loop gain to 40 db, which
 * left the charge gain 6 % dependent on the corner
-XMBB bb vbp vdd vdd sg13_hv_pmos w=20u l=1u ng=2 ad=6p as=6p pd=41.2u ps=41.2u ; 10u into the buffer
-XBUF vdd vss core outl bb pha_buf
+XMBB bb vbp vdd vdd sg13_hv_pmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u ; 5u, a 30u output stage is plenty for 68k and the hold capacitor
+XBUF vdd vss core outl fbl bb pha_buf
 
 * wire loads
 Cw_vgl vgl vss 50f ; from the split array

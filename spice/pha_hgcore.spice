@@ -1,40 +1,46 @@
 .subckt pha_hgcore vdd vss pad vgh vgl vcm outh fb ib
 
 * split array, 43k units with a dummy at each end
-XRD0 vss vss vss rhigh w=1u l=29u b=0 ; dummy
-XRH0 pad vgh vss rhigh w=1u l=29u b=0 ; 43k unit, ten in parallel make r_h
-XRH1 pad vgh vss rhigh w=1u l=29u b=0
-XRH2 pad vgh vss rhigh w=1u l=29u b=0
-XRH3 pad vgh vss rhigh w=1u l=29u b=0
-XRH4 pad vgh vss rhigh w=1u l=29u b=0
-XRH5 pad vgh vss rhigh w=1u l=29u b=0
-XRH6 pad vgh vss rhigh w=1u l=29u b=0
-XRH7 pad vgh vss rhigh w=1u l=29u b=0
-XRH8 pad vgh vss rhigh w=1u l=29u b=0
-XRH9 pad vgh vss rhigh w=1u l=29u b=0
-XRL0 pad l1 vss rhigh w=1u l=29u b=0 ; ten in series make r_l
-XRL1 l1 l2 vss rhigh w=1u l=29u b=0
-XRL2 l2 l3 vss rhigh w=1u l=29u b=0
-XRL3 l3 l4 vss rhigh w=1u l=29u b=0
-XRL4 l4 l5 vss rhigh w=1u l=29u b=0
-XRL5 l5 l6 vss rhigh w=1u l=29u b=0
-XRL6 l6 l7 vss rhigh w=1u l=29u b=0
-XRL7 l7 l8 vss rhigh w=1u l=29u b=0
-XRL8 l8 l9 vss rhigh w=1u l=29u b=0
-XRL9 l9 vgl vss rhigh w=1u l=29u b=0
-XRD1 vss vss vss rhigh w=1u l=29u b=0 ; dummy
+* 3.5 um wide units keep the r_h to r_l split within 0.14 % (one sigma)
+XRD0 vss vss vss rhigh w=3.5u l=104.8u b=0 ; dummy
+XRH0 pad vgh vss rhigh w=3.5u l=104.8u b=0 ; 43k unit, ten in parallel make r_h
+XRH1 pad vgh vss rhigh w=3.5u l=104.8u b=0
+XRH2 pad vgh vss rhigh w=3.5u l=104.8u b=0
+XRH3 pad vgh vss rhigh w=3.5u l=104.8u b=0
+XRH4 pad vgh vss rhigh w=3.5u l=104.8u b=0
+XRH5 pad vgh vss rhigh w=3.5u l=104.8u b=0
+XRH6 pad vgh vss rhigh w=3.5u l=104.8u b=0
+XRH7 pad vgh vss rhigh w=3.5u l=104.8u b=0
+XRH8 pad vgh vss rhigh w=3.5u l=104.8u b=0
+XRH9 pad vgh vss rhigh w=3.5u l=104.8u b=0
+XRL0 pad l1 vss rhigh w=3.5u l=104.8u b=0 ; ten in series make r_l
+XRL1 l1 l2 vss rhigh w=3.5u l=104.8u b=0
+XRL2 l2 l3 vss rhigh w=3.5u l=104.8u b=0
+XRL3 l3 l4 vss rhigh w=3.5u l=104.8u b=0
+XRL4 l4 l5 vss rhigh w=3.5u l=104.8u b=0
+XRL5 l5 l6 vss rhigh w=3.5u l=104.8u b=0
+XRL6 l6 l7 vss rhigh w=3.5u l=104.8u b=0
+XRL7 l7 l8 vss rhigh w=3.5u l=104.8u b=0
+XRL8 l8 l9 vss rhigh w=3.5u l=104.8u b=0
+XRL9 l9 vgl vss rhigh w=3.5u l=104.8u b=0
+XRD1 vss vss vss rhigh w=3.5u l=104.8u b=0 ; dummy
 
 * bias
 XMB0 ib ib vss vss sg13_hv_nmos w=8u l=2u ad=2.4p as=2.4p pd=17.2u ps=17.2u ; 10u reference diode, long l for matching
-XMB2 vbp ib vss vss sg13_hv_nmos w=8u l=2u ad=2.4p as=2.4p pd=17.2u ps=17.2u ; 10u into the pmos reference
+XMB2 vbp ibf vss vss sg13_hv_nmos w=8u l=2u ad=2.4p as=2.4p pd=17.2u ps=17.2u ; 10u into the pmos reference
 XMB1 vbp vbp vdd vdd sg13_hv_pmos w=20u l=1u ad=6p as=6p pd=40.6u ps=40.6u ; pmos unit for the tail and loads
-XMB4 vbpc ib vss vss sg13_hv_nmos w=8u l=2u ad=2.4p as=2.4p pd=17.2u ps=17.2u
+
+* nmos bias line filter near 20 khz, keeps the reference's noise out of the folding sinks
+XRFN ib ibf vss rhigh w=0.5u l=169u b=0 ; 500 kohm
+XCFN0 vdd ibf vdd vdd sg13_hv_pmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u ; 8.9p pmos gate to vdd, inverted at any corner
+XCFN1 vdd ibf vdd vdd sg13_hv_pmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XMB4 vbpc ibf vss vss sg13_hv_nmos w=8u l=2u ad=2.4p as=2.4p pd=17.2u ps=17.2u
 XMB3 vbpc vbpc vdd vdd sg13_hv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; weak diode, sets the output cascode gate
 XMB5 vbnc vbp vdd vdd sg13_hv_pmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u ; 5u
-XMB6 vbnc vbnc sn vss sg13_hv_nmos w=1.5u l=4u ad=0.45p as=0.45p pd=3.6u ps=3.6u ; fold about 0.5 v above sn
+XMB6 vbnc vbnc sn vss sg13_hv_nmos w=1.5u l=6u ad=0.45p as=0.45p pd=3.6u ps=3.6u ; fold about 0.55 v above sn
 XMB7 vbc vbp vdd vdd sg13_hv_pmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u ; 5u
-XMB8 vbc vbc sn vss sg13_hv_nmos w=1u l=1u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; d3 about 0.15 v above sn
-XMB10 vbcp ib vss vss sg13_hv_nmos w=4u l=2u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; 5u
+XMB8 vbc vbc sn vss sg13_hv_nmos w=1u l=1.4u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; d3 about 0.22 v above sn, long l tracks the input pair over the corners
+XMB10 vbcp ibf vss vss sg13_hv_nmos w=4u l=2u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; 5u
 XMB9 vbcp vbcp sp sp sg13_hv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; d1 about 0.25 v below sp
 
 * cascode gates follow their source nodes at high frequency
@@ -57,83 +63,127 @@ XMC1 fold vbcp d1 sp sg13_hv_pmos w=800u l=0.5u ng=16 ad=240p as=240p pd=1609.6u
 XMC3 fold vbc d3 vss sg13_hv_nmos w=500u l=0.5u ng=10 ad=150p as=150p pd=1006u ps=1006u ; hides xm3 drain from the fold
 
 * folded cascode output, 60u
-XMNS fold ib vss vss sg13_hv_nmos w=48u l=2u ng=4 ad=14.4p as=14.4p pd=98.4u ps=98.4u ; 6 units
+XMNS fold ibf vss vss sg13_hv_nmos w=48u l=2u ng=4 ad=14.4p as=14.4p pd=98.4u ps=98.4u ; 6 units
 XMNC outh vbnc fold vss sg13_hv_nmos w=200u l=1u ng=8 ad=60p as=60p pd=404.8u ps=404.8u ; wide for the fold pole
 XMPL top vbp vdd vdd sg13_hv_pmos w=120u l=1u ng=6 ad=36p as=36p pd=243.6u ps=243.6u ; 6 units
 XMPC outh vbpc top vdd sg13_hv_pmos w=120u l=0.5u ng=6 ad=36p as=36p pd=243.6u ps=243.6u
 
-* input capacitance, keeps the feedback factor low
-XCI0 vgh vss cap_cmim w=75u l=75u ; 8.4p each, 67p in all
-XCI1 vgh vss cap_cmim w=75u l=75u
-XCI2 vgh vss cap_cmim w=75u l=75u
-XCI3 vgh vss cap_cmim w=75u l=75u
-XCI4 vgh vss cap_cmim w=75u l=75u
-XCI5 vgh vss cap_cmim w=75u l=75u
-XCI6 vgh vss cap_cmim w=75u l=75u
-XCI7 vgh vss cap_cmim w=75u l=75u
+* class-ab source on outh
+* When the input pulls more than the output branch can take, the fold rises and
+* xmf carries the excess through two mirrors into xmbo, which sources up to about
+* 400 ua into outh. xpf is four copies of xmf on a replica of the fold, so xmf idles
+* near 0.2u. A larger idle current lets outh feed back through xmnc onto the
+* fold, and at 85 c that drives the output resistance negative.
+XMRF vdd vbnc fr vss sg13_hv_nmos w=32u l=1u ng=4 ad=9.6p as=9.6p pd=66.4u ps=66.4u ; quarter of the density of xmnc, fr above the fold
+XPF vgf vgf fr fr sg13_hv_pmos w=80u l=0.5u ng=4 ad=24p as=24p pd=164u ps=164u ; four units of xmf
+XNF vgf ibf vss vss sg13_hv_nmos w=1u l=2u ad=0.3p as=0.3p pd=3u ps=3u ; 1.25u
+XMF q vgf fold fold sg13_hv_pmos w=20u l=0.5u ad=6p as=6p pd=41u ps=41u ; 0.2u at rest
+XDQ q q vss vss sg13_hv_nmos w=10u l=0.5u ad=3p as=3p pd=20.6u ps=20.6u
+XMQ pb q vss vss sg13_hv_nmos w=10u l=0.5u ad=3p as=3p pd=20.6u ps=20.6u
+XPB pb pb vdd vdd sg13_hv_pmos w=15u l=0.5u ad=4.5p as=4.5p pd=30.6u ps=30.6u
+XMBO outh pb vdd vdd sg13_hv_pmos w=60u l=0.5u ng=4 ad=18p as=18p pd=122.4u ps=122.4u ; four units of xpb
 
-* vcm decoupling, equal to the vgh input capacitance, because the input pair's
-* source swing reaches vcm through the gate capacitance of xm2 and xm4 and
-* would otherwise raise the input impedance above 10 khz
-XCV0 vcm vss cap_cmim w=75u l=75u
-XCV1 vcm vss cap_cmim w=75u l=75u
-XCV2 vcm vss cap_cmim w=75u l=75u
-XCV3 vcm vss cap_cmim w=75u l=75u
-XCV4 vcm vss cap_cmim w=75u l=75u
-XCV5 vcm vss cap_cmim w=75u l=75u
-XCV6 vcm vss cap_cmim w=75u l=75u
-XCV7 vcm vss cap_cmim w=75u l=75u
+* input capacitance, 40 thick-oxide nmos units of 8.6p, 342p in all
+* Gate capacitors in strong inversion at 1.4 v take a third of the area of cmim,
+* which keeps the core under the kit's recommended mim area per chip.
+* The 46 ohm of rppd in series puts a zero near 10 mhz into the clamp-on loop,
+* which needs it for 45 degrees at 300 ua. It adds about 1 mv to the edge dip.
+XRC0 vgh cin vss rppd w=2.5u l=1.5u b=0 ; 184 ohm, four in parallel
+XRC1 vgh cin vss rppd w=2.5u l=1.5u b=0
+XRC2 vgh cin vss rppd w=2.5u l=1.5u b=0
+XRC3 vgh cin vss rppd w=2.5u l=1.5u b=0
+XCI0 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u ; 2000 um2 of gate, 8.6p
+XCI1 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI2 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI3 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI4 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI5 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI6 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI7 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI8 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI9 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI10 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI11 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI12 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI13 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI14 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI15 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI16 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI17 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI18 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI19 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI20 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI21 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI22 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI23 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI24 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI25 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI26 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI27 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI28 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI29 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI30 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI31 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI32 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI33 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI34 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI35 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI36 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI37 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI38 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCI39 vss cin vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
 
-* feedback, four cap units and one rf unit
+* vcm decoupling
+* The input pair's source swing reaches vcm through the gate capacitance of xm2
+* and xm4, and would otherwise raise the input impedance above 10 khz.
+XCV0 vss vcm vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u ; 8.6p gate unit, 68p in all
+XCV1 vss vcm vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCV2 vss vcm vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCV3 vss vcm vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCV4 vss vcm vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCV5 vss vcm vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCV6 vss vcm vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+XCV7 vss vcm vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+
+* feedback, four cap units and four rf units
 * The network returns from fb, which the parent ties to outh; the stability
 * bench breaks the loop between the two.
 XCF0 fb vgh cap_cmim w=32.1u l=32.1u ; 1.55p unit, cf_h 6.2p
 XCF1 fb vgh cap_cmim w=32.1u l=32.1u
 XCF2 fb vgh cap_cmim w=32.1u l=32.1u
 XCF3 fb vgh cap_cmim w=32.1u l=32.1u
-XRF fb vgh vss rhigh w=1u l=152.8u b=0 ; 226k unit, rf x cf 1.40 us
+XRF0 fb f1 vss rhigh w=2.5u l=97.8u b=0 ; 54k unit, 2.5 um wide for a 0.12 % sigma of rf_h
+XRF1 f1 f2 vss rhigh w=2.5u l=97.8u b=0
+XRF2 f2 f3 vss rhigh w=2.5u l=97.8u b=0
+XRF3 f3 vgh vss rhigh w=2.5u l=97.8u b=0
 
-* clamp onset divider, tap at 17/21 of outh
-XRT0 fb t1 vss rhigh w=1u l=250u b=0 ; 370k units, 7.8m load on outh
-XRT1 t1 t2 vss rhigh w=1u l=250u b=0
-XRT2 t2 t3 vss rhigh w=1u l=250u b=0
-XRT3 t3 tap vss rhigh w=1u l=250u b=0
-XRB0 tap b1 vss rhigh w=1u l=250u b=0
-XRB1 b1 b2 vss rhigh w=1u l=250u b=0
-XRB2 b2 b3 vss rhigh w=1u l=250u b=0
-XRB3 b3 b4 vss rhigh w=1u l=250u b=0
-XRB4 b4 b5 vss rhigh w=1u l=250u b=0
-XRB5 b5 b6 vss rhigh w=1u l=250u b=0
-XRB6 b6 b7 vss rhigh w=1u l=250u b=0
-XRB7 b7 b8 vss rhigh w=1u l=250u b=0
-XRB8 b8 b9 vss rhigh w=1u l=250u b=0
-XRB9 b9 b10 vss rhigh w=1u l=250u b=0
-XRB10 b10 b11 vss rhigh w=1u l=250u b=0
-XRB11 b11 b12 vss rhigh w=1u l=250u b=0
-XRB12 b12 b13 vss rhigh w=1u l=250u b=0
-XRB13 b13 b14 vss rhigh w=1u l=250u b=0
-XRB14 b14 b15 vss rhigh w=1u l=250u b=0
-XRB15 b15 b16 vss rhigh w=1u l=250u b=0
-XRB16 b16 vss vss rhigh w=1u l=250u b=0
-XCT fb tap cap_cmim w=33.7u l=33.7u ; 1.7p, compensates the divider
-XCBT tap vss cap_cmim w=16.3u l=16.3u ; 0.4p, ratio 17 to 4
+* clamp driver
+* The pmos pair compares fb with vcm through 14k of degeneration, and xdnb copies
+* the fb side onto r. xdof takes 21u out of r, so r sits at ground and the shunt
+* carries no current until fb is about 0.29 v above vcm. Half rppd and half rhigh
+* keep the onset within 0.26 to 0.30 v over the corners.
+* xdc adds a derivative term to the clamp loop, a zero near 20 mhz.
+XDT1 s1 vbp vdd vdd sg13_hv_pmos w=56u l=1u ng=4 ad=16.8p as=16.8p pd=116.4u ps=116.4u ; 28u
+XDT2 s2 vbp vdd vdd sg13_hv_pmos w=56u l=1u ng=4 ad=16.8p as=16.8p pd=116.4u ps=116.4u ; 28u
+XDRA s1 sm vss rppd w=1u l=26.9u b=0 ; 7k
+XDRB sm s2 vss rhigh w=1u l=4.85u b=0 ; 7k
+XDC s1 s2 cap_cmim w=20u l=20u ; 0.6p
+XDP1 da fb s1 vdd sg13_hv_pmos w=40u l=1u ng=2 ad=12p as=12p pd=82u ps=82u ; body on vdd keeps the well off s1
+XDP2 r vcm s2 vdd sg13_hv_pmos w=40u l=1u ng=2 ad=12p as=12p pd=82u ps=82u
+XDNA da da vss vss sg13_hv_nmos w=14u l=1u ad=4.2p as=4.2p pd=28.6u ps=28.6u
+XDNB r da vss vss sg13_hv_nmos w=14u l=1u ad=4.2p as=4.2p pd=28.6u ps=28.6u
+XDOF r ibf vss vss sg13_hv_nmos w=16.8u l=2u ng=2 ad=5.04p as=5.04p pd=35.6u ps=35.6u ; 21u onset offset
+XDR1 r r vss vss sg13_hv_nmos w=4u l=0.5u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; rectifier diode
+XDN e r vss vss sg13_hv_nmos w=8u l=0.5u ng=2 ad=2.4p as=2.4p pd=17.2u ps=17.2u ; two units of xdr1
 
-* clamp driver, trips where the tap crosses vcm (outh at vcm + 0.33 v)
-XMDT dt ib vss vss sg13_hv_nmos w=16u l=2u ng=2 ad=4.8p as=4.8p pd=33.2u ps=33.2u ; 20u tail
-XMD1 e tap d1s vss sg13_hv_nmos w=20u l=1u ad=6p as=6p pd=40.6u ps=40.6u
-XMD2 dm vcm d2s vss sg13_hv_nmos w=20u l=1u ad=6p as=6p pd=40.6u ps=40.6u
-XRG1 d1s dt vss rhigh w=1u l=27u b=0 ; 40k degeneration limits the clamp loop gain
-XRG2 d2s dt vss rhigh w=1u l=27u b=0
-XMD3 dm dm vdd vdd sg13_hv_pmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u
-XMD4 e dm vdd vdd sg13_hv_pmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u
-* The driver output carries a lag-lead network: high static gain for a sharp onset,
-* 60k at high frequency so the clamp loop crosses near 5 MHz, below the amplifier loop.
-XRZ e ez vss rhigh w=1u l=40u b=0 ; 60k
-XCZ vdd ez cap_cmim w=36.5u l=36.5u ; 2p, zero near 1.3 MHz
-
-* shunt clamp from vdd into vgh
-XRS vdd cls vss rhigh w=2u l=3u b=0 ; 2.2k degeneration
-XMCL vgh e cls vdd sg13_hv_pmos w=100u l=0.5u ng=4 ad=30p as=30p pd=202.4u ps=202.4u ; 350u at about 1 v overdrive
+* shunt clamp from vdd into vgh, eight copies of the replica diode xpr
+XRPR vdd pe vss rppd w=1u l=8u b=0 ; 2.1k, eight times xrs
+* xpz holds e at vdd until xdn pulls more than 0.1u, which keeps the leakage of
+* xdn at 85 c out of the shunt
+XPZ e vbp vdd vdd sg13_hv_pmos w=1u l=5u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; 0.1u
+XPR e e pe vdd sg13_hv_pmos w=10u l=0.5u ad=3p as=3p pd=20.6u ps=20.6u
+XRS vdd cls vss rppd w=4u l=4u b=0 ; 280 ohm, 84 mv at 300 ua
+XMCL vgh e cls vdd sg13_hv_pmos w=80u l=0.5u ng=8 ad=24p as=24p pd=164u ps=164u
 
 * wire loads
 Cw_pad pad vss 100f ; array to the pad ring
@@ -141,6 +191,7 @@ Cw_vgh vgh vss 100f ; array, input devices and clamp
 Cw_sp sp vss 50f
 Cw_sn sn vss 50f
 Cw_fold fold vss 50f
-Cw_outh outh vss 50f ; feedback and divider
+Cw_outh outh vss 50f ; feedback and clamp driver
+Cw_e e vss 20f
 
 .ends pha_hgcore

@@ -1,0 +1,135 @@
+loop gain of every feedback amplifier with its real load
+.include ../spice/pha_th.spice
+.include stability_hg.inc
+
+* static control lines: both channels track, strobe low
+vdd_dig vdd_dig 0 {vdd_dig}
+vlow low_lv 0 0
+xlshold vdd vdd_dig 0 low_lv hold holdb pha_lsup
+xlssel vdd vdd_dig 0 low_lv sel selb pha_lsup
+xlsstrobe vdd vdd_dig 0 low_lv strobe strobeb pha_lsup
+cw_hold hold 0 60f
+cw_holdb holdb 0 60f
+
+* high-gain track-and-hold
+xthh vdd 0 o_gain hold holdb o_thh r_thh ib_thh pha_th
+vp_thh o_thh r_thh dc 0 ac 0
+ip_thh 0 o_thh dc 0 ac 0
+cw_heldh o_thh 0 100f
+
+* low-gain track-and-hold
+xthl vdd 0 o_lgbuf hold holdb o_thl r_thl ib_thl pha_th
+vp_thl o_thl r_thl dc 0 ac 0
+ip_thl 0 o_thl dc 0 ac 0
+cw_heldl o_thl 0 100f
+
+* comparator on the held high-gain output
+vvth vth_src 0 2.12
+rvth vth_src vth 5k
+cvth vth 0 10p
+xcmp vdd 0 o_thh vth strobe cmp_q ib_cmp pha_cmp
+
+* output mux, one copy selecting each channel, each into the adc sampling load
+xmuxh vdd 0 o_thh o_thl sel selb aout_h pha_mux
+xmuxl vdd 0 o_thh o_thl selb sel aout_l pha_mux
+cw_aouth aout_h 0 150f
+cw_aoutl aout_l 0 150f
+radch aout_h adc_h 1k
+cadch adc_h 0 10p
+radcl aout_l adc_l 1k
+cadcl adc_l 0 10p
+
+.options method=gear reltol=1e-4
+* the comparator's latch tail floats while strobe is low
+.options rshunt=1e13
+
+.control
+set num_threads=1
+save v(vcm) v(xbias.vr) i(vrref)
+save v(o_hg) v(r_hg) vp_hg#branch v(o_lg) v(r_lg) vp_lg#branch
+save v(o_gain) v(r_gain) vp_gain#branch v(o_vcmg) v(r_vcmg) vp_vcmg#branch
+save v(o_thh) v(r_thh) vp_thh#branch v(o_thl) v(r_thl) vp_thl#branch
+save v(o_lgbuf) v(r_lgbuf) vp_lgbuf#branch
+op
+let vcm_op = v(vcm)
+let ib_op = -v(xbias.vr)*i(vrref)
+.include oppoint.inc
+
+* clamp off, each loop's figures kept in the operating-point plot
+set keep = $curplot
+foreach loop hg lg gain vcmg thh thl lgbuf
+.include loopgain.inc
+  set acplot = $curplot
+  setplot $keep
+  let pm_$loop = {$acplot}.pm
+  let ok_$loop = {$acplot}.pm_ok
+  let f_$loop = {$acplot}.ugf_mhz
+end
+
+if ok_hg = 1
+  echo "pm_hg_deg = $&pm_hg"
+  echo "ugf_hg_mhz = $&f_hg"
+else
+  echo "high-gain loop: phase margin cannot be read"
+end
+if ok_lg = 1
+  echo "pm_lg_deg = $&pm_lg"
+  echo "ugf_lg_mhz = $&f_lg"
+else
+  echo "low-gain loop: phase margin cannot be read"
+end
+if ok_gain = 1
+  echo "pm_gain_deg = $&pm_gain"
+  echo "ugf_gain_mhz = $&f_gain"
+else
+  echo "gain stage loop: phase margin cannot be read"
+end
+
+* buffers: the vcmg buffer into the r1 string, both track-and-hold buffers
+* through the mux into the adc load, the low-gain output buffer into the hold pole
+if ok_vcmg = 1
+  echo "pm_buf_vcmg_deg = $&pm_vcmg"
+  echo "ugf_buf_vcmg_mhz = $&f_vcmg"
+end
+if ok_thh = 1
+  echo "pm_buf_thh_deg = $&pm_thh"
+  echo "ugf_buf_thh_mhz = $&f_thh"
+end
+if ok_thl = 1
+  echo "pm_buf_thl_deg = $&pm_thl"
+  echo "ugf_buf_thl_mhz = $&f_thl"
+end
+if ok_lgbuf = 1
+  echo "pm_buf_lgbuf_deg = $&pm_lgbuf"
+  echo "ugf_buf_lgbuf_mhz = $&f_lgbuf"
+end
+let buf_ok = ok_vcmg*ok_thh*ok_thl*ok_lgbuf
+let pm_buf = min(min(pm_vcmg, pm_thh), min(pm_thl, pm_lgbuf))
+if buf_ok = 1
+  echo "pm_buf_deg = $&pm_buf"
+else
+  echo "buffer loops: a phase margin cannot be read"
+end
+
+* clamp at its largest current
+alterparam iclamp = 300u
+reset
+op
+* everything that leaves fb at dc is at most what the feedback resistor
+* returns to vgh, so the rest of the drawn current is the clamp's
+let iclamp_ua = 1e6*(300u - i(vp_hg))
+echo "iclamp_ua = $&iclamp_ua"
+if iclamp_ua > 270
+  set loop = hg
+.include loopgain.inc
+  if pm_ok = 1
+    echo "pm_hg_clamp_deg = $&pm"
+    echo "ugf_hg_clamp_mhz = $&ugf_mhz"
+  else
+    echo "clamped high-gain loop: phase margin cannot be read"
+  end
+else
+  echo "the clamp does not carry the overflow current: no figure"
+end
+.endc
+.end
