@@ -53,8 +53,9 @@ crossings: rtl
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/pha_hgcore.toml
 
 clean:
 	rm -rf build

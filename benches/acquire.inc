@@ -41,8 +41,10 @@ xdut vdd vdd_dig 0 pad aout vth clk rst_n trig manual man_range range valid pha_
 
 .options method=gear
 * the comparator's latch tail floats while strobe is low, which leaves the
-* operating point singular at -40 C; 10 Tohm from every node fixes it
-.options rshunt=1e13
+* operating point singular at -40 C; 1 Tohm from every node fixes it. 10 Tohm
+* left three mismatch samples stopping with 'timestep too small' 40 to 300 ns
+* after the strobe, and 1 Tohm passes them (1.4 pA at 1.4 V).
+.options rshunt=1e12
 * ngspice drops trtol to 1 when XSPICE devices are present, which triples
 * the time points of this bench without changing its readings; 5 rather
 * than 7, with a tighter abstol, because two mismatch samples stopped with

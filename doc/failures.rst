@@ -48,8 +48,44 @@ Low-gain charge gain moved with the corner
 vcm carried the input signal
    The input pair's common sources swing with the signal and reach vcm through about 23 pF of gate capacitance, while vcm is a 10 MOhm, 34 pF filter node. The input resistance rose from 74 ohm at 10 Hz to 97 ohm at 100 kHz at tt. 67 pF of cmim on vcm inside pha_hgcore brings 100 kHz to 84 ohm.
 
+Input resistance at the crossings
+   The first core's tail followed a threshold-over-rhigh reference and its gm/Id fell with heat, so R_in rose to 121 ohm with ff transistors, wcs passives, 85 C and 3.6 V. Every bias of the CSA now comes from a constant-gm cell on rppd in pha_bias, and R_in is 52.8 to 80.1 ohm over the corners and 62.9 to 74.6 ohm at the crossings.
+
+Noise of the constant-gm reference
+   Unfiltered, the new reference and the core's bias mirrors set about half of the output noise through the tail, fold and output branch: 5.78 fC at tt and 7.75 fC at fast_hot. Filtering every bias line gave 3.94 fC, but a filter on the PMOS line raised R_in to 86.4 ohm at slow_cold. The ib_hg gate line and the NMOS line are filtered (500 kOhm each), which gives 4.49 fC at tt and 5.78 fC at fast_hot.
+
+Negative output resistance from the class-AB sense
+   With the fold sense idling at 2.5 uA, outh fed back through the output cascode onto the fold and the input impedance read 348 ohm with inverted phase at fast_hot. A replica at a quarter of the cascode's density sets the idle near 0.2 uA.
+
+Clamp loop oscillation
+   C_in and the amplifier output make the clamp-on loop two integrators. A 2 pF derivative capacitor across 90 kOhm of driver degeneration went into relaxation oscillation after the edge. A 0.6 pF capacitor across 14 kOhm and 46 ohm of rppd in series with C_in give a clamp-on step that settles with 9 to 12 % overshoot.
+
+Clamp leakage at 85 C
+   The driver's output device leaked through the 8 to 1 shunt mirror, 29 nA at 9 MIP at fast_hot. A 0.1 uA pull-up holds the shunt gate at vdd until the driver pulls more, and the leakage is 0.63 nA.
+
+Clamp edge dip
+   Five designs of the clamp driver gave a 1000 MIP edge dip of 29, 16.5, 9.3 (rejected, R_in went negative at fast_hot), 11.9 and 14.4 mV at tt, against 10 mV. The dip is set before the clamp conducts: outh needs 1.8 pC on Cf_H to reach the onset, and the 5 ns pad edge is faster than the loop's R_in x C_in of about 23 ns, so the charge lands on C_in first. The clamp then overshoots to about 800 uA. The row stays open (signoff/pending).
+
+Saturation margin of the NMOS input
+   The NMOS input pair had 14 mV of saturation margin at slow_cold. Longer cascode-bias diodes give at least 74 mV for every signal-path device at slow_cold and at ff, 85 C, 3.0 V.
+
+MIM area of the core
+   337 pF of cmim C_in, 67 pF at vcm and the bias filter took 291,472 um2, and the kit's DRC deck flagged its recommended 174,800 um2 of MIM per chip (MIM.gR). C_in, the vcm capacitor and the bias filter are now thick-oxide gate capacitors in strong inversion (4.3 fF/um2), and the figures of the core moved by under 1 %.
+
+Low-gain ratio over the corners
+   Rf_H was widened to 2.5 um units for matching while Rf_L kept 1 um units, so the two Rf x Cf moved apart over the corners and LG readings at 100 MIP moved from +1.4 % (fast_hot) to -1.4 % (slow_cold) against the typical ratio. Rf_L is now sixteen of the Rf_H units in series, and the spread at 100 MIP is -0.9 to 0 %.
+
 Amplifiers
 ----------
+
+Wide gain-stage units cost phase margin
+   12/18 um units for the 29/10 ratio (0.10 % sigma, against 0.34 % for 4/6 um) gave a gain-stage margin of 40.7 degrees at tt, because of about 0.7 pF of string capacitance. Capacitors of 0.5 pF across R2 and 1.45 pF across R1, in the ratio of the resistors, restore 76 to 89 degrees.
+
+vcm took milliseconds to start
+   The 10 MOhm filter left vcm at 0.80 V 1 ms after power-up. A PMOS switch now joins vcm to its level until a timer (3 nA into 6.3 pF) has run past a 1 ms supply ramp. With its well at vdd the switch was too weak, an inverter-driven gate broke the operating point of every bench, and a 40 us timer opened during the slow ramp; the switch now has its well on the level and is driven straight from the timer node.
+
+Loop gain with vgl floating
+   Without the low-gain amplifier in the stability deck, vgh had no dc path once the loop was broken, and the high-gain loop gain read -3e5 at dc. Every stability deck now holds vgl with pha_csa_lg.
 
 pha_buf stuck at vdd
    The feedback went to the mirror's output side, which is positive feedback through the PMOS second stage. The feedback now goes to the diode side of the mirror.
@@ -75,6 +111,24 @@ pha_hold pedestal depended on the gate edge
 pha_lsup skew
    y and yb came from opposite sides of the latch, so one edge was set by the weak latch PMOS: 4 to 5 ns of skew and 7.2 ns worst delay. Both outputs now come from one side through a small inverter, with a matching load on the other, and the latch PMOS is 2 um long instead of 4 um. Skew is under 0.1 ns and the worst delay 5.2 ns.
 
+Layout
+------
+
+Generated devices not named
+   After a generator drew in a new cell, getcell and identify failed because the box stayed in the generated cell. Each device is drawn between cellname create, pushstack and popstack, and the box is set again before getcell.
+
+cmim clamped to 30 um
+   cap_cmim_check limits w and l to its default of 30 um. The script passes wmax and lmax of 75.
+
+Latch-up spacing
+   50 um PMOS fingers left diffusion over 20 um from the well tie (LU.a). PMOS fingers are at most 30 um, and the input pair uses 25 um fingers.
+
+Metal2 notches and open gates
+   A 0.4 um via pad between the generator's gate-bar vias left 0.1 um notches (M2.b), and on two-finger devices the gate riser fell beyond the last finger. The gate bar now runs past the ring and the gate rises there.
+
+Metal3 on narrow rhigh heads
+   A head jog of half a pitch (0.49 um) on 0.5 um rhigh hit the next head (M3.b). A lone unit jogs 0.8 um, and arrays with a pitch under 1.4 um are refused by the script.
+
 Benches
 -------
 
@@ -95,3 +149,6 @@ Time-step failures in mismatch samples
 
 Ideal switches in the benches
    ngspice switch elements stopped the chain transient with 'timestep too small' when they closed on a capacitor. The ADC load now uses smooth voltage-controlled conductances.
+
+Operating point of the extracted core
+   With the extracted core, the stability bench's operating point failed gmin and source stepping at tt and fell back to a transient one with vcm at 0.98 V, which the operating-point check stopped. A nodeset of 1.4 V on vcm in the stability fixture gives a converged operating point.

@@ -185,13 +185,4 @@ XPR e e pe vdd sg13_hv_pmos w=10u l=0.5u ad=3p as=3p pd=20.6u ps=20.6u
 XRS vdd cls vss rppd w=4u l=4u b=0 ; 280 ohm, 84 mv at 300 ua
 XMCL vgh e cls vdd sg13_hv_pmos w=80u l=0.5u ng=8 ad=24p as=24p pd=164u ps=164u
 
-* wire loads
-Cw_pad pad vss 100f ; array to the pad ring
-Cw_vgh vgh vss 100f ; array, input devices and clamp
-Cw_sp sp vss 50f
-Cw_sn sn vss 50f
-Cw_fold fold vss 50f
-Cw_outh outh vss 50f ; feedback and clamp driver
-Cw_e e vss 20f
-
 .ends pha_hgcore
