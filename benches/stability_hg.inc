@@ -13,8 +13,9 @@ xrref rref 0 0 rhigh w=1u l=38.5u b=0
 * bias and references
 * Where gmin and source stepping fail, ngspice falls back to a transient
 * operating point that leaves the 1 ms vcm filter short of its level; the
-* nodeset starts vcm at its level, and the operating-point check still judges it.
-.nodeset v(vcm)=1.4
+* nodeset starts vcm at its level and the fast-start timer as it ends, and the
+* operating-point check still judges the result.
+.nodeset v(vcm)=1.4 v(xvref.tm)=3.0 v(xvref.t1)=3.0 v(xvref.t2)=3.0
 xbias vdd 0 ib_hg ib_lg ib_gain ib_thh ib_thl ib_vref ib_cmp pha_bias
 xvref vdd 0 ib_vref vcm o_vcmg r_vcmg pha_vref
 vp_vcmg o_vcmg r_vcmg dc 0 ac 0
