@@ -36,7 +36,9 @@ xlshold vdd vdd_dig 0 low_lv hold holdb pha_lsup
 xlsstrobe vdd vdd_dig 0 low_lv strobe strobeb pha_lsup
 
 .options method=gear reltol=1e-4
-.options rshunt=1e13
+* 1 Tohm from every node; at 10 Tohm the ramp at slow_cold stopped with
+* 'timestep too small' on the threshold reference's compensation node
+.options rshunt=1e12
 
 .control
 set num_threads=1

@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. A second reading of the plan added S1 to S3, and simulation of the first cut added C1 to C3. Each case is kept here with its severity, the fix or the reason for none, and the test or run that covers it. Figures are on the schematic from ``signoff run signoff/pha.toml`` (the sign-off run of this revision) unless another run is named.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. A second reading of the plan added S1 to S3, and simulation of the first cut added C1 to C3. A review of the first cut and of the revised plan added R11 to R32. Each case is kept here with its severity, the fix or the reason for none, and the test or run that covers it.
+
+Figures in R1 to C3 are on the schematic from the sign-off run of the first cut (commit c04a12f), and some were superseded by the redesign that R11 to R32 record. Figures in R11 to R32 are on the schematic from ``signoff run signoff/pha.toml`` of this revision, and on the extracted core from ``signoff run signoff/pha_hgcore.toml``, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +43,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A 4 MHz clock and an asynchronous charge move the hold by up to 250 ns.
      - serious
      - 32 MHz clock, hold at count 86, trig through two flip-flops, and the chain bench puts its eight charges at eight phases of clk (steps of 3/8 of a period).
-     - chain bench at every corner and sample (rows accuracy and range_select). pha_lsup at ss, -40 C, vdd 3.6 V and vdd_dig 1.08 V: 4.8 ns delay, run once outside CI on the cell alone.
+     - chain bench at every corner and sample (rows accuracy and range_select). The pha_lsup case at ss, -40 C, vdd 3.6 V and vdd_dig 1.08 V has no committed bench, so its figure is not quoted.
    * - R7
      - 1200 clock periods with 1 ns edges would cost 70 to 150 s before solves, against 150 s with eight runs at once.
      - serious
@@ -55,13 +57,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R9
      - An ADC kick settled to 0.1 % lets the ADC read 2.3 mV off, more than the 1 mV droop limit.
      - minor
-     - pha_buf settles the kick to 0.02 % in 266 to 312 ns (unit bench of pha_buf, run once outside CI).
+     - pha_buf settles the kick within the 1 us window. Its settling figure came from a unit bench that is not committed, so it is not quoted.
      - droop bench at 85 C at every corner (3.0 V at slow_cold, 3.6 V at fast_hot), reading aout at the end of two windows 20 us apart: at most 0.017 mV.
    * - R10
      - VCM from a vdd divider is 1.27 V at 3.0 V.
      - minor
      - VCM from the bias current through rhigh and a diode, filtered by 10 MOhm and 34 pF.
-     - VCM 1.402, 1.420 and 1.416 V at the three corners, under 1 mV from 3.0 to 3.6 V, sigma 6.2 mV over 8 samples at tt (unit bench of pha_vref, run once outside CI). The DC sweep of pha_th at slow_cold over 8 samples was not run.
+     - Every bench prints vcm before it measures (1.401, 1.420 and 1.416 V at the three corners) and stops outside 1.30 to 1.50 V. The supply dependence and the mismatch of vcm came from a unit bench that is not committed, and the DC sweep of pha_th at slow_cold over 8 samples was not run.
    * - S1
      - No recovery time between acquisitions: a 1 MIP pulse a few us after a 900 MIP one reads 0.4 to 0.8 MIP wrong with valid asserted.
      - serious
