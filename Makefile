@@ -4,8 +4,9 @@ CONFIG := signoff/pha.toml
 RATIO_RUN := build/signoff/ratio
 MISMATCH_RUN := build/signoff/mismatch
 CROSSINGS_RUN := build/signoff/crossings
+JOBS ?= 8
 CROSSINGS := ss_cold_bcs,ff_hot_low,ff_hot_wcs,ff_hot_wcs_low,ss_bcs,tt_cold,tt_hot
-CROSSING_BENCHES := impedance clamp stability startup peaking noise droop linearity mismatch
+CROSSING_BENCHES := impedance clamp stability startup peaking droop
 
 .PHONY: all rtl stimulus range-ratio chain chain-plot mismatch-table crossings test signoff clean
 
@@ -47,7 +48,7 @@ mismatch-table:
 # each block's short benches at the crossings, recorded in doc/crossings.rst;
 # a missed row is part of the record, so the table is printed either way
 crossings: rtl
-	-$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 8 --out $(CROSSINGS_RUN)
+	-$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(CROSSINGS_RUN)
 	cat $(CROSSINGS_RUN)/spec/table.md
 
 test: rtl

@@ -1,7 +1,9 @@
 .control
 set num_threads=1
 save v(adc) v(valid) v(range) v(xdut.xana.vgh) v(aout) v(xdut.xana.vcm) v(xdut.xana.xbias.vr) i(vrref)
-tran 1n $&t_stop 0 100n
+* steps of at most 20 ns: with 100 ns, mismatch samples stopped with 'timestep
+* too small' 40 ns after the strobe fell
+tran 1n $&t_stop 0 20n
 rusage time totiter traniter tranpoints accept rejected > usage.txt
 set op_path = "xdut.xana."
 .include oppoint_tran.inc

@@ -152,3 +152,9 @@ Ideal switches in the benches
 
 Operating point of the extracted core
    With the extracted core, the stability bench's operating point failed gmin and source stepping at tt and fell back to a transient one with vcm at 0.98 V, which the operating-point check stopped. A nodeset of 1.4 V on vcm in the stability fixture gives a converged operating point.
+
+Time-step failures after the redesign
+   With the new core, three chain mismatch samples stopped with 'timestep too small' 40 to 300 ns after the strobe, and the start-up ramp at slow_cold stopped on the threshold reference's compensation node. A looser abstol passed one sample and not another. rshunt of 1 Tohm passed the start-up case, and in the chain fixture 100 Gohm passed the first three samples but not a fourth. The chain bench now also limits its time step to 20 ns, which passed that sample too.
+
+Extracted core too slow for the system benches
+   Magic's netlist of the drawn core lists every finger as a device (1383 in all). With it in every bench, a range_ratio run had not finished after 9.5 minutes against about one minute on the schematic. The system configuration keeps the schematic, and the rows on the extracted core (pm_hg, peaking) run in the core's own configuration.

@@ -2,7 +2,7 @@
 
 pha is a dual-range pulse-height front end for IHP SG13G2 at 3.3 V. It takes the anode charge of a photomultiplier on one pad, from 0.1 to 1000 MIP (0.064 to 640 pC at 0.64 pC per MIP), and hands a mixed-signal microcontroller one held voltage per event together with the range it was taken in. The charge lands on an external 680 pF capacitor and is split by a matched array of 43 kOhm rhigh units into two virtual grounds: 100/101 into the high-gain (HG) charge amplifier and 1/101 into the low-gain (LG) one. Above the HG full scale of 10 MIP an overload clamp, driven from the HG amplifier's output, carries the overflow into the HG virtual ground, so the split holds for every pulse. Both channels shape to a peak near 2.85 us and are held by a sequencer clocked by the microcontroller. A latched comparator picks the range from the held HG voltage.
 
-The design uses only sg13_hv MOS, rhigh, rppd (the shaping pole) and cap_cmim. Every block is a hand-written SPICE subcircuit in `spice/`, the sequencer is synthesisable SystemVerilog in `rtl/`, and every figure below comes from ngspice on transistors, with the sequencer RTL co-simulated in Icarus through d_cosim where the whole circuit runs.
+The design uses only sg13_hv MOS, rhigh, rppd and cap_cmim. Every block is a hand-written SPICE subcircuit in `spice/`, the sequencer is synthesisable SystemVerilog in `rtl/`, and the high-gain core is drawn by one Magic script in `layout/`. Every figure below comes from ngspice on transistors, with the sequencer RTL co-simulated in Icarus through d_cosim where the whole circuit runs.
 
 ## Block diagram
 
@@ -14,11 +14,11 @@ The design uses only sg13_hv MOS, rhigh, rppd (the shaping pole) and cap_cmim. E
 
 | cell | contents |
 |---|---|
-| pha_bias | threshold-referenced self-biased current source on rhigh, with start-up; seven 10 uA outputs |
-| pha_vref | VCM = 1.40 V from the bias current, filtered by 10 MOhm and 34 pF; pha_buf copy as VCMG |
-| pha_hgcore | split array (20 units and two dummies), complementary current-reuse folded-cascode CSA, Cf_H = 6.2 pF, Rf_H = 226 kOhm, overload clamp and its driver |
-| pha_csa_lg | PMOS-input folded-cascode CSA, Cf_L = 1.55 pF, Rf_L = 904 kOhm, pha_buf output stage |
-| pha_gain | two-stage Miller non-inverting stage, gain 3.9, R1 returned to VCMG |
+| pha_bias | constant-gm reference on rppd, with start-up, for the HG core (ib_hg, 10 uA); threshold-referenced reference on rhigh, with start-up, for the six other 10 uA outputs |
+| pha_vref | VCM = 1.40 V from the bias current, filtered by 10 MOhm and 34 pF, with a timed switch across the filter for start-up; pha_buf copy as VCMG |
+| pha_hgcore | split array (20 units of 3.5 um and two dummies), complementary current-reuse folded-cascode CSA with a class-AB source on outh, 342 pF of gate-capacitor C_in behind 46 ohm of rppd, Cf_H = 6.2 pF, Rf_H = 4 x 54 kOhm, rectifying clamp driver and PMOS shunt; drawn (layout/pha_hgcore.tcl) |
+| pha_csa_lg | PMOS-input folded-cascode CSA, Cf_L = 1.55 pF, Rf_L = 16 of the Rf_H units, pha_buf output stage |
+| pha_gain | two-stage Miller non-inverting stage, gain 3.9 from 12/18 um rhigh units, R1 returned to VCMG |
 | pha_buf | two-stage Miller unity buffer, NMOS input |
 | pha_hold, pha_th | 68 kOhm rppd pole, transmission gate with dummies, 10.1 pF cmim; pha_th adds pha_buf |
 | pha_cmp | preamplifier, StrongARM latch and NOR latch |
@@ -27,34 +27,44 @@ The design uses only sg13_hv MOS, rhigh, rppd (the shaping pole) and cap_cmim. E
 | pha_seq | sequencer (rtl/pha_seq.sv) |
 | pha_analog, pha_top | parents: every analog block, and the whole IP with the sequencer |
 
-## Results at typical
+Each feedback amplifier brings its feedback return out on a pin of its own (fb, or fbl for the LG output buffer), which the parent ties to the output. The stability bench breaks each loop there.
 
-Figures are on the schematic at tt (tt, 3.3 V, 27 C) from the CI run of this revision (`signoff run signoff/pha.toml`), bench named; the other two corners are given where the row holds at every corner. Mismatch rows are the worst of 8 samples. The limit column gives the specification's limit, or the architecture's budget for a row of the project's own.
+## Results
+
+Figures are from the CI run of this revision (`bash .ci/run`, which runs `signoff run signoff/pha.toml` and `signoff run signoff/pha_hgcore.toml`), at tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Every figure is on the schematic except the two rows of the drawn core, which are on its extracted netlist. Mismatch rows are the worst of 8 samples. The limit column gives the specification's limit, or the architecture's budget for a row of the project's own.
 
 | figure | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
-| whole-circuit error, five pulses (function_typ) | at most 1 of allowed | 0.46 | 0.35 | 0.44 | signoff run, chain |
-| readings of 0.1, 1, 5, 50, 900 MIP | | 0.1004, 1.000, 5.009, 50.36, 912.4 MIP | 0.1005, 1.004, 5.017, 50.00, 909.4 | 0.0999, 1.003, 4.992, 50.62, 912.0 | signoff run, chain |
-| pulses in the wrong range, 8 samples | 0 | 0 | 0 | 0 | signoff run, chain |
-| worst error with mismatch, 8 samples (accuracy) | at most 1 | 1.14 (sample 4) | 0.97 | 1.21 (sample 4) | signoff run, chain, unmet |
-| HG INL, 0.1 to 10 MIP | at most 1 % FS | 0.050 | 0.023 | 0.238 | signoff run, linearity |
-| LG INL, 10 to 1000 MIP | at most 1.5 % FS | 0.307 | 0.332 | 0.338 | signoff run, linearity |
-| LG gain at 30 MIP against 12 MIP | | -0.22 % | +0.35 % | -0.77 % | signoff run, linearity |
-| HG noise, .noise estimate referred to the peak | at most 6.4 fC (stretch 4.0) | 3.74 | 3.26 | 4.23 | signoff run, noise |
-| peaking time at the HG hold capacitor | 1.8 to 4.2 us | 2.89 | 4.12 | 1.97 | signoff run, peaking |
-| hold droop over 20 us at 85 C with the ADC load | at most 1 mV | 0.010 | 0.006 | 0.017 | signoff run, droop |
-| supply current over one acquisition | at most 1.5 mA | 1.449 | | | signoff run, supply |
-| input resistance at vgh, 10 Hz to 100 kHz | below 86 ohm | 83.7 | 89.7 | 75.3 | signoff run, impedance, unmet |
-| vgh deviation at 1000 MIP, peak / 3 us later | within 10 mV | 216 / 0.12 | 196 / 0.09 | 244 / 0.16 | signoff run, clamp, peak unmet |
-| mean vgh excursion over 3 us, 50 MIP | under 1 mV | 0.19 | 0.17 | 0.22 | signoff run, chain |
-| mean vgh excursion over 3 us, 900 MIP | under 10 mV | 10.2 | 14.3 | 8.1 | signoff run, chain, unmet |
-| typical range ratio (HG over LG gain) | | 97.45 | | | make range-ratio |
+| whole-circuit error, five pulses, nominal (function_typ) | at most 1 of allowed | 0.24 | 0.31 | 0.46 | pha.toml, chain |
+| worst error with mismatch, 8 samples (accuracy) | at most 1 | 0.26 | 0.42 | 0.54 | pha.toml, chain; one slow_cold sample stopped, see below |
+| pulses in the wrong range, 8 samples (range_select) | 0 | 0 | 0 | 0 | pha.toml, chain |
+| HG INL, 0.1 to 10 MIP | at most 1 % FS | 0.049 | 0.102 | 0.028 | pha.toml, linearity |
+| LG INL, 10 to 1000 MIP | at most 1.5 % FS | 0.015 | 0.019 | 0.027 | pha.toml, linearity |
+| worst LG reading against the typical ratio (lg_ratio_error) | at most 1.8 % | 2.20 | 1.98 | 1.08 | pha.toml, linearity, unmet |
+| range ratio against the typical constant (range_ratio_corners) | at most 0.5 % | 0.00 | 0.59 | 0.93 | pha.toml, range_ratio, unmet |
+| range ratio mismatch, sigma over mean (range_ratio_sigma) | at most 0.35 % | 0.146 | | | pha.toml, mismatch |
+| HG noise, .noise estimate referred to the held value | at most 6.4 fC (stretch 4.0) | 4.49 | 4.30 | 5.78 | pha.toml, noise; stretch missed |
+| peaking time at the HG hold capacitor, extracted core | 1.8 to 4.2 us | 2.84 | 4.04 | 1.94 | pha_hgcore.toml, peaking |
+| peaking time, schematic | 1.8 to 4.2 us | 2.84 | 4.03 | 1.94 | pha.toml, peaking |
+| hold droop over 20 us at 85 C with the ADC load | at most 1 mV | 0.010 | 0.006 | 0.017 | pha.toml, droop |
+| supply current over one 1 MIP acquisition | at most 1.5 mA | 1.390 | | | pha.toml, supply |
+| quiescent current of every block (supply_budget) | at most 1440 uA | 1385 | | | pha.toml, supply_blocks |
+| phase margin, HG loop, clamp off, extracted core | at least 60 deg | 113.9 | 113.3 | 114.0 | pha_hgcore.toml, stability |
+| phase margin, HG / LG / gain / worst buffer loop | at least 60 deg | 111.8 / 90.7 / 82.5 / 75.3 | 111.2 / 90.3 / 89.4 / 86.8 | 112.1 / 90.7 / 76.2 / 67.3 | pha.toml, stability |
+| phase margin, HG loop with 300 uA in the clamp | at least 45 deg | no figure | no figure | no figure | pha.toml, stability, unmet |
+| start-up, slowest reference within 5 % | at most 100 us | 27.6 | 40.1 | 24.3 | pha.toml, startup |
+| input resistance at vgh, 10 Hz to 100 kHz | below 86 ohm | 68.4 | 79.6 | 52.8 | pha.toml, impedance |
+| vgh peak on a 1000 MIP edge | within 10 mV | 11.7 | 8.9 | 17.0 | pha.toml, clamp, unmet |
+| vgh 3 us after a 1000 MIP charge | within 10 mV | 0.025 | 0.004 | 0.067 | pha.toml, clamp |
+| clamp current at the 9 MIP peak | under 1 nA | 0.003 | 0.000002 | 0.63 | pha.toml, clamp |
+| mean vgh excursion over 3 us, 50 / 900 MIP | under 0.23 / 3 mV | 0.075 / 0.062 | 0.053 / 0.039 | 0.108 / 0.117 | pha.toml, chain |
+| typical range ratio (HG over LG gain) | | 96.45 | | | make range-ratio |
 
-The range ratio is a design constant measured at tt from a clamped 100 MIP pulse in manual low gain against the 1 MIP high-gain gain, and committed in benches/range_ratio.json. Every reading is scaled by its own corner's 1 MIP gain and by that constant.
+The range ratio is a design constant measured at tt from a clamped 100 MIP pulse in manual low gain against the 1 MIP high-gain gain, both at one clk phase, and committed in benches/range_ratio.json. A tt row compares it with a fresh run, so a stale constant fails CI. Every reading is scaled by its own corner's 1 MIP gain and by that constant. The rows that are unmet stand in signoff/pending with their analysis.
 
 ![chain bench at tt](doc/chain_tt.png)
 
-The waveforms of the chain bench at tt (`make chain-plot`): the pad falls with each charge and recovers with its 2.9 us time constant, vgh holds within 1 mV at 50 MIP but dips by 0.18 V for about 100 ns on the 900 MIP edge, outh clamps near +0.35 V above 10 MIP while the gain stage saturates, the held outputs stay flat from the hold to the release, and the ADC capacitor charges from 0 V to the held value once valid rises.
+The waveforms of the chain bench at tt on the schematic come from `make chain-plot` on the first cut and were not made again for this revision.
 
 ## Running it
 
@@ -63,11 +73,19 @@ Two commands, from the project's root:
     make chain      # the whole circuit at typical, with its five readings
     make test       # the tests of the measurement code
 
-`make chain` runs the chain bench at tt: pha_top with the sequencer RTL, two baselines, a 1 MIP calibration and pulses of 0.1, 1, 5, 50 and 900 MIP, and prints each reading in MIP (`read_p5_mip` and so on), `error_ratio` and `range_errors`. CI runs `bash .ci/run`, which installs pytest, runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
+`make chain` runs the chain bench at tt without mismatch: pha_top with the sequencer RTL, two baselines, a 1 MIP calibration and pulses of 0.1, 1, 5, 50 and 900 MIP. It prints each reading in MIP (`read_p5_mip` and so on), `error_ratio` and `range_errors`, and exits 0 when its rows hold. CI runs `bash .ci/run`, which installs pytest, runs `make test` and `make layout`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
-`signoff` is a required tool: it supplies the kit's corner headers and mismatch, runs every bench at the corners of signoff/pha.limits.toml and judges each figure. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. While items stay in signoff/pending the verdict is `SIGNOFF OPEN`.
+`signoff` is a required tool: it supplies the kit's corner headers and mismatch, runs every bench at the corners of the locked limits and judges each figure, and for the drawn core runs DRC, LVS and extraction. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. While items stay in signoff/pending the verdict is `SIGNOFF OPEN`.
 
-Other targets: `make rtl` compiles the sequencer for d_cosim, `make stimulus` regenerates the acquisition stimulus (benches/*_stim.inc and *_schedule.json, written by benches/stimulus.py), and `make range-ratio` measures the typical range ratio into benches/range_ratio.json.
+| target | what it does |
+|---|---|
+| `make layout` | draws pha_hgcore in Magic and adds the resistor layers in KLayout, build/layout/pha_hgcore.gds |
+| `make layout-plot` | doc/pha_hgcore_layout.png from the drawn layout |
+| `make range-ratio` | measures the typical range ratio into benches/range_ratio.json |
+| `make mismatch-table` | mismatch breakdown of both channels' gains, 8 samples (CORNER=tt) |
+| `make crossings` | the short benches at the crossings of benches/crossings.toml, recorded in doc/crossings.rst |
+| `make stimulus` | regenerates benches/*_stim.inc and *_schedule.json (benches/stimulus.py) |
+| `make rtl` | compiles the sequencer for d_cosim |
 
 ## Pins
 
@@ -86,12 +104,12 @@ Other targets: `make rtl` compiles the sequencer for d_cosim, `make stimulus` re
 
 ## Sequence
 
-trig passes two synchronising flip-flops, and the count includes them. The microcontroller starts its ADC conversion on the rise of valid.
+trig passes two synchronising flip-flops, and the count includes them. trig is also sampled on the falling clk edge: when that edge saw it first, the hold is taken half a period early, so the hold instant spreads over half a clk period against an asynchronous charge. The microcontroller starts its ADC conversion on the rise of valid.
 
 | clk count after trig | action |
 |---|---|
 | 0 | trig seen, both track-and-holds track |
-| 86 | hold (2.69 us) |
+| 86 | hold (2.69 us), or half a period earlier |
 | 94 | strobe the comparator |
 | 95 | latch range (auto, or man_range in manual mode) and drive sel |
 | 127 | assert valid, 1 us after sel so that aout has settled into the ADC load |
@@ -102,16 +120,20 @@ trig passes two synchronising flip-flops, and the count includes them. The micro
 | bench | what it runs | figures |
 |---|---|---|
 | chain | pha_top with the sequencer, eight acquisitions in one transient, each charge at another clk phase | error_ratio, range_errors, read_*_mip, vgh_mean_50_mv, vgh_mean_900_mv |
-| range_ratio | baselines, 1 MIP in manual HG and 100 MIP in manual LG | range_ratio |
-| linearity | pha_analog, 19 charges from 0 to 1000 MIP, held outputs | inl_hg_pct_fs, inl_lg_pct_fs, lg_gain_12/30_mv_per_mip |
-| noise | .noise at the HG hold capacitor in track mode, referred to the peak of a 1 MIP pulse | enc_fc, with each device's share |
-| peaking | 5 MIP into the HG channel, hold capacitor in track mode | tp_us |
+| range_ratio | baselines, 1 MIP in manual HG and 100 MIP in manual LG, both at one clk phase | range_ratio, range_ratio_change_pct against the committed constant |
+| linearity | pha_analog, 19 charges from 0 to 1000 MIP, held outputs | inl_hg_pct_fs, inl_lg_pct_fs, lg_error_*_pct, lg_ratio_error_pct |
+| noise | .noise at the HG hold capacitor in track mode, referred to the held value of a 1 MIP pulse at the hold instant | enc_fc, enc_peak_fc, with each device's share |
+| peaking | 5 MIP into the HG channel, hold capacitor in track mode; peaking_core runs it with the extracted core | tp_us |
 | droop | 9 MIP (HG) and 900 MIP (LG) held 20 us at 85 C, aout read by the ADC load at both ends | droop_mv |
-| supply | pha_top over one 1 MIP acquisition | idd_ma |
-| impedance | AC at vgh with the bias, reference, LG amplifier and gain stage | zin_*_ohm |
-| clamp | 900 and 1000 MIP into the HG core | vgh_peak_mv, vgh_settled_mv, vgh_mean_mv, outh_max_v, iclamp_max_ua |
+| supply | pha_top over a 1 MIP and a 1000 MIP acquisition | idd_ma over the 1 MIP acquisition, idle_ma, charge_1000_pc |
+| supply_blocks | operating point of every block on its own supply meter | idd_*_ua, idd_total_ua |
+| stability | loop gain of every feedback loop by Tian's method at its break pin, with its real load; the HG loop again with 300 uA drawn from vgh | pm_*_deg, ugf_*_mhz |
+| startup | supply ramps of 1 us and 1 ms from 0 V with no operating point, every bias output metered into its block | time_us |
+| impedance | AC at vgh with the bias, reference, LG amplifier and gain stage, less the current in R_H | zin_*_ohm |
+| clamp | 9, 50, 900 and 1000 MIP into the HG core | vgh_peak_mv_1000, vgh_settled_mv_1000, vgh_mean_mv, iclamp_9mip_na |
+| mismatch | gain of each block of both channels at the hold instant | hg_*, lg_*, ratio |
 
-Charge is fed as a current pulse of 5 ns rise into the 680 pF, the logic pins through 50 Ohm with 1 ns edges, vth through 5 kOhm. The ADC load is 10 pF reset to 0 V while valid is low and charged through 1 kOhm when it rises. Every bench uses `.options rshunt=1e13` because the comparator's latch tail floats while strobe is low and leaves the operating point singular.
+Charge is fed as a current pulse of 5 ns rise into the 680 pF, the logic pins through 50 Ohm with 1 ns edges, vth through 5 kOhm. The ADC load is 10 pF reset to 0 V while valid is low and charged through 1 kOhm when it rises. Every bench checks vcm (1.30 to 1.50 V) and the master bias (6 to 16 uA) before it measures and stops otherwise (benches/oppoint.inc). The benches carry `.options rshunt` (100 Gohm to 10 Tohm) because the comparator's latch tail floats while strobe is low and leaves the operating point singular.
 
 ## Run time of the chain bench
 
@@ -124,6 +146,16 @@ R7 of the review asks for one chain run within 150 s on one thread while eight r
 
 One of the nine (sample 2, 158 s) is over the 150 s aim. The whole sign-off run in CI took 9.5 minutes on 8 cores, of which the spec check took 567 s.
 
+## Layout
+
+pha_hgcore is drawn by layout/pha_hgcore.tcl from the kit's Magic device generators, and `make layout` writes build/layout/pha_hgcore.gds after a short KLayout step (layout/resistor_layers.py) adds the EXTBlock and nSD layers that Magic leaves off rhigh and rppd. The cell is 1368.6 x 287.7 um. A row of transistors sits under one routing channel and the passives above it. The input pairs are interdigitated in common centroid (ABBA) with a dummy unit at each end, the split array is 20 interleaved rhigh units between two dummies in one ring, Cf_H and Rf_H sit side by side in their own ring, and the clamp with its driver sits next to the output. C_in and the vcm capacitor are thick-oxide gate-capacitor arrays above the input pair, because the plan's cmim arrays took 291,000 um2 against the kit's recommended 174,800 um2 of MIM per chip.
+
+signoff/pha_hgcore.toml signs the drawn core off on its own: DRC, LVS, the HG loop's phase margin (pm_hg) and the peaking time (peaking_extracted) on the extracted netlist, and a planted layout fault (tests/faults/layout_split_jumper.patch) that LVS must catch. The system configuration signoff/pha.toml simulates the core's schematic, without wire loads, because the extracted core has 1383 finger devices: a range_ratio run with it had not finished after 9.5 minutes, against about one minute on the schematic, and the chain bench's 27 runs could not finish within CI's time. The rows that the specification sets on the extracted core run in signoff/pha_hgcore.toml, and the other rows hold the schematic.
+
+![drawn pha_hgcore](doc/pha_hgcore_layout.png)
+
+The picture is of the drawn layout (`make layout-plot`).
+
 ## Status
 
-This is a first cut on the schematic at all three corners. The rows not met and the parts not built yet are listed in signoff/pending with their reasons; the review of the plan and of the first cut is in doc/design_review.rst, and the design failures met on the way are in doc/failures.rst.
+The rows not met and the parts not built yet are listed in signoff/pending with their reasons; the review of the plan and of the design is in doc/design_review.rst, the design failures met on the way are in doc/failures.rst, and the crossings of corners run outside sign-off are in doc/crossings.rst.
