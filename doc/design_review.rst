@@ -123,7 +123,7 @@ Figures in R1 to C3 are on the schematic from the sign-off run of the first cut 
      - HG 1 MIP gain sigma near 0.5 %: Rf_H one 1 um unit, the gain stage's 29/10 ratio, the R_H array.
      - serious
      - Rf_H from four 2.5 um units, split array units 3.5 um wide, gain-stage units 12/18 um with capacitors across the string in the resistor ratio.
-     - mismatch bench and ``make mismatch-table`` (table below); accuracy row with 8 samples at every corner.
+     - mismatch bench and ``make mismatch-table`` (table below): core 0.114 %, gain stage 0.052 %, range ratio 0.146 %; accuracy row with 8 samples at every corner.
    * - R17
      - LG pulses read up to 2.3 % high at fast_hot at nominal.
      - serious
@@ -237,3 +237,39 @@ Each term is measured on the schematic by the run named beside it. The specifica
      - 3 % or 0.1 MIP
      - worst 0.54 of allowed (fast_hot sample 6)
      - chain bench, row accuracy
+
+Mismatch breakdown
+------------------
+
+Spread of each block's gain over 8 mismatch samples at tt, on the schematic, from ``make mismatch-table`` (the mismatch bench, read by benches/mismatch_table.py). Every block's term is under the 0.15 % that R16 asks for.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - figure
+     - sigma over mean
+   * - pha_hgcore, HG charge gain at 1 MIP (split, Cf_H, Rf_H)
+     - hg_core_v_per_mip
+     - 0.114 %
+   * - pha_gain
+     - hg_gain_ratio
+     - 0.052 %
+   * - pha_th, high gain
+     - hg_th_ratio
+     - 0.032 %
+   * - high-gain channel at 1 MIP
+     - hg_total_v_per_mip
+     - 0.095 %
+   * - split and pha_csa_lg at 100 MIP
+     - lg_csa_v_per_mip
+     - 0.079 %
+   * - pha_th, low gain
+     - lg_th_ratio
+     - 0.050 %
+   * - low-gain channel at 100 MIP
+     - lg_total_v_per_mip
+     - 0.062 %
+   * - range ratio
+     - ratio
+     - 0.146 %
