@@ -36,12 +36,12 @@ Figures are from the CI run of this revision (`bash .ci/run`, which runs `signof
 | figure | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
 | whole-circuit error, five pulses, nominal (function_typ) | at most 1 of allowed | 0.24 | 0.31 | 0.46 | pha.toml, chain |
-| worst error with mismatch, 8 samples (accuracy) | at most 1 | 0.26 | 0.42 | 0.54 | pha.toml, chain; one slow_cold sample stopped, see below |
+| worst error with mismatch, 8 samples (accuracy) | at most 1 | 0.27 | 0.38 | 0.54 | pha.toml, chain; slow_cold sample 3 stops at the strobe edge and gives no reading (signoff/pending) |
 | pulses in the wrong range, 8 samples (range_select) | 0 | 0 | 0 | 0 | pha.toml, chain |
 | HG INL, 0.1 to 10 MIP | at most 1 % FS | 0.049 | 0.102 | 0.028 | pha.toml, linearity |
 | LG INL, 10 to 1000 MIP | at most 1.5 % FS | 0.015 | 0.019 | 0.027 | pha.toml, linearity |
-| worst LG reading against the typical ratio (lg_ratio_error) | at most 1.8 % | 2.20 | 1.98 | 1.08 | pha.toml, linearity, unmet |
-| range ratio against the typical constant (range_ratio_corners) | at most 0.5 % | 0.00 | 0.59 | 0.93 | pha.toml, range_ratio, unmet |
+| worst LG reading against the typical ratio (lg_ratio_error) | at most 1.8 % | 2.19 | 1.97 | 1.08 | pha.toml, linearity, unmet |
+| range ratio against the typical constant (range_ratio_corners) | at most 0.5 % | 0.00 | 0.60 | 0.93 | pha.toml, range_ratio, unmet |
 | range ratio mismatch, sigma over mean (range_ratio_sigma) | at most 0.35 % | 0.146 | | | pha.toml, mismatch |
 | HG noise, .noise estimate referred to the held value | at most 6.4 fC (stretch 4.0) | 4.49 | 4.30 | 5.78 | pha.toml, noise; stretch missed |
 | peaking time at the HG hold capacitor, extracted core | 1.8 to 4.2 us | 2.84 | 4.04 | 1.94 | pha_hgcore.toml, peaking |
@@ -137,14 +137,7 @@ Charge is fed as a current pulse of 5 ns rise into the 680 pF, the logic pins th
 
 ## Run time of the chain bench
 
-R7 of the review asks for one chain run within 150 s on one thread while eight run at once. Nine chain runs at slow_cold (nominal and 8 mismatch samples) were run with `signoff sim signoff/pha.toml chain --corner slow_cold -j 8` on 8 cores, and each wrote ngspice's own counts (`rusage`) to usage.txt in its run folder:
-
-| run | accepted time points | transient iterations | analysis time |
-|---|---|---|---|
-| nominal | 35,529 | 98,704 | 118.6 s |
-| samples 1 to 8 | 35,492 to 35,529 | 98,143 to 98,555 | 136.0 to 158.1 s |
-
-One of the nine (sample 2, 158 s) is over the 150 s aim. The whole sign-off run in CI took 9.5 minutes on 8 cores, of which the spec check took 567 s.
+R7 of the review asks for one chain run within 150 s on one thread while eight run at once. In the CI run of this revision each chain run wrote ngspice's own counts (`rusage`) to usage.txt in its run folder. The 26 runs that finished took 173 to 300 s of analysis time with about 40,100 accepted time points each, so the bench is over the 150 s aim since the redesign of the core and the 20 ns step limit. The whole CI run, sign-off of both configurations included, took about 22 minutes on 8 cores.
 
 ## Layout
 
