@@ -137,7 +137,7 @@ Charge is fed as a current pulse of 5 ns rise into the 680 pF, the logic pins th
 
 ## Run time of the chain bench
 
-R7 of the review asks for one chain run within 150 s on one thread while eight run at once. In the CI run of this revision each chain run wrote ngspice's own counts (`rusage`) to usage.txt in its run folder. The 26 runs that finished took 173 to 300 s of analysis time with about 40,100 accepted time points each, so the bench is over the 150 s aim since the redesign of the core and the 20 ns step limit. The whole CI run, sign-off of both configurations included, took about 22 minutes on 8 cores.
+R7 of the review asks for one chain run within 150 s on one thread while eight run at once. In the CI run of this revision each chain run wrote ngspice's own counts (`rusage`) to usage.txt in its run folder. The 26 runs that finished took 173 to 300 s of analysis time with about 40,100 accepted time points each, so the bench is over the 150 s aim since the redesign of the core and the 20 ns step limit. The whole CI run on a clean clone, sign-off of both configurations included, took 20.7 minutes on 8 cores.
 
 ## Layout
 
