@@ -158,3 +158,6 @@ Time-step failures after the redesign
 
 Extracted core too slow for the system benches
    Magic's netlist of the drawn core lists every finger as a device (1383 in all). With it in every bench, a range_ratio run had not finished after 9.5 minutes against about one minute on the schematic. The system configuration keeps the schematic, and the rows on the extracted core (pm_hg, peaking) run in the core's own configuration.
+
+Floating node in the comparator's set-reset latch
+   The last of those stops (slow_cold, mismatch sample 3, 71.006 us) came at the strobe's fall with a step of exactly an eighth of the minimum step, so Newton's method did not converge even there. Saving every node showed the series pmos node of the nor latch 0.34 V above vdd with both devices off, where the gates of rst and qb had kicked it, and rst about to fall. A 1 Gohm resistor on that node alone passed the run, while rshunt, abstol, gear order, trap, minbreak and itl4 of 100 had only moved or kept the stop. The latch is now ratioed (keepers of 1/2 um, set and reset pull-downs of 2/0.45 um), so every node is driven, and the run reads with an error_ratio of 0.42.

@@ -37,13 +37,14 @@ XI2 set outn vss vss sg13_hv_nmos w=1u l=0.45u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XI3 rst outp vdd vdd sg13_hv_pmos w=2u l=0.4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XI4 rst outp vss vss sg13_hv_nmos w=1u l=0.45u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
-* nor set-reset latch keeps the decision after strobe falls
-XS1 s1 rst vdd vdd sg13_hv_pmos w=4u l=0.4u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; series pmos doubled
-XS2 q qb s1 vdd sg13_hv_pmos w=4u l=0.4u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+* ratioed set-reset latch keeps the decision after strobe falls
+* A nor latch left its series pmos node floating with both devices off, kicked
+* 0.34 v above vdd, and at slow_cold the solver could not follow it down when
+* rst fell. Here every node is driven, and set or rst overpowers the keeper.
+XK1 q qb vdd vdd sg13_hv_pmos w=1u l=2u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; keeper, about a twentieth of the drive of xs3
+XK2 q qb vss vss sg13_hv_nmos w=1u l=2u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XK3 qb q vdd vdd sg13_hv_pmos w=1u l=2u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XK4 qb q vss vss sg13_hv_nmos w=1u l=2u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XS3 q rst vss vss sg13_hv_nmos w=2u l=0.45u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XS4 q qb vss vss sg13_hv_nmos w=2u l=0.45u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XS5 s2 set vdd vdd sg13_hv_pmos w=4u l=0.4u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XS6 qb q s2 vdd sg13_hv_pmos w=4u l=0.4u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 XS7 qb set vss vss sg13_hv_nmos w=2u l=0.45u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XS8 qb q vss vss sg13_hv_nmos w=2u l=0.45u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 .ends pha_cmp
