@@ -44,7 +44,7 @@ xdut vdd vdd_dig 0 pad aout vth clk rst_n trig manual man_range range valid pha_
 * operating point singular at -40 C; 100 Gohm from every node fixes it (14 pA
 * at 1.4 V, 28 uV on a 10 pF hold capacitor in 20 us). 10 and 1 Tohm left
 * mismatch samples stopping with 'timestep too small' 40 to 300 ns after the
-* strobe; 100 Gohm passes those, but slow_cold sample 3 still stops there.
+* strobe, which 100 Gohm passes.
 .options rshunt=1e11
 * ngspice drops trtol to 1 when XSPICE devices are present, which triples
 * the time points of this bench without changing its readings; 5 rather
