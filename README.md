@@ -21,7 +21,7 @@ The design uses only sg13_hv MOS, rhigh, rppd and cap_cmim. Every block is a han
 | pha_gain | two-stage Miller non-inverting stage, gain 3.9 from 12/18 um rhigh units, R1 returned to VCMG |
 | pha_buf | two-stage Miller unity buffer, NMOS input |
 | pha_hold, pha_th | 68 kOhm rppd pole, transmission gate with dummies, 10.1 pF cmim; pha_th adds pha_buf |
-| pha_cmp | preamplifier, StrongARM latch and NOR latch |
+| pha_cmp | preamplifier, StrongARM latch and ratioed set-reset latch |
 | pha_mux | two transmission gates onto aout |
 | pha_lsup, pha_lsdn | level shifters between 1.2 V logic and 3.3 V |
 | pha_seq | sequencer (rtl/pha_seq.sv) |
