@@ -75,6 +75,18 @@ MIM area of the core
 Low-gain ratio over the corners
    Rf_H was widened to 2.5 um units for matching while Rf_L kept 1 um units, so the two Rf x Cf moved apart over the corners and LG readings at 100 MIP moved from +1.4 % (fast_hot) to -1.4 % (slow_cold) against the typical ratio. Rf_L is now sixteen of the Rf_H units in series, and the spread at 100 MIP is -0.9 to 0 %.
 
+Substrate capacitance of the sixteen-unit Rf_L
+   Sixteen 2.5 um units put about 0.44 pF of substrate capacitance along Rf_L, 0.3 of Cf_L, and it acted as a frequency-dependent negative capacitance across Cf_L. It cost 1.75 % of the range ratio at tt and moved it by -0.66 % at slow_cold and +1.40 % at fast_hot. Rf_L is now four 0.7 um units of 220 kOhm, with about 0.03 of Cf_L, which still follow 4 Rf_H within 0.05 % over the corners.
+
+Low-gain amplifier referred to vcm
+   A large charge swings the HG pair's sources and moves vcm by 46 to 62 uV for several microseconds, which the LG amplifier read about 6.5 times over, so 12 MIP read 2.1 to 2.4 % high against 100 MIP. The LG amplifier now takes its reference through its own 10 MOhm and 8.6 pF filter. A first 2.1 MOhm filter pushed its noise current into vcm and raised the HG noise from 4.49 to 4.65 fC.
+
+Unequal channel delay
+   The LG pulse reached its hold capacitor about 60 ns after the HG one (R_L's substrate capacitance and the LG buffer), so the hold sat off the peak differently in each channel and moved the range ratio by +0.8 % at slow_cold and -0.6 % at fast_hot. A 28 kOhm rhigh and 1 pF lag at the gain stage's input delays the HG channel by about 30 ns and grows with rhigh as the R_L term does. A first 7.5 kOhm and 4 pF lag loaded outh and slowed the HG core by 22 ns.
+
+Range ratio over the corners, attempts
+   Each attempt with its range ratio change at slow_cold and fast_hot (range_ratio bench, nominal devices): a vcm filter alone, +0.70 and +0.93 %; Rf_L of four 1 um units without a lag, +1.13 and -0.17 %; with a 7.5 kOhm and 4 pF lag, -0.28 and +0.96 %; the LG input pair doubled to 60 uA with a 24 kOhm lag, +0.12 and +0.59 %; 1 um Rf_L with a 24 kOhm and 1 pF lag, +0.29 and +0.41 %; the present design (0.7 um Rf_L, 28 kOhm and 1 pF, the 10 MOhm reference filter), 0.32 and 0.03 %.
+
 Amplifiers
 ----------
 

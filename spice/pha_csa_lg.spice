@@ -12,7 +12,7 @@ XMB6 vbnc vbnc vss vss sg13_hv_nmos w=1u l=4u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; 
 * pmos input pair, 15u each
 XMPT sp vbp vdd vdd sg13_hv_pmos w=60u l=1u ng=3 ad=18p as=18p pd=121.8u ps=121.8u ; 30u tail
 XM1 folda vgl sp sp sg13_hv_pmos w=200u l=1u ng=8 ad=60p as=60p pd=404.8u ps=404.8u ; weak inversion
-XM2 foldb vcm sp sp sg13_hv_pmos w=200u l=1u ng=8 ad=60p as=60p pd=404.8u ps=404.8u ; matches xm1
+XM2 foldb vref sp sp sg13_hv_pmos w=200u l=1u ng=8 ad=60p as=60p pd=404.8u ps=404.8u ; matches xm1
 
 * folded cascode, 10u per branch
 XMNA folda ib vss vss sg13_hv_nmos w=20u l=2u ng=2 ad=6p as=6p pd=41.2u ps=41.2u ; 25u sink
@@ -24,28 +24,29 @@ XMPB tb mg vdd vdd sg13_hv_pmos w=40u l=1u ng=2 ad=12p as=12p pd=81.2u ps=81.2u
 XMQA core vbpc ta vdd sg13_hv_pmos w=40u l=0.5u ng=2 ad=12p as=12p pd=81.2u ps=81.2u
 XMQB mg vbpc tb vdd sg13_hv_pmos w=40u l=0.5u ng=2 ad=12p as=12p pd=81.2u ps=81.2u
 
+* reference filter
+* A large charge swings the high-gain pair's sources, which moves vcm by up to
+* 60 uV for several us; the lg amplifier read that 6.5 times over and read
+* 12 MIP 2 % high. The 86 us filter holds its reference over the pulse. The
+* resistor's noise current flows into vcm too, so it is as large as the one in
+* pha_vref; 2.1 megohm added 7 % to the high-gain noise power.
+XRV vcm vref vss rhigh w=0.5u l=3380u b=0 ; 10 megohm
+XCV vss vref vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u ; 8.6p gate unit
+
 * input capacitance, keeps the feedback factor low
 XCI vgl vss cap_cmim w=75u l=75u ; 8.4p
 
-* feedback, one cap unit and sixteen rf units
+* feedback, one cap unit and four rf units
+* Rf_L is four narrow units rather than sixteen Rf_H units. The substrate
+* capacitance along a wide string is 0.3 of cf_l and gave the charge gain a
+* corner term of 1.4 %; narrow units leave about 0.03 and still follow rf_h
+* over the corners within 0.05 %.
 * returned from fb, which the parent ties to core
 XCF fb vgl cap_cmim w=32.1u l=32.1u ; 1.55p, cf_l
-XRF0 fb f1 vss rhigh w=2.5u l=97.8u b=0 ; rf_h units, sixteen in series make rf_l = 4 rf_h, so both rf x cf follow the corners alike
-XRF1 f1 f2 vss rhigh w=2.5u l=97.8u b=0
-XRF2 f2 f3 vss rhigh w=2.5u l=97.8u b=0
-XRF3 f3 f4 vss rhigh w=2.5u l=97.8u b=0
-XRF4 f4 f5 vss rhigh w=2.5u l=97.8u b=0
-XRF5 f5 f6 vss rhigh w=2.5u l=97.8u b=0
-XRF6 f6 f7 vss rhigh w=2.5u l=97.8u b=0
-XRF7 f7 f8 vss rhigh w=2.5u l=97.8u b=0
-XRF8 f8 f9 vss rhigh w=2.5u l=97.8u b=0
-XRF9 f9 f10 vss rhigh w=2.5u l=97.8u b=0
-XRF10 f10 f11 vss rhigh w=2.5u l=97.8u b=0
-XRF11 f11 f12 vss rhigh w=2.5u l=97.8u b=0
-XRF12 f12 f13 vss rhigh w=2.5u l=97.8u b=0
-XRF13 f13 f14 vss rhigh w=2.5u l=97.8u b=0
-XRF14 f14 f15 vss rhigh w=2.5u l=97.8u b=0
-XRF15 f15 vgl vss rhigh w=2.5u l=97.8u b=0
+XRF0 fb f1 vss rhigh w=0.7u l=100.3u b=0 ; 220k, four make rf_l = 4 rf_h
+XRF1 f1 f2 vss rhigh w=0.7u l=100.3u b=0
+XRF2 f2 f3 vss rhigh w=0.7u l=100.3u b=0
+XRF3 f3 vgl vss rhigh w=0.7u l=100.3u b=0
 
 * output buffer, outside the loop, because the hold pole resistor loads outl
 * with 68 kohm in the signal band and cut the open-loop gain to 40 db, which

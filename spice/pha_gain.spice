@@ -4,9 +4,18 @@
 XMB ib ib vss vss sg13_hv_nmos w=20u l=2u ng=2 ad=6p as=6p pd=41.2u ps=41.2u ; low vov, same as the buffer
 XMT tail ib vss vss sg13_hv_nmos w=40u l=2u ng=4 ad=12p as=12p pd=82.4u ps=82.4u ; 20 ua tail
 
+* input lag
+* The lg pulse reaches its hold capacitor about 60 ns after this one (the
+* substrate capacitance along r_l and the lg buffer). The hold sits before the
+* peak at slow_cold and after it at fast_hot, so that delay moved the range
+* ratio by +0.8 % and -0.6 %. This lag, about 30 ns at tt, grows with rhigh
+* as the r_l term does.
+XRL in inl vss rhigh w=1u l=18.84u b=0 ; 28k
+XCL inl vss cap_cmim w=25.8u l=25.8u ; 1p
+
 * input pair
 XM1 d1 tap tail vss sg13_hv_nmos w=40u l=1u ng=4 ad=12p as=12p pd=82.4u ps=82.4u ; gm for a 10 mhz loop with 0.6 pf
-XM2 d2 in tail vss sg13_hv_nmos w=40u l=1u ng=4 ad=12p as=12p pd=82.4u ps=82.4u
+XM2 d2 inl tail vss sg13_hv_nmos w=40u l=1u ng=4 ad=12p as=12p pd=82.4u ps=82.4u
 XM3 d1 d1 vdd vdd sg13_hv_pmos w=20u l=1u ng=2 ad=6p as=6p pd=41.2u ps=41.2u ; density matched to xm6
 XM4 d2 d1 vdd vdd sg13_hv_pmos w=20u l=1u ng=2 ad=6p as=6p pd=41.2u ps=41.2u
 
