@@ -8,6 +8,6 @@ cw_outg outg 0 40f
 cpad pad 0 680p
 cw_outh outh 0 50f
 vhg vdd vdd_hg 0
-xhg vdd_hg 0 pad vgh vgl vcm outh outh ib pha_hgcore
+xhg vdd_hg 0 pad vgh vgl vcm outh outh ib outh pha_hgcore
 
 .options method=gear reltol=1e-4

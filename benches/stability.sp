@@ -46,7 +46,7 @@ cadcl adc_l 0 10p
 .control
 set num_threads=1
 save v(vcm) v(xbias.vr) i(vrref)
-save v(o_hg) v(r_hg) vp_hg#branch v(o_lg) v(r_lg) vp_lg#branch
+save v(o_hg) v(r_hg) vp_hg#branch v(o_lg) v(r_lg) vp_lg#branch v(o_cl) v(r_cl) vp_cl#branch
 save v(o_gain) v(r_gain) vp_gain#branch v(o_vcmg) v(r_vcmg) vp_vcmg#branch
 save v(o_thh) v(r_thh) vp_thh#branch v(o_thl) v(r_thl) vp_thl#branch
 save v(o_lgbuf) v(r_lgbuf) vp_lgbuf#branch
@@ -119,8 +119,14 @@ op
 * returns to vgh, so the rest of the drawn current is the clamp's
 let iclamp_ua = 1e6*(300u - i(vp_hg))
 echo "iclamp_ua = $&iclamp_ua"
+* The clamp loop is broken at the driver's return fbc, with the fb loop closed.
+* At the fb break the driver, vgh and Rf_H close a second loop that meets no break:
+* with the amplifier's output a current source, 1 mV more on fb makes the clamp
+* lift vgh by some hundred mV, which pushes current back through Rf_H into fb. That
+* loop is regenerative only while the amplifier is dead, but it gives the return
+* ratio at the fb break a right-half-plane pole (about -3000 at dc).
 if iclamp_ua > 270
-  set loop = hg
+  set loop = cl
 .include loopgain.inc
   if pm_ok = 1
     echo "pm_hg_clamp_deg = $&pm"

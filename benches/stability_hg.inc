@@ -15,7 +15,7 @@ xrref rref 0 0 rhigh w=1u l=38.5u b=0
 * operating point that leaves the 1 ms vcm filter short of its level; the
 * nodeset starts vcm at its level and the fast-start timer as it ends, and the
 * operating-point check still judges the result.
-.nodeset v(vcm)=1.4 v(xvref.tm)=3.0 v(xvref.t1)=3.0 v(xvref.t2)=3.0
+.nodeset v(vcm)=1.4 v(xvref.tn)=0 v(xvref.u1)=0 v(xvref.u2)=0
 xbias vdd 0 ib_hg ib_lg ib_gain ib_thh ib_thl ib_vref ib_cmp pha_bias
 xvref vdd 0 ib_vref vcm o_vcmg r_vcmg pha_vref
 vp_vcmg o_vcmg r_vcmg dc 0 ac 0
@@ -23,9 +23,14 @@ ip_vcmg 0 o_vcmg dc 0 ac 0
 
 * detector and core
 cpad pad 0 680p
-xhg vdd 0 pad vgh vgl vcm o_hg r_hg ib_hg pha_hgcore
+xhg vdd 0 pad vgh vgl vcm o_hg r_hg ib_hg r_cl pha_hgcore
 vp_hg o_hg r_hg dc 0 ac 0
 ip_hg 0 o_hg dc 0 ac 0
+
+* the clamp driver's return, broken apart from fb
+vo_cl r_hg o_cl dc 0
+vp_cl o_cl r_cl dc 0 ac 0
+ip_cl 0 o_cl dc 0 ac 0
 cw_outh o_hg 0 50f
 
 * low-gain amplifier and its output buffer

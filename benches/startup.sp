@@ -22,7 +22,7 @@ vm_cmp b_cmp ib_cmp 0
 * the blocks, as in the analog part, with both channels in track
 xvref vdd 0 ib_vref vcm vcmg vcmg pha_vref
 cpad pad 0 680p
-xhg vdd 0 pad vgh vgl vcm outh outh ib_hg pha_hgcore
+xhg vdd 0 pad vgh vgl vcm outh outh ib_hg outh pha_hgcore
 xgain vdd 0 outh vcmg outg outg ib_gain pha_gain
 xthh vdd 0 outg hold holdb heldh heldh ib_thh pha_th
 xlg vdd 0 vgl vcm corel corel outl outl ib_lg pha_csa_lg
@@ -45,8 +45,20 @@ set num_threads=1
 save i(vm_hg) i(vm_lg) i(vm_gain) i(vm_thh) i(vm_thl) i(vm_vref) i(vm_cmp) v(vcm) v(xbias.vr) i(vrref)
 
 * final state, from the operating point at the full supply
+* A failed operating point leaves vcm_op at zero, so the check below stops
+* the run rather than judging the ramps against a missing final state.
 op
 set final = $curplot
+let vcm_op = 0
+let ib_op = 0
+let vcm_op = v(vcm)
+let ib_op = -v(xbias.vr)*i(vrref)
+let op_found = (vcm_op gt 0.5)*(ib_op gt 1u)
+if op_found = 0
+  echo "no operating point at the full supply: no figures"
+  quit 1
+end
+.include oppoint.inc
 let worst_bias = 0
 let worst_vcm = 0
 let failed = 0
@@ -56,9 +68,23 @@ foreach ramp 1u 1m
   alterparam vstart = 0
   reset
   let tstop = $ramp + 400u
-  tran 20n $&tstop 0 5u uic
+  * Longer step limits stopped runs with 'timestep too small' while the
+  * low-gain output slewed as vcm came up: a 0.2 us limit 14 us after the 1 us
+  * ramp at tt and -40 C, a 5 us limit during the 1 ms ramp at tt and
+  * slow_cold. ngspice names the threshold reference's compensation node,
+  * which sits settled then.
+  let tmax = 50n + 950n*($ramp gt 10u)
+  tran 20n $&tstop 0 $&tmax uic
   let tr = $ramp
   let n = length(time) - 1
+
+  * a transient that stopped early has no end state to judge
+  let tend = $ramp + 400u
+  if time[n] < 0.999*tend
+    let t_stop_us = 1e6*time[n]
+    echo "ramp $ramp: the transient stopped at $&t_stop_us us: no figures"
+    quit 1
+  end
 
   * state at the end of the run
   let ib_op = -v(xbias.vr)[n]*i(vrref)[n]

@@ -15,7 +15,7 @@ vs_cmp vdd d_cmp 0
 xbias d_bias 0 ib_hg ib_lg ib_gain ib_thh ib_thl ib_vref ib_cmp pha_bias
 xvref d_vref 0 ib_vref vcm vcmg vcmg pha_vref
 cpad pad 0 680p
-xhg d_hg 0 pad vgh vgl vcm outh outh ib_hg pha_hgcore
+xhg d_hg 0 pad vgh vgl vcm outh outh ib_hg outh pha_hgcore
 xgain d_gain 0 outh vcmg outg outg ib_gain pha_gain
 xthh d_thh 0 outg hold holdb heldh heldh ib_thh pha_th
 xlg d_lg 0 vgl vcm corel corel outl outl ib_lg pha_csa_lg

@@ -19,7 +19,19 @@ pha_vref moved with vdd
    An extra PMOS mirror that fed the level moved VCM by 15 mV from 3.0 to 3.6 V. The bias current now carries the level itself, and the change is under 1 mV.
 
 pha_vref mismatch
-   A 0.95/1.5 um diode gave a VCM sigma of 8.9 mV. A 3.2/6 um diode gives 6.2 mV.
+   A 0.95/1.5 um diode gave a VCM sigma of 8.9 mV. A 3.2/6 um diode gives 6.2 mV. In the PTAT version a 0.5 um divider gave 6.5 mV, and 2 um units give 3.7 mV over 16 seeds at tt.
+
+vcm left its window at the crossings
+   pha_vref set vcm from the threshold-referenced bias current through rhigh and a diode. With ss transistors and bcs rhigh both terms rose, and with ff and wcs both fell, so vcm spanned 1.213 to 1.620 V at the crossings (startup bench, crossings.toml). pha_vref now has its own weak-inversion PTAT core on rppd, copied into an rppd resistor and a diode with an rhigh divider. The divider takes a third of the output current, so the diode current hardly moves with the resistor corner, and vcm spans 1.352 to 1.443 V at the sign-off corners and crossings. Attempts, with vcm at the worst crossings: a moderate-inversion core on rhigh with the divider on the diode gave 1.335 to 1.521 V, because both the core's difference and the diode followed 1/R; a core at 0.02 uA per square left the start-up leg on at tt and -40 C; the core and rb on rppd with the rhigh divider gave 1.335 to 1.437 V but moved 14 mV from 3.0 to 3.6 V at ff and 85 C until a stacked copy device held the core's drains equal; a 6 uA output took 55 us to settle, and 10 uA takes 26 us.
+
+Noise of the new vcm core
+   The PTAT core raised noise_hg to 4.579 fC at tt. A 2 MOhm and 26 pF pole ahead of the main filter and larger mirror devices bring it to 4.501 fC.
+
+Fast-start switch and the operating point
+   A PMOS fast-start switch with its well on the level made the operating point fail at fast_hot and at slow_cold. The switch is now an NMOS whose gate is coupled to vdd and pulled down by about 1 nA, so it opens 3 to 4 ms after power-up.
+
+Start-up failure at tt and -40 C
+   The 1 us ramp run stopped with 'timestep too small' at 12.7 us while the LG output slewed as vcm came up, and the bench judged the stopped run's last point, where vcm was 1.096 V. The bench now stops with exit 1 when a transient ends early or the full-supply operating point fails, and limits the step to 50 ns on the 1 us ramp and 1 us on the 1 ms ramp.
 
 Charge amplifiers
 -----------------
@@ -57,6 +69,15 @@ Noise of the constant-gm reference
 Negative output resistance from the class-AB sense
    With the fold sense idling at 2.5 uA, outh fed back through the output cascode onto the fold and the input impedance read 348 ohm with inverted phase at fast_hot. A replica at a quarter of the cascode's density sets the idle near 0.2 uA.
 
+Positive loop through the class-AB sense
+   With that replica held still, outh still reached the fold through the drain conductance of xmnc, and xmf with its mirrors returned it to outh. Broken at the gate of xmbo, the local loop was regenerative with a gain of 1.36 at tt and 1.64 at fast_hot at rest, and up to 2.3 in class A, so the output resistance was -21 MOhm. The replica xmrf now runs near the density of xmnc with its drain on outh, so the replica node moves with outh as the fold does, and the loop is degenerative (0.28 to 0.89) at rest and with the clamp on. Attempts, each rejected: a 13 times smaller idle (loop 0.2, but the vgh peak rose to 18.8 mV), a 5/1 um NMOS from vdd to the fold (R_in 81 ohm), xmnc of 400/2 um (loop 1.2), the class-AB mirrors at 1 um (2.5 at 100 uA), and replicas of 32/1, 2/1 and 4/1 um on outh (replica in triode at fast_hot, R_in up to 190 ohm, or a regenerative loop at fast_hot). One state is still regenerative at fast_hot (gain 1.4 to 2.9): outh held within 30 mV of the fold while sourcing 200 to 400 uA into a dc sink. Through a 1000 MIP edge outh stays at least 0.119 V above the fold, so the core does not reach it.
+
+Cascode bias diodes in strong inversion
+   The diodes that set the NMOS cascode gates ran at 0.58 to 0.87 V of overdrive and rose with heat, which left xmnc with 82 mV across it against 163 mV of saturation voltage at fast_hot. Moderate-inversion diodes above rhigh drops of 46 and 27 kOhm hold the fold 0.45 V and d3 0.20 V above sn at every corner.
+
+Clamped loop unreadable at the feedback break
+   With 300 uA drawn from vgh, Tian's return ratio at the outh and fb break read about -3000 at dc, with or without the class-AB fix. fb feeds the clamp driver, so fb, the shunt, vgh and Rf_H close a second loop that the break does not cut, and with the amplifier's output broken it is regenerative. The closed loop is stable, but its margin cannot be read there. The driver now reads its own pin, fbc, which the parent ties to outh like fb, and the stability bench breaks the clamp loop there with the fb loop closed.
+
 Clamp loop oscillation
    C_in and the amplifier output make the clamp-on loop two integrators. A 2 pF derivative capacitor across 90 kOhm of driver degeneration went into relaxation oscillation after the edge. A 0.6 pF capacitor across 14 kOhm and 46 ohm of rppd in series with C_in give a clamp-on step that settles with 9 to 12 % overshoot.
 
@@ -82,7 +103,7 @@ Low-gain amplifier referred to vcm
    A large charge swings the HG pair's sources and moves vcm by 46 to 62 uV for several microseconds, which the LG amplifier read about 6.5 times over, so 12 MIP read 2.1 to 2.4 % high against 100 MIP. The LG amplifier now takes its reference through its own 10 MOhm and 8.6 pF filter. A first 2.1 MOhm filter pushed its noise current into vcm and raised the HG noise from 4.49 to 4.65 fC.
 
 Unequal channel delay
-   The LG pulse reached its hold capacitor about 60 ns after the HG one (R_L's substrate capacitance and the LG buffer), so the hold sat off the peak differently in each channel and moved the range ratio by +0.8 % at slow_cold and -0.6 % at fast_hot. A 28 kOhm rhigh and 1 pF lag at the gain stage's input delays the HG channel by about 30 ns and grows with rhigh as the R_L term does. A first 7.5 kOhm and 4 pF lag loaded outh and slowed the HG core by 22 ns.
+   The LG pulse reached its hold capacitor about 60 ns after the HG one (R_L's substrate capacitance and the LG buffer), so the hold sat off the peak differently in each channel and moved the range ratio by +0.8 % at slow_cold and -0.6 % at fast_hot. An rhigh and cmim lag at the gain stage's input delays the HG channel by about 30 ns and grows with rhigh as the R_L term does. A first 7.5 kOhm and 4 pF lag loaded outh and slowed the HG core by 22 ns, and 28 kOhm with 1 pF still took the input resistance at 100 kHz to 86.7 ohm at slow_cold once the class-AB fix had raised it, because above the core's open-loop pole R_in is (1 + C_L/Cf_H)/gm. The lag is now 112 kOhm and 0.25 pF, with the same time constant, and 100 kHz reads 79.2 ohm there.
 
 Range ratio over the corners, attempts
    Each attempt with its range ratio change at slow_cold and fast_hot (range_ratio bench, nominal devices): a vcm filter alone, +0.70 and +0.93 %; Rf_L of four 1 um units without a lag, +1.13 and -0.17 %; with a 7.5 kOhm and 4 pF lag, -0.28 and +0.96 %; the LG input pair doubled to 60 uA with a 24 kOhm lag, +0.12 and +0.59 %; 1 um Rf_L with a 24 kOhm and 1 pF lag, +0.29 and +0.41 %; the present design (0.7 um Rf_L, 28 kOhm and 1 pF, the 10 MOhm reference filter), 0.32 and 0.03 %.

@@ -4,8 +4,8 @@ snap internal
 
 # nets that run along the routing channel, bottom track first
 set tracks {vss vdd ib ibf vbp vbpc vbnc vbc vbcp sp sn nb d1 d3 fold top outh fb vgh vcm pad vgl
-            cin fr vgf q pb s1 s2 sm da r e pe cls}
-set ports {vdd vss pad vgh vgl vcm outh fb ib}
+            cin fr vgf q pb s1 s2 sm da r e pe cls vbr6 vbr8 fbc}
+set ports {vdd vss pad vgh vgl vcm outh fb ib fbc}
 
 # floor plan: a row of transistors under the channel, passives above it
 set row_top 0.0
@@ -487,8 +487,8 @@ group bias {
     mos mb2 sg13_hv_nmos 8 2 1 vbp ibf vss vss
     mos mb4 sg13_hv_nmos 8 2 1 vbpc ibf vss vss
     mos mb10 sg13_hv_nmos 4 2 1 vbcp ibf vss vss
-    mos mb6 sg13_hv_nmos 1.5 6 1 vbnc vbnc sn vss
-    mos mb8 sg13_hv_nmos 1 1.4 1 vbc vbc sn vss
+    mos mb6 sg13_hv_nmos 8 6 1 vbnc vbnc vbr6 vss
+    mos mb8 sg13_hv_nmos 10 1.4 1 vbc vbc vbr8 vss
     mos mb1 sg13_hv_pmos 20 1 1 vbp vbp vdd vdd
     mos mb3 sg13_hv_pmos 2 4 1 vbpc vbpc vdd vdd
     mos mb5 sg13_hv_pmos 10 1 1 vbnc vbp vdd vdd
@@ -513,7 +513,7 @@ group classab {
     mos mf sg13_hv_pmos 20 0.5 1 q vgf fold fold
     mos pf sg13_hv_pmos 80 0.5 4 vgf vgf fr fr
     mos nf sg13_hv_nmos 1 2 1 vgf ibf vss vss
-    mos mrf sg13_hv_nmos 32 1 4 vdd vbnc fr vss
+    mos mrf sg13_hv_nmos 3 1 1 outh vbnc fr vss
 }
 
 # clamp shunt, its replica and driver, next to the output
@@ -526,7 +526,7 @@ group clamp {
     mos dof sg13_hv_nmos 16.8 2 2 r ibf vss vss
     mos dna sg13_hv_nmos 14 1 1 da da vss vss
     mos dnb sg13_hv_nmos 14 1 1 r da vss vss
-    mos dp1 sg13_hv_pmos 40 1 2 da fb s1 vdd
+    mos dp1 sg13_hv_pmos 40 1 2 da fbc s1 vdd
     mos dp2 sg13_hv_pmos 40 1 2 r vcm s2 vdd
     mos dt1 sg13_hv_pmos 56 1 4 s1 vbp vdd vdd
     mos dt2 sg13_hv_pmos 56 1 4 s2 vbp vdd vdd
@@ -546,6 +546,10 @@ gatecaps cvcm sg13_hv_nmos 200 10 10 1 8 vcm vss
 # feedback array: four cap units and four rf units in series
 caps cf 32.1 32.1 2 2 fb vgh
 resistors rf rhigh 2.5 97.8 {{fb f1} {f2 f1} {f2 f3} {vgh f3}}
+
+# cascode bias resistors
+resistors rb6 rhigh 1 34 {{vbr6 sn}}
+resistors rb8 rhigh 1 20 {{vbr8 sn}}
 
 # bias line filter
 resistors rfn rhigh 0.5 169 {{ib ibf}}

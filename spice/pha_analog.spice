@@ -7,7 +7,7 @@ xbias vdd vss ib_hg ib_lg ib_gain ib_thh ib_thl ib_vref ib_cmp pha_bias
 xvref vdd vss ib_vref vcm vcmg vcmg pha_vref
 
 * high-gain channel
-xhg vdd vss pad vgh vgl vcm outh outh ib_hg pha_hgcore
+xhg vdd vss pad vgh vgl vcm outh outh ib_hg outh pha_hgcore
 xgain vdd vss outh vcmg outg outg ib_gain pha_gain
 xthh vdd vss outg hold holdb heldh heldh ib_thh pha_th
 

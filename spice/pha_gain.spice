@@ -9,9 +9,11 @@ XMT tail ib vss vss sg13_hv_nmos w=40u l=2u ng=4 ad=12p as=12p pd=82.4u ps=82.4u
 * substrate capacitance along r_l and the lg buffer). The hold sits before the
 * peak at slow_cold and after it at fast_hot, so that delay moved the range
 * ratio by +0.8 % and -0.6 %. This lag, about 30 ns at tt, grows with rhigh
-* as the r_l term does.
-XRL in inl vss rhigh w=1u l=18.84u b=0 ; 28k
-XCL inl vss cap_cmim w=25.8u l=25.8u ; 1p
+* as the r_l term does. Its capacitor loads outh above the core's open-loop
+* pole, where the input resistance is (1 + c_l/cf_h)/gm, so it is kept small:
+* 1 pF took 100 khz to 86.7 ohm at slow_cold.
+XRL in inl vss rhigh w=1u l=75.4u b=0 ; 112k
+XCL inl vss cap_cmim w=12.9u l=12.9u ; 0.25p
 
 * input pair
 XM1 d1 tap tail vss sg13_hv_nmos w=40u l=1u ng=4 ad=12p as=12p pd=82.4u ps=82.4u ; gm for a 10 mhz loop with 0.6 pf

@@ -1,4 +1,4 @@
-.subckt pha_hgcore vdd vss pad vgh vgl vcm outh fb ib
+.subckt pha_hgcore vdd vss pad vgh vgl vcm outh fb ib fbc
 
 * split array, 43k units with a dummy at each end
 * 3.5 um wide units keep the r_h to r_l split within 0.14 % (one sigma)
@@ -37,9 +37,14 @@ XCFN1 vdd ibf vdd vdd sg13_hv_pmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=4
 XMB4 vbpc ibf vss vss sg13_hv_nmos w=8u l=2u ad=2.4p as=2.4p pd=17.2u ps=17.2u
 XMB3 vbpc vbpc vdd vdd sg13_hv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; weak diode, sets the output cascode gate
 XMB5 vbnc vbp vdd vdd sg13_hv_pmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u ; 5u
-XMB6 vbnc vbnc sn vss sg13_hv_nmos w=1.5u l=6u ad=0.45p as=0.45p pd=3.6u ps=3.6u ; fold about 0.55 v above sn
+* The nmos cascode gates sit a diode in moderate inversion and an rhigh drop above sn.
+* A strongly inverted diode rose with heat and put xmnc in triode at fast_hot;
+* this pair keeps xm3, xmc3 and xmnc in saturation at every corner.
+XMB6 vbnc vbnc vbr6 vss sg13_hv_nmos w=8u l=6u ad=2.4p as=2.4p pd=17.2u ps=17.2u ; fold about 0.46 v above sn
+XRB6 vbr6 sn vss rhigh w=1u l=34u b=0 ; 46k
 XMB7 vbc vbp vdd vdd sg13_hv_pmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u ; 5u
-XMB8 vbc vbc sn vss sg13_hv_nmos w=1u l=1.4u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; d3 about 0.22 v above sn, long l tracks the input pair over the corners
+XMB8 vbc vbc vbr8 vss sg13_hv_nmos w=10u l=1.4u ad=3p as=3p pd=20.6u ps=20.6u ; d3 about 0.2 v above sn at every corner
+XRB8 vbr8 sn vss rhigh w=1u l=20u b=0 ; 27k
 XMB10 vbcp ibf vss vss sg13_hv_nmos w=4u l=2u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; 5u
 XMB9 vbcp vbcp sp sp sg13_hv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; d1 about 0.25 v below sp
 
@@ -71,13 +76,15 @@ XMPC outh vbpc top vdd sg13_hv_pmos w=120u l=0.5u ng=6 ad=36p as=36p pd=243.6u p
 * class-ab source on outh
 * When the input pulls more than the output branch can take, the fold rises and
 * xmf carries the excess through two mirrors into xmbo, which sources up to about
-* 400 ua into outh. xpf is four copies of xmf on a replica of the fold, so xmf idles
-* near 0.2u. A larger idle current lets outh feed back through xmnc onto the
-* fold, and at 85 c that drives the output resistance negative.
-XMRF vdd vbnc fr vss sg13_hv_nmos w=32u l=1u ng=4 ad=9.6p as=9.6p pd=66.4u ps=66.4u ; quarter of the density of xmnc, fr above the fold
+* 400 ua into outh. xpf is four copies of xmf on fr, a replica of the fold.
+* outh reaches the fold through the drain conductance of xmnc. With fr held, xmf and
+* the mirrors return that to outh as a positive loop of gain 1.4 to 2.3. xmrf runs
+* near the density of xmnc with its drain on outh, so fr moves with outh as the fold
+* does and xmf sees only the fold's own excursion.
+XMRF outh vbnc fr vss sg13_hv_nmos w=3u l=1u ad=0.9p as=0.9p pd=6.6u ps=6.6u ; near the density of xmnc
 XPF vgf vgf fr fr sg13_hv_pmos w=80u l=0.5u ng=4 ad=24p as=24p pd=164u ps=164u ; four units of xmf
 XNF vgf ibf vss vss sg13_hv_nmos w=1u l=2u ad=0.3p as=0.3p pd=3u ps=3u ; 1.25u
-XMF q vgf fold fold sg13_hv_pmos w=20u l=0.5u ad=6p as=6p pd=41u ps=41u ; 0.2u at rest
+XMF q vgf fold fold sg13_hv_pmos w=20u l=0.5u ad=6p as=6p pd=41u ps=41u ; 0.3u at rest
 XDQ q q vss vss sg13_hv_nmos w=10u l=0.5u ad=3p as=3p pd=20.6u ps=20.6u
 XMQ pb q vss vss sg13_hv_nmos w=10u l=0.5u ad=3p as=3p pd=20.6u ps=20.6u
 XPB pb pb vdd vdd sg13_hv_pmos w=15u l=0.5u ad=4.5p as=4.5p pd=30.6u ps=30.6u
@@ -158,9 +165,11 @@ XRF2 f2 f3 vss rhigh w=2.5u l=97.8u b=0
 XRF3 f3 vgh vss rhigh w=2.5u l=97.8u b=0
 
 * clamp driver
-* The pmos pair compares fb with vcm through 14k of degeneration, and xdnb copies
-* the fb side onto r. xdof takes 21u out of r, so r sits at ground and the shunt
-* carries no current until fb is about 0.29 v above vcm. Half rppd and half rhigh
+* The driver reads the clamp loop's own return, fbc, which the parent ties to outh
+* like fb, so that the stability bench can break the clamp loop alone.
+* The pmos pair compares fbc with vcm through 14k of degeneration, and xdnb copies
+* the fbc side onto r. xdof takes 21u out of r, so r sits at ground and the shunt
+* carries no current until fbc is about 0.29 v above vcm. Half rppd and half rhigh
 * keep the onset within 0.26 to 0.30 v over the corners.
 * xdc adds a derivative term to the clamp loop, a zero near 20 mhz.
 XDT1 s1 vbp vdd vdd sg13_hv_pmos w=56u l=1u ng=4 ad=16.8p as=16.8p pd=116.4u ps=116.4u ; 28u
@@ -168,7 +177,7 @@ XDT2 s2 vbp vdd vdd sg13_hv_pmos w=56u l=1u ng=4 ad=16.8p as=16.8p pd=116.4u ps=
 XDRA s1 sm vss rppd w=1u l=26.9u b=0 ; 7k
 XDRB sm s2 vss rhigh w=1u l=4.85u b=0 ; 7k
 XDC s1 s2 cap_cmim w=20u l=20u ; 0.6p
-XDP1 da fb s1 vdd sg13_hv_pmos w=40u l=1u ng=2 ad=12p as=12p pd=82u ps=82u ; body on vdd keeps the well off s1
+XDP1 da fbc s1 vdd sg13_hv_pmos w=40u l=1u ng=2 ad=12p as=12p pd=82u ps=82u ; body on vdd keeps the well off s1
 XDP2 r vcm s2 vdd sg13_hv_pmos w=40u l=1u ng=2 ad=12p as=12p pd=82u ps=82u
 XDNA da da vss vss sg13_hv_nmos w=14u l=1u ad=4.2p as=4.2p pd=28.6u ps=28.6u
 XDNB r da vss vss sg13_hv_nmos w=14u l=1u ad=4.2p as=4.2p pd=28.6u ps=28.6u

@@ -15,10 +15,10 @@ The design uses only sg13_hv MOS, rhigh, rppd and cap_cmim. Every block is a han
 | cell | contents |
 |---|---|
 | pha_bias | constant-gm reference on rppd, with start-up, for the HG core (ib_hg, 10 uA); threshold-referenced reference on rhigh, with start-up, for the six other 10 uA outputs |
-| pha_vref | VCM = 1.40 V from the bias current, filtered by 10 MOhm and 34 pF, with a timed switch across the filter for start-up; pha_buf copy as VCMG |
+| pha_vref | VCM = 1.40 V from its own weak-inversion PTAT core on rppd and a diode with an rhigh divider, filtered by 2 MOhm and 26 pF, then 10 MOhm and 34 pF, with an NMOS switch across the filters for the first 3 to 4 ms; pha_buf copy as VCMG |
 | pha_hgcore | split array (20 units of 3.5 um and two dummies), complementary current-reuse folded-cascode CSA with a class-AB source on outh, 342 pF of gate-capacitor C_in behind 46 ohm of rppd, Cf_H = 6.2 pF, Rf_H = 4 x 54 kOhm, rectifying clamp driver and PMOS shunt; drawn (layout/pha_hgcore.tcl) |
 | pha_csa_lg | PMOS-input folded-cascode CSA, Cf_L = 1.55 pF, Rf_L = 4 narrow 220 kOhm units, reference filtered from VCM by 10 MOhm and 8.6 pF, pha_buf output stage |
-| pha_gain | two-stage Miller non-inverting stage, gain 3.9 from 12/18 um rhigh units, R1 returned to VCMG, 28 kOhm and 1 pF lag at its input to match the LG channel's delay |
+| pha_gain | two-stage Miller non-inverting stage, gain 3.9 from 12/18 um rhigh units, R1 returned to VCMG, 112 kOhm and 0.25 pF lag at its input to match the LG channel's delay |
 | pha_buf | two-stage Miller unity buffer, NMOS input |
 | pha_hold, pha_th | 68 kOhm rppd pole, transmission gate with dummies, 10.1 pF cmim; pha_th adds pha_buf |
 | pha_cmp | preamplifier, StrongARM latch and ratioed set-reset latch |
@@ -27,7 +27,7 @@ The design uses only sg13_hv MOS, rhigh, rppd and cap_cmim. Every block is a han
 | pha_seq | sequencer (rtl/pha_seq.sv) |
 | pha_analog, pha_top | parents: every analog block, and the whole IP with the sequencer |
 
-Each feedback amplifier brings its feedback return out on a pin of its own (fb, or fbl for the LG output buffer), which the parent ties to the output. The stability bench breaks each loop there.
+Each feedback amplifier brings its feedback return out on a pin of its own (fb, or fbl for the LG output buffer), which the parent ties to the output, and the HG core's clamp driver reads one more (fbc). The stability bench breaks each loop there.
 
 ## Results
 
