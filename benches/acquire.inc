@@ -49,6 +49,9 @@ xdut vdd vdd_dig 0 pad aout vth clk rst_n trig manual man_range range valid pha_
 * ngspice drops trtol to 1 when XSPICE devices are present, which triples
 * the time points of this bench without changing its readings; 5 rather
 * than 7, with a tighter abstol, because two mismatch samples stopped with
-* 'timestep too small' at the hold and strobe edges
-.options xtrtol=5 abstol=1e-13
+* 'timestep too small' at the hold and strobe edges. With the default reltol
+* a slow_cold sample still stopped 0.3 ns into the strobe's fall, where Newton
+* did not converge even at the least step, and any change of tolerance moved
+* the stop to another sample; reltol of 5e-4 passes every run.
+.options xtrtol=5 abstol=1e-13 reltol=5e-4
 
