@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. A second reading of the plan added S1 to S3, and simulation of the first cut added C1 to C3. A review of the first cut and of the revised plan added R11 to R32. Each case is kept here with its severity, the fix or the reason for none, and the test or run that covers it.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. A second reading of the plan added S1 to S3, and simulation of the first cut added C1 to C3. A review of the first cut and of the revised plan added R11 to R32, and the work on the corners added R33 to R35. Each case is kept here with its severity, the fix or the reason for none, and the test or run that covers it.
 
-Figures in R1 to C3 are on the schematic from the sign-off run of the first cut (commit c04a12f), and some were superseded by the redesign that R11 to R32 record. Figures in R11 to R32 are on the schematic from ``signoff run signoff/pha.toml`` of this revision, and on the extracted core from ``signoff run signoff/pha_hgcore.toml``, unless another run is named.
+Figures in R1 to C3 are on the schematic from the sign-off run of the first cut (commit c04a12f), and some were superseded by the redesign that R11 to R32 record. Figures in R11 to R35 are on the schematic from ``signoff run signoff/pha.toml`` of this revision, and on the extracted core from ``signoff run signoff/pha_hgcore.toml``, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -98,12 +98,12 @@ Figures in R1 to C3 are on the schematic from the sign-off run of the first cut 
      - Input resistance 121 ohm with ff transistors, wcs passives, 85 C and 3.6 V, and 92.9 ohm at tt and 85 C, because the tail followed a threshold-over-rhigh reference. The bench also counted the R_H and pad path beside the amplifier.
      - serious
      - Every bias of the CSA from a constant-gm cell on rppd in pha_bias. The impedance bench subtracts the current in R_H, from the probed voltages and the corner's R_H, and reports the amplifier's own resistance.
-     - impedance bench, row zin_hg: 68.4, 79.6 and 52.8 ohm at tt, slow_cold and fast_hot; crossings in doc/crossings.rst.
+     - impedance bench, row zin_hg: 73.5, 82.1 and 66.1 ohm at tt, slow_cold and fast_hot; 65.6 to 85.5 ohm at the crossings (doc/crossings.rst).
    * - R12
      - A 1000 MIP edge dipped vgh by 216 mV: the output branch sourced 65 uA against 211 uA, and the clamp gate travelled 0.7 V through a lag-lead.
      - serious
-     - Class-AB source on outh (up to about 400 uA, 0.2 uA idle), a rectifying clamp driver with a derivative term, a shunt resting at vdd behind a 0.1 uA dead band, 342 pF of C_in behind 46 ohm of rppd.
-     - clamp bench, row vgh_clamp_peak: 11.7, 8.9 and 17.0 mV against 10 mV, unmet after five recorded attempts (doc/failures.rst, signoff/pending). Settled vgh is within 0.07 mV and the mean over 3 us within 0.12 mV at 900 MIP.
+     - Class-AB source on outh (up to about 400 uA, 0.3 uA idle), a rectifying clamp driver with a derivative term, a shunt resting at vdd behind a 0.1 uA dead band, 342 pF of C_in behind 46 ohm of rppd.
+     - clamp bench, row vgh_clamp_peak: 10.2, 7.7 and 16.9 mV against 10 mV, unmet after five recorded attempts (doc/failures.rst, signoff/pending). Settled vgh is within 0.08 mV and the mean over 3 us within 0.12 mV at 50 and 900 MIP.
    * - R13
      - At ff, 85 C, 3.0 V the output PMOS cascode left saturation at outh +0.36 V.
      - serious
@@ -117,23 +117,23 @@ Figures in R1 to C3 are on the schematic from the sign-off run of the first cut 
    * - R15
      - The NMOS input had 19 mV of saturation margin at slow_cold.
      - moderate
-     - Longer cascode-bias diodes (1/1.4 um and 1.5/6 um).
-     - operating-point deck of the core (not committed): at least 74 mV for every signal-path device at slow_cold and 112 mV at ff, 85 C, 3.0 V.
+     - Cascode gates set by moderate-inversion diodes above rhigh drops (46 and 27 kOhm), so the fold sits 0.45 V and d3 0.20 V above sn at every corner; the strongly inverted diodes before them left xmnc in triode at fast_hot.
+     - operating-point deck of the core (not committed): at least 64 mV of vds - vdsat for xm3, xmc3 and xmnc at tt, slow_cold and fast_hot (xm3 at fast_hot the least). The ff, 85 C, 3.0 V crossing was not read for this revision.
    * - R16
      - HG 1 MIP gain sigma near 0.5 %: Rf_H one 1 um unit, the gain stage's 29/10 ratio, the R_H array.
      - serious
      - Rf_H from four 2.5 um units, split array units 3.5 um wide, gain-stage units 12/18 um with capacitors across the string in the resistor ratio.
-     - mismatch bench and ``make mismatch-table`` (table below): core 0.114 %, gain stage 0.052 %, range ratio 0.146 %; accuracy row with 8 samples at every corner.
+     - mismatch bench and ``make mismatch-table`` (table below): core 0.106 %, gain stage 0.109 %, range ratio 0.136 %; accuracy row with 8 samples at every corner.
    * - R17
      - LG pulses read up to 2.3 % high at fast_hot at nominal.
      - serious
-     - Rf_L built from sixteen of the Rf_H units, so both Rf x Cf follow the corners alike; the linearity bench prints each LG reading's error against the typical ratio (row lg_ratio_error).
-     - linearity bench: worst LG reading 2.19 % at tt (12 MIP), 1.97 % at slow_cold and 1.08 % at fast_hot, against the project's 1.8 %. Open, see signoff/pending.
+     - Rf_L from four narrow units that follow 4 Rf_H within 0.05 % and carry a tenth of the substrate capacitance of sixteen wide ones, the LG amplifier's reference filtered apart from vcm, and a lag at the gain stage's input that matches the two channels' delay; the linearity bench prints each LG reading's error against the typical ratio (row lg_ratio_error).
+     - linearity bench, row lg_ratio_error (1.8 %): 0.50, 0.15 and 1.29 %.
    * - R18
      - The committed range ratio was stale and its two charges sat at different clk phases.
      - moderate
      - Both charges at one phase, constant regenerated by ``make range-ratio``, row range_ratio_fresh (0.05 %) at tt and range_ratio_corners (0.5 %) at every corner.
-     - range_ratio bench: 0.0 % at tt; 0.60 % at slow_cold and 0.93 % at fast_hot, open (signoff/pending).
+     - range_ratio bench: 0.0 % at tt; 0.24 % at slow_cold and 0.07 % at fast_hot. The terms were separated on a scratch deck (substrate capacitance of Rf_L and R_L, the LG buffer's lag, vcm under a large charge) and are recorded in doc/failures.rst.
    * - R19
      - At tt and -40 C the operating point failed, vcm sat at 0.38 V and the benches printed figures from that state.
      - serious for every bench
@@ -143,12 +143,12 @@ Figures in R1 to C3 are on the schematic from the sign-off run of the first cut 
      - At 900 MIP the clamp returns the detector's charge from vdd and the average reads 1.556 mA.
      - minor
      - The row stays at 1 MIP; the supply bench prints the idle current and the charge of a 1000 MIP event.
-     - supply bench at tt: 1.390 mA over the 1 MIP acquisition, idle and event charge printed beside it.
+     - supply bench at tt: 1.397 mA over the 1 MIP acquisition, idle and event charge printed beside it.
    * - R21
      - Noise was referred to the peak, not to the held value.
      - minor
      - The noise bench refers to the held value 2.71 us after the charge, as the sequencer holds, and prints the peak-referred figure beside it.
-     - noise bench, row noise_hg: 4.49, 4.30 and 5.78 fC. The stretch of 4.0 fC is missed at every corner (printed, not gating).
+     - noise bench, row noise_hg: 4.51, 4.34 and 5.81 fC. The stretch of 4.0 fC is missed at every corner (printed, not gating).
    * - R22
      - The LG INL tests passed a doubled result and a halved full scale.
      - moderate
@@ -168,7 +168,7 @@ Figures in R1 to C3 are on the schematic from the sign-off run of the first cut 
      - Measured supply 1445 uA against the plan's 1260: blocks sized for loads they do not drive.
      - serious
      - VCMG buffer and LG output buffer sized for their loads, bias line of the core within its 900 uA.
-     - supply_blocks bench at tt, row supply_budget (1440 uA): pha_hgcore 854.7, pha_csa_lg 115.8, pha_vref 49.3, pha_gain 84.5, pha_th 80.3 and 80.3, pha_bias 99.8, pha_cmp 20.7 uA, total 1385.3 uA.
+     - supply_blocks bench at tt, row supply_budget (1440 uA): pha_hgcore 858.6, pha_csa_lg 115.8, pha_vref 53.2, pha_gain 84.5, pha_th 80.3 and 80.3, pha_bias 99.8, pha_cmp 20.7 uA, total 1393.2 uA.
    * - R26
      - ``make chain`` ran nine simulations and ended in a make error.
      - minor
@@ -193,17 +193,32 @@ Figures in R1 to C3 are on the schematic from the sign-off run of the first cut 
      - With the clamp on, two integrators and one zero leave about 36 degrees.
      - serious
      - 46 ohm of rppd in series with C_in and a derivative capacitor in the driver.
-     - stability bench, row pm_hg_clamp: no figure. With 300 uA drawn from vgh the return ratio at the outh/fb break is -3200 from 1 mHz to 10 kHz, so the broken loop has a right-half-plane pole and Tian's margin cannot be read. A closed-loop 20 uA step at 300 uA (worker deck, not committed) settles in 75 ns with 9 % (tt) and 12 % (fast_hot) overshoot of outh. Open.
+     - stability bench, row pm_hg_clamp (45 degrees): 62.1, 63.7 and 54.2 degrees, with 300 uA drawn from vgh and the clamp loop broken at the driver's own return fbc. Broken at outh and fb the return ratio read about -3000 at dc, because fb, the shunt, vgh and Rf_H close a second loop there (R35).
    * - R31
      - The error budget did not close: the hold instant costs 0.67 to 0.77 % at the extreme corners.
      - serious
      - trig is also sampled on the falling clk edge, and the hold is taken half a period early when that edge saw it first, so the hold instant spreads over half a period instead of one. Budget below.
-     - chain bench, rows accuracy and range_select at every corner and 8 samples.
+     - chain bench, rows accuracy and range_select at every corner and 8 samples: worst 0.21, 0.17 and 0.33 of allowed error, no pulse in the wrong range.
    * - R32
      - Clock through the recovery count costs the chain bench 14,640 periods.
      - serious
      - Belongs with the recovery count.
      - open, with the sequencer's recovery work.
+   * - R33
+     - At the crossings ss/bcs and ff/wcs vcm left 1.30 to 1.50 V (1.213 to 1.620 V), because pha_vref's level followed the bias current and a threshold in the same direction, and every bench stopped at its operating-point check.
+     - serious
+     - pha_vref takes its level from its own weak-inversion PTAT core on rppd, an rppd resistor and a diode with an rhigh divider, rather than from pha_bias's current as the plan had it. An NMOS switch across the filters for the first 3 to 4 ms replaces the timed fast start.
+     - crossing run in doc/crossings.rst: vcm 1.352 to 1.443 V at the sign-off corners and crossings; startup bench, row startup: 26.9, 41.4 and 27.1 us. ff at -40 C and ss at 85 C, which the specification does not list, give 1.274 and 1.486 V (doc/crossings.rst).
+   * - R34
+     - One slow_cold mismatch run stopped with 'timestep too small' 0.3 ns into the strobe's fall, so accuracy and range_select had no figure there.
+     - serious for the rows it voids
+     - The comparator's nor latch, whose series node floated above vdd, became a ratioed latch with every node driven, and the acquisition fixture runs with reltol of 5e-4. Tolerance changes alone only moved the stop between samples.
+     - chain bench at every corner and 8 samples: every run reads (doc/failures.rst).
+   * - R35
+     - The class-AB sense returned outh to itself through the output cascode's drain conductance with a loop gain of 1.4 at tt and 1.6 at fast_hot, so the output resistance was negative, and the clamp loop could not be read at the outh and fb break.
+     - serious
+     - A replica near the cascode's density with its drain on outh makes the local loop degenerative (0.28 to 0.89); the clamp driver reads its own pin fbc, where the stability bench breaks the clamp loop.
+     - stability bench, rows pm_hg and pm_hg_clamp; local loop read at the gate of xmbo on a scratch deck (not committed).
 
 Error budget of the worst low-gain reading
 ------------------------------------------
@@ -219,7 +234,7 @@ Each term is measured on the schematic by the run named beside it. The specifica
      - run
    * - range ratio over the corners, nominal
      - 0.5 %
-     - 0.60 % (slow_cold), 0.93 % (fast_hot)
+     - 0.24 % (slow_cold), 0.07 % (fast_hot)
      - range_ratio bench, row range_ratio_corners
    * - mean vgh excursion, 50 and 900 MIP
      - 0.3 %
@@ -227,21 +242,21 @@ Each term is measured on the schematic by the run named beside it. The specifica
      - chain bench, rows vgh_mean_50 and vgh_mean_900
    * - mismatch of the range ratio, 3.5 sigma
      - 1.2 %
-     - sigma/mean 0.146 % at tt, 0.51 % at 3.5 sigma
+     - sigma/mean 0.136 % at tt, 0.48 % at 3.5 sigma
      - mismatch bench, row range_ratio_sigma
    * - unclamped split just above the range threshold
      - not budgeted
-     - up to 1.9 % at 12 MIP
+     - every LG reading from 12 to 1000 MIP within 1.29 % of the typical ratio, corner terms included
      - linearity bench, row lg_ratio_error
    * - whole reading, five pulses
      - 3 % or 0.1 MIP
-     - worst 0.54 of allowed (fast_hot sample 6)
+     - worst 0.33 of allowed (fast_hot sample 4)
      - chain bench, row accuracy
 
 Mismatch breakdown
 ------------------
 
-Spread of each block's gain over 8 mismatch samples at tt, on the schematic, from ``make mismatch-table`` (the mismatch bench, read by benches/mismatch_table.py). Every block's term is under the 0.15 % that R16 asks for.
+Spread of each block's gain over 8 mismatch samples at tt, on the schematic, from ``make mismatch-table`` (the mismatch bench, read by benches/mismatch_table.py). Every block's term is under the 0.15 % that R16 asks for. The gain stage's term rose from 0.052 % when its input lag was added; the lag's narrow rhigh and small cmim are the likely source, which was not separated.
 
 .. list-table::
    :header-rows: 1
@@ -251,25 +266,25 @@ Spread of each block's gain over 8 mismatch samples at tt, on the schematic, fro
      - sigma over mean
    * - pha_hgcore, HG charge gain at 1 MIP (split, Cf_H, Rf_H)
      - hg_core_v_per_mip
-     - 0.114 %
+     - 0.106 %
    * - pha_gain
      - hg_gain_ratio
-     - 0.052 %
+     - 0.109 %
    * - pha_th, high gain
      - hg_th_ratio
-     - 0.032 %
+     - 0.040 %
    * - high-gain channel at 1 MIP
      - hg_total_v_per_mip
-     - 0.095 %
+     - 0.156 %
    * - split and pha_csa_lg at 100 MIP
      - lg_csa_v_per_mip
-     - 0.079 %
+     - 0.126 %
    * - pha_th, low gain
      - lg_th_ratio
-     - 0.050 %
+     - 0.032 %
    * - low-gain channel at 100 MIP
      - lg_total_v_per_mip
-     - 0.062 %
+     - 0.120 %
    * - range ratio
      - ratio
-     - 0.146 %
+     - 0.136 %

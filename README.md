@@ -35,30 +35,30 @@ Figures are from the CI run of this revision (`bash .ci/run`, which runs `signof
 
 | figure | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
-| whole-circuit error, five pulses, nominal (function_typ) | at most 1 of allowed | 0.24 | 0.31 | 0.46 | pha.toml, chain |
-| worst error with mismatch, 8 samples (accuracy) | at most 1 | 0.27 | 0.38 | 0.54 | pha.toml, chain; slow_cold sample 3 stops at the strobe edge and gives no reading (signoff/pending) |
+| whole-circuit error, five pulses, nominal (function_typ) | at most 1 of allowed | 0.10 | 0.13 | 0.19 | pha.toml, chain |
+| worst error with mismatch, 8 samples (accuracy) | at most 1 | 0.21 | 0.17 | 0.33 | pha.toml, chain |
 | pulses in the wrong range, 8 samples (range_select) | 0 | 0 | 0 | 0 | pha.toml, chain |
-| HG INL, 0.1 to 10 MIP | at most 1 % FS | 0.049 | 0.102 | 0.028 | pha.toml, linearity |
-| LG INL, 10 to 1000 MIP | at most 1.5 % FS | 0.015 | 0.019 | 0.027 | pha.toml, linearity |
-| worst LG reading against the typical ratio (lg_ratio_error) | at most 1.8 % | 2.19 | 1.97 | 1.08 | pha.toml, linearity, unmet |
-| range ratio against the typical constant (range_ratio_corners) | at most 0.5 % | 0.00 | 0.60 | 0.93 | pha.toml, range_ratio, unmet |
-| range ratio mismatch, sigma over mean (range_ratio_sigma) | at most 0.35 % | 0.146 | | | pha.toml, mismatch |
-| HG noise, .noise estimate referred to the held value | at most 6.4 fC (stretch 4.0) | 4.49 | 4.30 | 5.78 | pha.toml, noise; stretch missed |
-| peaking time at the HG hold capacitor, extracted core | 1.8 to 4.2 us | 2.84 | 4.04 | 1.94 | pha_hgcore.toml, peaking |
-| peaking time, schematic | 1.8 to 4.2 us | 2.84 | 4.03 | 1.94 | pha.toml, peaking |
-| hold droop over 20 us at 85 C with the ADC load | at most 1 mV | 0.010 | 0.006 | 0.017 | pha.toml, droop |
-| supply current over one 1 MIP acquisition | at most 1.5 mA | 1.390 | | | pha.toml, supply |
-| quiescent current of every block (supply_budget) | at most 1440 uA | 1385 | | | pha.toml, supply_blocks |
-| phase margin, HG loop, clamp off, extracted core | at least 60 deg | 113.9 | 113.3 | 114.0 | pha_hgcore.toml, stability |
-| phase margin, HG / LG / gain / worst buffer loop | at least 60 deg | 111.8 / 90.7 / 82.5 / 75.3 | 111.2 / 90.3 / 89.4 / 86.8 | 112.1 / 90.7 / 76.2 / 67.3 | pha.toml, stability |
-| phase margin, HG loop with 300 uA in the clamp | at least 45 deg | no figure | no figure | no figure | pha.toml, stability, unmet |
-| start-up, slowest reference within 5 % | at most 100 us | 27.6 | 40.1 | 24.3 | pha.toml, startup |
-| input resistance at vgh, 10 Hz to 100 kHz | below 86 ohm | 68.4 | 79.6 | 52.8 | pha.toml, impedance |
-| vgh peak on a 1000 MIP edge | within 10 mV | 11.7 | 8.9 | 17.0 | pha.toml, clamp, unmet |
-| vgh 3 us after a 1000 MIP charge | within 10 mV | 0.025 | 0.004 | 0.067 | pha.toml, clamp |
+| HG INL, 0.1 to 10 MIP | at most 1 % FS | 0.050 | 0.094 | 0.012 | pha.toml, linearity |
+| LG INL, 10 to 1000 MIP | at most 1.5 % FS | 0.019 | 0.029 | 0.026 | pha.toml, linearity |
+| worst LG reading against the typical ratio (lg_ratio_error) | at most 1.8 % | 0.50 | 0.15 | 1.29 | pha.toml, linearity |
+| range ratio against the typical constant (range_ratio_corners) | at most 0.5 % | 0.00 | 0.24 | 0.07 | pha.toml, range_ratio |
+| range ratio mismatch, sigma over mean (range_ratio_sigma) | at most 0.35 % | 0.136 | | | pha.toml, mismatch |
+| HG noise, .noise estimate referred to the held value | at most 6.4 fC (stretch 4.0) | 4.51 | 4.34 | 5.81 | pha.toml, noise; stretch missed |
+| peaking time at the HG hold capacitor, extracted core | 1.8 to 4.2 us | 2.88 | 4.09 | 1.96 | pha_hgcore.toml, peaking |
+| peaking time, schematic | 1.8 to 4.2 us | 2.87 | 4.09 | 1.96 | pha.toml, peaking |
+| hold droop over 20 us at 85 C with the ADC load | at most 1 mV | 0.010 | 0.006 | 0.019 | pha.toml, droop |
+| supply current over one 1 MIP acquisition | at most 1.5 mA | 1.397 | | | pha.toml, supply |
+| quiescent current of every block (supply_budget) | at most 1440 uA | 1393 | | | pha.toml, supply_blocks |
+| phase margin, HG loop, clamp off, extracted core | at least 60 deg | 115.4 | 114.9 | 115.3 | pha_hgcore.toml, stability |
+| phase margin, HG / LG / gain / worst buffer loop | at least 60 deg | 113.1 / 86.5 / 79.8 / 75.3 | 112.6 / 86.6 / 86.6 / 86.8 | 113.0 / 86.1 / 73.8 / 67.2 | pha.toml, stability |
+| phase margin, clamp loop with 300 uA in the clamp (pm_hg_clamp) | at least 45 deg | 62.1 | 63.7 | 54.2 | pha.toml, stability |
+| start-up, slowest reference within 5 % | at most 100 us | 26.9 | 41.4 | 27.1 | pha.toml, startup |
+| input resistance at vgh, 10 Hz to 100 kHz | below 86 ohm | 73.5 | 82.1 | 66.1 | pha.toml, impedance |
+| vgh peak on a 1000 MIP edge | within 10 mV | 10.2 | 7.7 | 16.9 | pha.toml, clamp, unmet |
+| vgh 3 us after a 1000 MIP charge | within 10 mV | 0.028 | 0.002 | 0.076 | pha.toml, clamp |
 | clamp current at the 9 MIP peak | under 1 nA | 0.003 | 0.000002 | 0.63 | pha.toml, clamp |
-| mean vgh excursion over 3 us, 50 / 900 MIP | under 0.23 / 3 mV | 0.075 / 0.062 | 0.053 / 0.039 | 0.108 / 0.117 | pha.toml, chain |
-| typical range ratio (HG over LG gain) | | 96.45 | | | make range-ratio |
+| mean vgh excursion over 3 us, 50 / 900 MIP | under 0.23 / 3 mV | 0.080 / 0.066 | 0.057 / 0.042 | 0.118 / 0.103 | pha.toml, chain |
+| typical range ratio (HG over LG gain) | | 98.01 | | | make range-ratio |
 
 The range ratio is a design constant measured at tt from a clamped 100 MIP pulse in manual low gain against the 1 MIP high-gain gain, both at one clk phase, and committed in benches/range_ratio.json. A tt row compares it with a fresh run, so a stale constant fails CI. Every reading is scaled by its own corner's 1 MIP gain and by that constant. The rows that are unmet stand in signoff/pending with their analysis.
 
@@ -137,11 +137,11 @@ Charge is fed as a current pulse of 5 ns rise into the 680 pF, the logic pins th
 
 ## Run time of the chain bench
 
-R7 of the review asks for one chain run within 150 s on one thread while eight run at once. In the CI run of this revision each chain run wrote ngspice's own counts (`rusage`) to usage.txt in its run folder. The 26 runs that finished took 173 to 300 s of analysis time with about 40,100 accepted time points each, so the bench is over the 150 s aim since the redesign of the core and the 20 ns step limit. The whole CI run on a clean clone, sign-off of both configurations included, took 20.7 minutes on 8 cores.
+R7 of the review asks for one chain run within 150 s on one thread while eight run at once. In the CI run of this revision each chain run wrote ngspice's own counts (`rusage`) to usage.txt in its run folder, and the 27 runs took 177 to 196 s of analysis time, so the bench is over the 150 s aim since the redesign of the core, the 20 ns step limit and the tighter reltol. The whole CI run on a clean clone, sign-off of both configurations included, took 17.8 minutes on 8 cores.
 
 ## Layout
 
-pha_hgcore is drawn by layout/pha_hgcore.tcl from the kit's Magic device generators, and `make layout` writes build/layout/pha_hgcore.gds after a short KLayout step (layout/resistor_layers.py) adds the EXTBlock and nSD layers that Magic leaves off rhigh and rppd. The cell is 1368.6 x 287.7 um. A row of transistors sits under one routing channel and the passives above it. The input pairs are interdigitated in common centroid (ABBA) with a dummy unit at each end, the split array is 20 interleaved rhigh units between two dummies in one ring, Cf_H and Rf_H sit side by side in their own ring, and the clamp with its driver sits next to the output. C_in and the vcm capacitor are thick-oxide gate-capacitor arrays above the input pair, because the plan's cmim arrays took 291,000 um2 against the kit's recommended 174,800 um2 of MIM per chip.
+pha_hgcore is drawn by layout/pha_hgcore.tcl from the kit's Magic device generators, and `make layout` writes build/layout/pha_hgcore.gds after a short KLayout step (layout/resistor_layers.py) adds the EXTBlock and nSD layers that Magic leaves off rhigh and rppd. The cell is 1364.5 x 290.4 um. A row of transistors sits under one routing channel and the passives above it. The input pairs are interdigitated in common centroid (ABBA) with a dummy unit at each end, the split array is 20 interleaved rhigh units between two dummies in one ring, Cf_H and Rf_H sit side by side in their own ring, and the clamp with its driver sits next to the output. C_in and the vcm capacitor are thick-oxide gate-capacitor arrays above the input pair, because the plan's cmim arrays took 291,000 um2 against the kit's recommended 174,800 um2 of MIM per chip.
 
 signoff/pha_hgcore.toml signs the drawn core off on its own: DRC, LVS, the HG loop's phase margin (pm_hg) and the peaking time (peaking_extracted) on the extracted netlist, and a planted layout fault (tests/faults/layout_split_jumper.patch) that LVS must catch. The system configuration signoff/pha.toml simulates the core's schematic, without wire loads, because the extracted core has 1383 finger devices: a range_ratio run with it had not finished after 9.5 minutes, against about one minute on the schematic, and the chain bench's 27 runs could not finish within CI's time. The rows that the specification sets on the extracted core run in signoff/pha_hgcore.toml, and the other rows hold the schematic.
 
