@@ -8,15 +8,23 @@ JOBS ?= 8
 CROSSINGS := ss_cold_bcs,ff_hot_low,ff_hot_wcs,ff_hot_wcs_low,ss_bcs,tt_cold,tt_hot
 CROSSING_BENCHES := impedance clamp stability startup peaking droop
 
-.PHONY: all rtl stimulus range-ratio chain chain-plot mismatch-table crossings test signoff clean
+.PHONY: all rtl stimulus range-ratio chain chain-plot datasheet-plots mismatch-table crossings test signoff clean
 
 all: rtl
 
-rtl: build/rtl/pha_seq.vvp
+# the product's recovery count, and a bench build whose count the acquisition
+# benches' short clk bursts run through (benches/stimulus.py, BENCH_RECOVERY)
+BENCH_RECOVERY := $(shell sed -n 's/^BENCH_RECOVERY = //p' benches/stimulus.py)
+
+rtl: build/rtl/pha_seq.vvp build/rtl/pha_seq_bench.vvp
 
 build/rtl/pha_seq.vvp: rtl/pha_seq.sv rtl/pha_seq_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
+
+build/rtl/pha_seq_bench.vvp: rtl/pha_seq.sv rtl/pha_seq_cosim.sv benches/stimulus.py
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -Ppha_seq_cosim.RECOVERY=$(BENCH_RECOVERY) -o $@ rtl/pha_seq.sv rtl/pha_seq_cosim.sv
 
 # generated stimulus, committed with benches/stimulus.py
 stimulus:
@@ -33,11 +41,23 @@ range-ratio: rtl
 chain: rtl
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt --samples 0
 
+# plotting runs in its own environment, with matplotlib from PyPI
+PLOT_PYTHON := build/plotenv/bin/python
+
+$(PLOT_PYTHON):
+	$(PYTHON) -m venv build/plotenv
+	build/plotenv/bin/pip install -q matplotlib numpy
+
 # waveforms of the chain bench at typical, committed as doc/chain_tt.png
 # signoff sim exits 1 on a missed row; the waveforms are wanted all the same
-chain-plot: rtl
+chain-plot: rtl $(PLOT_PYTHON)
 	-$(SIGNOFF) sim $(CONFIG) chain --corner tt --samples 0 --out build/signoff/plot
-	$(PYTHON) doc/plot_chain.py build/signoff/plot/spec/chain/tt doc/chain_tt.png
+	$(PLOT_PYTHON) doc/plot_chain.py build/signoff/plot/spec/chain/tt doc/chain_tt.png
+
+# the datasheet's INL and noise plots, doc/inl.png and doc/noise.png, from
+# the last sign-off run of signoff/pha.toml
+datasheet-plots: $(PLOT_PYTHON)
+	$(PLOT_PYTHON) doc/plot_datasheet.py build/signoff/pha/spec
 
 # mismatch breakdown of both channels' gains, 8 samples at one corner
 CORNER ?= tt
@@ -50,6 +70,13 @@ mismatch-table:
 crossings: rtl
 	-$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(CROSSINGS_RUN)
 	cat $(CROSSINGS_RUN)/spec/table.md
+
+# the 1 MIP reading at several delays after 1000 MIP at slow_cold, from which
+# the recovery count is set (doc/recovery.rst)
+RECOVERY_DELAYS ?= 40,45,50,60
+recovery-sweep: rtl
+	$(SIGNOFF) sim benches/recovery_sweep.toml recovery_sweep --corner slow_cold --at delay_us=$(RECOVERY_DELAYS) -j 2 --out build/signoff/recovery_sweep
+	grep -H recovery_error_mip build/signoff/recovery_sweep/spec/recovery_sweep/*/post.log
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
@@ -76,3 +103,25 @@ layout:
 # picture of the drawn layout, committed as doc/pha_hgcore_layout.png
 layout-plot: layout
 	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/pha_hgcore.gds -rd png=doc/pha_hgcore_layout.png
+
+# real-number model: parameters from the model bench at tt, then the long records
+MODEL_RUN := build/signoff/model
+MODEL_PARAMS := build/model/params_tt.json
+
+.PHONY: model-params model-transfer model-threshold model-rate
+
+model-params: $(MODEL_PARAMS)
+
+$(MODEL_PARAMS): model/bench.py model/pha_top_model.sv rtl/pha_seq.sv
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out $(MODEL_RUN)
+	mkdir -p build/model
+	cp $(MODEL_RUN)/spec/model/tt/model_params.json $@
+
+model-transfer: $(MODEL_PARAMS)
+	$(PYTHON) model/records.py transfer --params $(MODEL_PARAMS)
+
+model-threshold: $(MODEL_PARAMS) $(PLOT_PYTHON)
+	$(PLOT_PYTHON) model/records.py threshold --params $(MODEL_PARAMS) --plot doc/model_threshold.png
+
+model-rate: $(MODEL_PARAMS)
+	$(PYTHON) model/records.py rate --params $(MODEL_PARAMS)

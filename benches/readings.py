@@ -3,7 +3,8 @@
 
 chain: error_ratio, range_errors, each pulse's reading in MIP and the mean
 vgh excursion at 50 and 900 MIP. range_ratio: the high-gain over low-gain
-gain at one corner, optionally written to a JSON file.
+gain at one corner, optionally written to a JSON file. recovery and
+recovery_sweep: the error of the 1 MIP reading that follows 1000 MIP.
 """
 
 import argparse
@@ -126,6 +127,18 @@ def ratio_figures(acquisitions, committed):
             "range_ratio": ratio, "range_ratio_change_pct": 100 * abs(ratio / committed - 1)}
 
 
+def recovery_figures(acquisitions):
+    """Error of the 1 MIP reading after 1000 MIP, with the chain's scaling."""
+    gain = hg_gain(acquisitions)
+    base = named(acquisitions, "base_hg")["v_adc"]
+    late = named(acquisitions, "p1")
+    if late["range"]:
+        raise ReadingError("the 1 MIP reading after 1000 MIP is in low gain")
+    value = (late["v_adc"] - base) / gain
+    return {"gain_hg_mv_per_mip": 1000 * gain, "read_p1_mip": value,
+            "recovery_error_mip": abs(value - late["mip"])}
+
+
 def load_ratio(path):
     data = json.loads(Path(path).read_text())
     ratio = float(data["range_ratio"])
@@ -136,7 +149,7 @@ def load_ratio(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["chain", "range_ratio"])
+    parser.add_argument("bench", choices=["chain", "range_ratio", "recovery", "recovery_sweep"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--ratio", default=str(RATIO_FILE))
     parser.add_argument("--write", help="range_ratio: write the figure to this JSON file")
@@ -145,10 +158,14 @@ def main(argv=None):
         if not args.dir:
             raise ReadingError("no run folder: give --dir or set SIGNOFF_DIR")
         schedule = json.loads((HERE / f"{args.bench}_schedule.json").read_text())["acquisitions"]
+        # an ignored trig has no reading of its own
+        schedule = [plan for plan in schedule if not plan.get("ignored")]
         readings = load_readings(Path(args.dir) / "readings.txt", len(schedule))
         acquisitions = combine(schedule, readings)
         if args.bench == "chain":
             figures = chain_figures(acquisitions, load_ratio(args.ratio))
+        elif args.bench.startswith("recovery"):
+            figures = recovery_figures(acquisitions)
         else:
             figures = ratio_figures(acquisitions, load_ratio(args.ratio))
     except (ReadingError, OSError, KeyError, ValueError) as error:

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the stimulus of the acquisition benches (chain, range_ratio).
+"""Write the stimulus of the acquisition benches (chain, range_ratio, supply, recovery).
 
 Each acquisition gets a clk burst, trig, the mode pins and a charge pulse into
 the pad. The output is a SPICE include and a JSON schedule that the
@@ -7,6 +7,7 @@ post-processing reads. Run through `make stimulus`.
 """
 
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -17,8 +18,14 @@ CHARGE_RISE = 5e-9
 CHARGE_FLAT = 10e-9
 TRIG_DELAY = 12e-9
 VALID_COUNT = 127
+BENCH_RECOVERY = 4
+RECOVERY_MARGIN = 8
 RESET_RELEASE = 0.5e-6
 FIRST = 2.0e-6
+
+# the product's count, from the sequencer's own parameter
+RECOVERY = int(re.search(r"parameter int RECOVERY\s*=\s*(\d+)",
+                         (Path(__file__).parent.parent / "rtl" / "pha_seq.sv").read_text()).group(1))
 
 # name, charge in MIP, manual, man_range, expected range, spacing to the next
 # charge in us (six input time constants at slow_cold after a charge; after
@@ -45,11 +52,45 @@ SCHEDULES = {
         ("p1", 1.0, 0, 0, 0, 26.0),
         ("p1000", 1000.0, 0, 0, 1, 20.0),
     ],
+    # 1 MIP at delay_us after 1000 MIP, a parameter of the run
+    "recovery_sweep": [
+        ("base_hg", 0.0, 1, 0, 0, 7.0),
+        ("cal_1", 1.0, 1, 0, 0, 26.0),
+        ("p1000", 1000.0, 0, 0, 1, "delay_us"),
+        ("p1", 1.0, 0, 0, 0, 0.0),
+    ],
 }
+
+# the product's count: clk runs from reset to the end, each acquisition's trig
+# comes RECOVERY + RECOVERY_MARGIN periods after the last trig edge, and the
+# early trig, 20 us after the 1000 MIP one fell, is held for 1 us only, so the
+# 1 MIP charge follows the ignored 1000 MIP charge by little more than the count
+RECOVERY_SCHEDULE = [
+    ("base_hg", 0.0, 1, 0, 0),
+    ("cal_1", 1.0, 1, 0, 0),
+    ("p1000", 1000.0, 0, 0, 1),
+    ("early", 1000.0, 0, 0, 1),
+    ("p1", 1.0, 0, 0, 0),
+]
+SWEEP_BASE = 10e-6
+EARLY_AFTER = 20e-6
+EARLY_LENGTH = 1e-6
+CLOCK_EDGE = CLK_PERIOD / 2 - EDGE
+
+# clk edges of the chain bench: 14.6 ns edges cost the solver fewer time
+# points than 1 ns ones (141 s against 180 s at tt), and the sequencer sees
+# the same periods; the range ratio and supply benches keep 1 ns edges
+CLOCK_SLOPES = {"chain": CLOCK_EDGE}
 
 
 class Pwl:
-    """Piecewise-linear source built edge by edge."""
+    """Piecewise-linear source built edge by edge.
+
+    Points at or after `shift_from` are moved later by the run's delay_us
+    parameter, which a sweep sets.
+    """
+
+    shift_from = None
 
     def __init__(self, level):
         self.points = [(0.0, level)]
@@ -67,22 +108,33 @@ class Pwl:
         self.points.append((time + edge, level))
 
     def spice(self, name, plus, minus, kind="v"):
-        pairs = [f"{t:.10e} {v:.6g}" for t, v in self.points]
+        pairs = [f"{time_text(t, self.shift_from)} {v:.6g}" for t, v in self.points]
         rows = ["+ " + " ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)]
         return f"{kind}{name} {plus} {minus} pwl(\n" + "\n".join(rows) + ")\n"
 
 
-def clock_burst(clk, start, stop):
+def time_text(time, shift_from):
+    if shift_from is not None and time >= shift_from:
+        return f"{{{time:.10e}+(delay_us-{SWEEP_BASE * 1e6:g})*1e-6}}"
+    return f"{time:.10e}"
+
+
+def rising_edges(clk, start, stop):
+    return sum(1 for (t0, v0), (t1, v1) in zip(clk.points, clk.points[1:])
+               if v1 > v0 and start < t0 <= stop)
+
+
+def clock_burst(clk, start, stop, slope=EDGE):
     """Whole clk periods on the global grid from start to stop, low outside."""
     first = int(start / CLK_PERIOD) + 1
     last = int(stop / CLK_PERIOD) + 1
     for n in range(first, last):
         edge = n * CLK_PERIOD
-        clk.step(edge, 1)
-        clk.step(edge + CLK_PERIOD / 2, 0)
+        clk.step(edge, 1, slope)
+        clk.step(edge + CLK_PERIOD / 2, 0, slope)
 
 
-def build(schedule):
+def build(schedule, slope=EDGE):
     clk, rst, trig = Pwl(0), Pwl(0), Pwl(0)
     manual, man_range = Pwl(0), Pwl(0)
     charge = Pwl(0.0)
@@ -90,6 +142,7 @@ def build(schedule):
 
     rows = []
     t = FIRST
+    shift_from = None
     for index, (name, mip, man, mrange, expect, spacing, *eighths) in enumerate(schedule):
         # each charge at a new clk phase, in steps of 3/8 of a period, unless
         # the schedule fixes it; the range ratio takes both its charges at one
@@ -102,34 +155,117 @@ def build(schedule):
 
         manual.step(t_charge - 0.5e-6, man)
         man_range.step(t_charge - 0.5e-6, mrange)
-        clock_burst(clk, t_trig - 4 * CLK_PERIOD, t_valid + 3 * CLK_PERIOD)
+        clock_burst(clk, t_trig - 4 * CLK_PERIOD, t_valid + 3 * CLK_PERIOD, slope)
+
+        # clk must run through the bench build's count since the last trig
+        # edge, or since reset, where the synchroniser's two edges count too
+        if index == 0:
+            run = rising_edges(clk, RESET_RELEASE, t_trig) + 2
+        else:
+            run = rising_edges(clk, last_edge, t_trig)
+        if run < BENCH_RECOVERY + 1:
+            raise ValueError(f"{name}: {run} clk periods since the last trig edge")
         trig.step(t_trig, 1)
         if mip > 0:
             peak = mip * MIP_PC * 1e-12 / (CHARGE_FLAT + CHARGE_RISE)
             charge.step(t_charge, peak, CHARGE_RISE)
             charge.step(t_charge + CHARGE_RISE + CHARGE_FLAT, 0.0, CHARGE_RISE)
         trig.step(t_release, 0)
-        clock_burst(clk, t_release - CLK_PERIOD, t_release + 5 * CLK_PERIOD)
+        last_edge = t_release
+        clock_burst(clk, t_release - CLK_PERIOD, t_release + 5 * CLK_PERIOD, slope)
 
         rows.append({"name": name, "mip": mip, "manual": man, "man_range": mrange,
                      "expected_range": expect, "t_charge": t_charge})
-        t = t_charge + max(spacing * 1e-6, t_release + 0.5e-6 - t_charge)
+        if spacing == "delay_us":
+            # the next charge comes delay_us after this one: it is placed
+            # SWEEP_BASE after it, and every later point moves by the difference
+            t = t_charge + SWEEP_BASE
+            shift_from = t_release + 0.5e-6
+        else:
+            t = t_charge + max(spacing * 1e-6, t_release + 0.5e-6 - t_charge)
 
     stop = rows[-1]["t_charge"] + max((VALID_COUNT + 2) * CLK_PERIOD + 1.6e-6, schedule[-1][5] * 1e-6)
+    sources = {"clk": clk, "rst": rst, "trig": trig, "manual": manual,
+               "man_range": man_range, "charge": charge}
+    for source in sources.values():
+        source.shift_from = shift_from
+    return sources, rows, stop
+
+
+class Clock:
+    """Free-running clk from the first edge on, as one pulse source."""
+
+    shift_from = None
+
+    def __init__(self, first):
+        self.first = first
+
+    def spice(self, name, plus, minus, kind="v"):
+        flat = CLK_PERIOD / 2 - CLOCK_EDGE
+        return (f"{kind}{name} {plus} {minus} pulse(0 1 {self.first:.10e} {CLOCK_EDGE:.6e} "
+                f"{CLOCK_EDGE:.6e} {flat:.6e} {CLK_PERIOD:.6e})\n")
+
+
+def build_recovery():
+    """The product's count, with clk running from reset to the end.
+
+    clk edges are 14.6 ns rather than 1 ns, because ngspice restarts at a
+    tenth of its step at every corner of a source and the run holds about
+    9,000 periods; 1 ns edges cost about 31 time points a period and these
+    about 24. The sequencer sees the same periods.
+    """
+    rst, trig = Pwl(0), Pwl(0)
+    manual, man_range = Pwl(0), Pwl(0)
+    charge = Pwl(0.0)
+    rst.step(RESET_RELEASE, 1)
+    first = (int(RESET_RELEASE / CLK_PERIOD) + 1) * CLK_PERIOD
+    clk = Clock(first)
+
+    rows = []
+    last_edge = RESET_RELEASE
+    for index, (name, mip, man, mrange, expect) in enumerate(RECOVERY_SCHEDULE):
+        if name == "early":
+            earliest = last_edge + EARLY_AFTER
+        else:
+            earliest = last_edge + (RECOVERY + RECOVERY_MARGIN) * CLK_PERIOD
+        phase = ((3 * index) % 8) / 8.0
+        t_charge = (int((earliest - TRIG_DELAY) / CLK_PERIOD) + 1 + phase) * CLK_PERIOD
+        t_trig = t_charge + TRIG_DELAY
+        t_valid = t_trig + (VALID_COUNT + 2) * CLK_PERIOD
+        t_release = t_trig + EARLY_LENGTH if name == "early" else t_valid + 1.2e-6
+
+        manual.step(t_charge - 0.5e-6, man)
+        man_range.step(t_charge - 0.5e-6, mrange)
+        trig.step(t_trig, 1)
+        if mip > 0:
+            peak = mip * MIP_PC * 1e-12 / (CHARGE_FLAT + CHARGE_RISE)
+            charge.step(t_charge, peak, CHARGE_RISE)
+            charge.step(t_charge + CHARGE_RISE + CHARGE_FLAT, 0.0, CHARGE_RISE)
+        trig.step(t_release, 0)
+        rows.append({"name": name, "mip": mip, "manual": man, "man_range": mrange,
+                     "expected_range": expect, "t_charge": t_charge,
+                     "ignored": name == "early"})
+        last_edge = t_release
+
+    stop = rows[-1]["t_charge"] + (VALID_COUNT + 2) * CLK_PERIOD + 1.6e-6
     return {"clk": clk, "rst": rst, "trig": trig, "manual": manual,
             "man_range": man_range, "charge": charge}, rows, stop
 
 
 def write(name, folder):
-    sources, rows, stop = build(SCHEDULES[name])
+    if name == "recovery":
+        sources, rows, stop = build_recovery()
+    else:
+        sources, rows, stop = build(SCHEDULES[name], CLOCK_SLOPES.get(name, EDGE))
     lines = [f"* generated by benches/stimulus.py ({name}); edit that file, then run make stimulus\n"]
     lines.append(f".csparam acq_count={len(rows)}\n")
-    lines.append(f".csparam t_stop={stop:.10e}\n")
+    shift_from = sources["clk"].shift_from
+    lines.append(f".csparam t_stop={time_text(stop, shift_from)}\n")
     for pin in ("clk", "rst", "trig", "manual", "man_range"):
         lines.append(sources[pin].spice(f"src_{pin}", f"src_{pin}", "0"))
     lines.append(sources["charge"].spice("charge", "pad", "0", kind="i"))
     for index, row in enumerate(rows, 1):
-        lines.append(f".csparam t_charge_{index}={row['t_charge']:.10e}\n")
+        lines.append(f".csparam t_charge_{index}={time_text(row['t_charge'], shift_from)}\n")
     (folder / f"{name}_stim.inc").write_text("".join(lines))
     schedule = {"generated_by": "benches/stimulus.py through make stimulus", "acquisitions": rows}
     (folder / f"{name}_schedule.json").write_text(json.dumps(schedule, indent=1) + "\n")
@@ -137,7 +273,7 @@ def write(name, folder):
 
 def main(argv):
     folder = Path(argv[1]) if len(argv) > 1 else Path(__file__).parent
-    for name in SCHEDULES:
+    for name in [*SCHEDULES, "recovery"]:
         write(name, folder)
 
 

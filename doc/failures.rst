@@ -162,6 +162,21 @@ Metal2 notches and open gates
 Metal3 on narrow rhigh heads
    A head jog of half a pitch (0.49 um) on 0.5 um rhigh hit the next head (M3.b). A lone unit jogs 0.8 um, and arrays with a pitch under 1.4 um are refused by the script.
 
+Model and logic benches
+-----------------------
+
+Model runs that never held
+   pha_seq loads the whole recovery count at reset and ignores trig until it has run out, so the first model runs never held. The model bench builds the sequencer with a count of 16 and triggers after it, and the long records start 80 us after reset with 80 us between pulses.
+
+Model deck logs overwritten
+   Three of the model bench's seven ngspice logs were overwritten by Icarus logs of the same name, which hid their operating-point lines. The model runs' files now carry a model\_ prefix.
+
+Logic bench one edge late
+   A wait on the clk edge read the bench's edge counter in the same time step as the process that increments it, whose order is not defined, so every trig landed one period late (hold seen at 87). The bench reads the counter 1 ns after the edge.
+
+Logic bench charge a billion times too small
+   The pad current was computed with the pulse width in ns, so every pulse took the high-gain range. The width is now in seconds.
+
 Benches
 -------
 

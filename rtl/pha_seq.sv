@@ -4,7 +4,8 @@ module pha_seq #(
     parameter int HOLD_AT   = 86,
     parameter int STROBE_AT = 94,
     parameter int RANGE_AT  = 95,
-    parameter int VALID_AT  = 127
+    parameter int VALID_AT  = 127,
+    parameter int RECOVERY  = 1920
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -33,6 +34,14 @@ module pha_seq #(
   logic       hold_rise;
   logic       hold_fall;
   logic [7:0] count;
+  logic       trig_last;
+  logic       trig_edge;
+  logic       trig_rise;
+  logic       recovered;
+
+  localparam int REST_BITS = $clog2(RECOVERY + 1);
+  localparam logic [REST_BITS-1:0] REST_FULL = REST_BITS'(RECOVERY);
+  logic [REST_BITS-1:0] rest;
 
   // trig synchroniser
   always_ff @(posedge clk or negedge rst_n) begin
@@ -65,6 +74,24 @@ module pha_seq #(
 
   assign hold = hold_rise | hold_fall;
 
+  // recovery count: every synchronised trig edge, accepted or ignored, and
+  // reset load it, and a rising trig is taken only once it has run out, so
+  // trig edges closer than RECOVERY clk periods are ignored
+  assign trig_edge = trig_sync ^ trig_last;
+  assign trig_rise = trig_sync && !trig_last;
+  assign recovered = rest == '0;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      trig_last <= 1'b0;
+      rest      <= REST_FULL;
+    end else begin
+      trig_last <= trig_sync;
+      if (trig_edge) rest <= REST_FULL - 1'b1;
+      else if (!recovered) rest <= rest - 1'b1;
+    end
+  end
+
   // the count starts at the edge that first samples trig, so the
   // synchroniser's two edges are counts 0 and 1
   always_ff @(posedge clk or negedge rst_n) begin
@@ -78,7 +105,7 @@ module pha_seq #(
     end else begin
       case (state)
         IDLE: begin
-          if (trig_sync) begin
+          if (trig_rise && recovered) begin
             state <= COUNT;
             count <= 8'd2;
           end

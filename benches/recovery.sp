@@ -1,0 +1,72 @@
+recovery count after 1000 MIP, an ignored early trig, then 1 MIP, product count
+.include recovery_stim.inc
+.include fixture.inc
+.model pha_seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pha_seq.vvp"]
+
+.control
+set num_threads=1
+save v(adc) v(valid) v(range) v(xdut.xana.vgh) v(xdut.xana.vcm) v(xdut.xana.xbias.vr) i(vrref)
+tran 1n $&t_stop 0 20n
+rusage time totiter traniter tranpoints accept rejected > usage.txt
+set op_path = "xdut.xana."
+.include oppoint_tran.inc
+
+* the early trig (acquisition 4) must raise valid no time before the 1 MIP one
+let early_valid_rises = -1
+let t_rise = -1
+let t_from = t_charge_4
+let t_to = t_charge_5
+meas tran t_rise when v(valid)=0.6 rise=1 from=$&t_from to=$&t_to
+if t_rise > 0
+  let early_valid_rises = 1
+  let t_rise_2 = -1
+  meas tran t_rise_2 when v(valid)=0.6 rise=2 from=$&t_from to=$&t_to
+  if t_rise_2 > 0
+    let early_valid_rises = 2
+  end
+else
+  let valid_low = -1
+  meas tran valid_low max v(valid) from=$&t_from to=$&t_to
+  if valid_low > -1
+    if valid_low < 0.3
+      let early_valid_rises = 0
+    end
+  end
+end
+if early_valid_rises > -1
+  echo "early_valid_rises = $&early_valid_rises"
+end
+
+* the accepted acquisitions, in the chain bench's format: the adc 1 us after
+* valid rises within each one's own window
+echo "index t_valid v_adc v_range vgh_excursion_mv vdd_dig" > readings.txt
+let row = 1
+foreach k 1 2 3 5
+  let t_valid = -1
+  let v_adc = -99
+  let v_range = -99
+  let vgh_before = -99
+  let vgh_after = -99
+  let t_from = t_charge_$k
+  let t_to = t_stop
+  if $k < 5
+    let next = $k + 1
+    let t_to = t_charge_$&next
+  end
+  meas tran t_valid when v(valid)=0.6 rise=1 from=$&t_from to=$&t_to
+  if t_valid > 0
+    let t_read = t_valid + 1u
+    meas tran v_adc find v(adc) at=$&t_read
+    meas tran v_range find v(range) at=$&t_read
+  end
+  let t_quiet = t_from - 300n
+  let t_edge = t_from - 20n
+  let t_end = t_from + 3u
+  meas tran vgh_before avg v(xdut.xana.vgh) from=$&t_quiet to=$&t_edge
+  meas tran vgh_after avg v(xdut.xana.vgh) from=$&t_from to=$&t_end
+  let excursion_mv = 1000 * (vgh_after - vgh_before)
+  echo "$&row $&t_valid $&v_adc $&v_range $&excursion_mv $&vdd_dig_level" >> readings.txt
+  let row = row + 1
+end
+.endc
+.end

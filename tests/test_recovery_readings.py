@@ -1,0 +1,71 @@
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import readings  # noqa: E402
+
+BASE_HG = 1.40
+BASE_LG = 1.38
+GAIN = 0.080
+
+
+def accepted(bench):
+    schedule = json.loads((Path(readings.HERE) / f"{bench}_schedule.json").read_text())["acquisitions"]
+    return [row for row in schedule if not row.get("ignored")]
+
+
+def write_readings(folder, bench, late_mip=1.0, late_range=0, drop=None):
+    lines = [" ".join(readings.COLUMNS)]
+    for index, row in enumerate(accepted(bench), 1):
+        if index == drop:
+            continue
+        if row["name"] == "p1":
+            volts, ranged = BASE_HG + late_mip * GAIN, late_range
+        elif row["expected_range"]:
+            volts, ranged = BASE_LG + row["mip"] * GAIN / 100, 1
+        else:
+            volts, ranged = BASE_HG + row["mip"] * GAIN, 0
+        lines.append(f"{index} {1e-6 * index:.4e} {volts:.7f} {1.2 * ranged:.3f} 0.1 1.2")
+    (folder / "readings.txt").write_text("\n".join(lines) + "\n")
+
+
+def figures(folder, capsys, bench):
+    code = readings.main([bench, "--dir", str(folder)])
+    out = capsys.readouterr().out
+    values = dict(line.split(" = ") for line in out.splitlines())
+    return code, {k: float(v) for k, v in values.items()}
+
+
+@pytest.mark.parametrize("bench", ["recovery", "recovery_sweep"])
+def test_exact_reading_has_no_error(tmp_path, capsys, bench):
+    write_readings(tmp_path, bench)
+    code, values = figures(tmp_path, capsys, bench)
+    assert code == 0
+    assert values["recovery_error_mip"] == pytest.approx(0, abs=1e-6)
+    assert values["gain_hg_mv_per_mip"] == pytest.approx(80, rel=1e-6)
+
+
+@pytest.mark.parametrize("late", [1.25, 0.75])
+def test_error_is_the_size_of_either_sign(tmp_path, capsys, late):
+    write_readings(tmp_path, "recovery", late_mip=late)
+    code, values = figures(tmp_path, capsys, "recovery")
+    assert code == 0
+    assert values["read_p1_mip"] == pytest.approx(late, rel=1e-6)
+    assert values["recovery_error_mip"] == pytest.approx(0.25, rel=1e-6)
+
+
+def test_the_ignored_trig_has_no_row(tmp_path):
+    assert [row["name"] for row in accepted("recovery")] == ["base_hg", "cal_1", "p1000", "p1"]
+
+
+def test_late_reading_in_low_gain_fails(tmp_path, capsys):
+    write_readings(tmp_path, "recovery", late_range=1)
+    assert figures(tmp_path, capsys, "recovery")[0] == 1
+
+
+def test_missing_acquisition_fails(tmp_path, capsys):
+    write_readings(tmp_path, "recovery", drop=4)
+    assert figures(tmp_path, capsys, "recovery")[0] == 1
