@@ -157,8 +157,8 @@ Figures in R1 to C3 are on the schematic from the sign-off run of the first cut 
    * - R23
      - A 1 MIP pulse about 40 us after 900 MIP read 1.25 MIP at slow_cold.
      - serious
-     - Recovery count in the sequencer.
-     - open, with the sequencer's recovery work (``recovery`` in signoff/pending).
+     - Recovery count in the sequencer: RECOVERY = 1920 clk periods (60 us), loaded at reset and restarted by every trig edge, accepted or ignored; valid never rises inside it.
+     - recovery sweep at slow_cold (doc/recovery.rst): 1 MIP reads 1.204, 1.064, 1.021 and 1.004 MIP at 40, 45, 50 and 60 us after 1000 MIP. Recovery bench, rows recovery_ignored and recovery_error, at every corner; logic bench (recovery scenarios).
    * - R24
      - The resistor models warned of over-voltage at ff, 85 C, 3.0 V and at tt, 85 C.
      - minor
@@ -202,8 +202,8 @@ Figures in R1 to C3 are on the schematic from the sign-off run of the first cut 
    * - R32
      - Clock through the recovery count costs the chain bench 14,640 periods.
      - serious
-     - Belongs with the recovery count.
-     - open, with the sequencer's recovery work.
+     - The chain and range_ratio benches use a bench build of the sequencer (RECOVERY = 4, build/rtl/pha_seq_bench.vvp) and run clk through that count before each trig; the recovery bench holds the product count. The chain's clk edges are 14.6 ns with 1 ns flats.
+     - chain bench run time in the CI run (README); logic bench for the product count.
    * - R33
      - At the crossings ss/bcs and ff/wcs vcm left 1.30 to 1.50 V (1.213 to 1.620 V), because pha_vref's level followed the bias current and a threshold in the same direction, and every bench stopped at its operating-point check.
      - serious

@@ -171,6 +171,15 @@ Model runs that never held
 Model deck logs overwritten
    Three of the model bench's seven ngspice logs were overwritten by Icarus logs of the same name, which hid their operating-point lines. The model runs' files now carry a model\_ prefix.
 
+Clock edges set the run time of acquisition benches
+   An idle clk burst with 1 ns edges took about 31 time points a period (0.127 s at tt), because ngspice cuts its step at every corner of a PWL source. The chain's bursts took about 150 of its 180 s. Edges of 14.6 ns with 1 ns flats bring a chain run to 141 s at tt. The recovery bench still needs about 9,000 clocked periods and takes 776 s at tt.
+
+Recovery count measured from the trig
+   An ignored trig may be short, so the count cannot lean on an accepted trig's 5.2 us length. It is set from the large charge itself, and the recovery bench's early trig is held only 1 us.
+
+A failed measure voided a passing recovery run
+   The early trig has by design no valid rise, so the rise measure failed and voided the run. Those measures are listed in the bench's may_fail, and the deck falls back to the largest valid voltage in the window.
+
 Logic bench one edge late
    A wait on the clk edge read the bench's edge counter in the same time step as the process that increments it, whose order is not defined, so every trig landed one period late (hold seen at 87). The bench reads the counter 1 ns after the edge.
 

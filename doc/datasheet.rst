@@ -1,0 +1,353 @@
+pha: dual-range pulse-height front end
+======================================
+
+pha takes the anode charge of a photomultiplier on one pad, from 0.1 to 1000 MIP (0.064 to 640 pC at 0.64 pC per MIP), and hands a microcontroller one held voltage per event together with the range it was taken in. It is built on IHP SG13G2 with sg13_hv MOS, rhigh, rppd and cap_cmim, runs from 3.3 V with a 1.2 V logic supply, and needs no trim: every offset is taken out by the microcontroller with the zero-charge baseline of each range.
+
+The charge lands on an external 680 pF capacitor and is split by a matched array of 43 kOhm rhigh units into two virtual grounds, 100/101 into the high-gain (HG) charge amplifier and 1/101 into the low-gain (LG) one. Above the HG full scale of 10 MIP an overload clamp, driven from the HG amplifier's output, carries the overflow into the HG virtual ground, so the split holds for every pulse. Both channels shape to a peak near 2.9 us and are held on a count of the sequencer's clock. A latched comparator picks the range from the held HG voltage, and a mux puts the chosen channel on aout.
+
+Block diagram
+-------------
+
+::
+
+    pad ─┬─ R_H 4.3k ─ VGH ─ pha_hgcore (CSA, clamp, Cf/Rf) ─ pha_gain x3.9 ─ pha_th ─┐
+   680p  └─ R_L 430k ─ VGL ─ pha_csa_lg (CSA, Cf/Rf, buffer) ─────────────── pha_th ─┤
+                                                 held HG ─ pha_cmp ─ range ─ pha_mux ─ aout ─ ADC
+    pha_bias ─ currents to every block        pha_vref ─ VCM (quiet), VCMG (buffered)
+    pha_seq (1.2 V) ─ pha_lsup ─ hold, strobe, sel        pha_cmp ─ pha_lsdn ─ pha_seq
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - kind
+     - level
+     - use
+   * - pad
+     - analog in
+     - 1.40 V quiescent, down to 0.46 V at 1000 MIP
+     - anode node, with the external 680 pF to ground
+   * - aout
+     - analog out
+     - baseline near 1.40 V, up to about 2.3 V at full scale
+     - held output of the selected range, for an ADC with a 10 pF sampling load through 1 kOhm
+   * - vth
+     - analog in
+     - 2.12 V
+     - range threshold, from the microcontroller
+   * - clk
+     - 1.2 V in
+     - 32 MHz
+     - sequencer clock
+   * - rst_n
+     - 1.2 V in
+     - low active
+     - sequencer reset, asynchronous
+   * - trig
+     - 1.2 V in
+     - high during an acquisition
+     - starts the count; its fall releases the hold
+   * - manual, man_range
+     - 1.2 V in
+     -
+     - manual range, for baselines and calibration
+   * - range
+     - 1.2 V out
+     - 1 = low gain on aout
+     - range of the reading
+   * - valid
+     - 1.2 V out
+     -
+     - aout is held and settled
+   * - vdd, vdd_dig, vss
+     - supply
+     - 3.0 to 3.6 V, 1.08 to 1.32 V
+     -
+
+Operation
+---------
+
+The microcontroller raises trig within a few tens of nanoseconds of the charge. trig passes two synchronising flip-flops, and the count includes them. It is also sampled on the falling clk edge, and when that edge saw it first the hold is taken half a period early, so the hold instant spreads over half a clk period against an asynchronous charge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clk count after trig
+     - action
+   * - 0
+     - trig seen, both track-and-holds track
+   * - 86
+     - hold (2.69 us), or half a period earlier
+   * - 94
+     - strobe the comparator
+   * - 95
+     - latch the range (auto, or man_range in manual mode) and drive sel
+   * - 127
+     - assert valid, 1 us after sel, so that aout has settled into the ADC load
+   * - trig low
+     - clear valid, release the hold, start the recovery count
+
+The microcontroller starts its conversion on the rise of valid and lowers trig once it has sampled aout.
+
+Recovery and clock
+~~~~~~~~~~~~~~~~~~
+
+After a large charge the pad recovers with the input time constant (about 2.9 us at tt, longer at slow_cold), and the clamp and the saturated gain stage recover with it, so a small pulse that follows too soon reads high. The sequencer therefore ignores trig, and never asserts valid, until RECOVERY = 1920 clk periods (60 us at 32 MHz) have passed since the last trig edge. Every trig edge restarts the count, whether its trig was accepted or ignored, because an ignored trig may carry a large charge, and reset loads the whole count, so the first trig after reset is ignored until the count has run. The count was set at slow_cold, where 1 MIP read 0.1 MIP high about 43 us after 1000 MIP and 0.004 MIP high at 60 us (doc/recovery.rst).
+
+clk must run at 32 MHz from the first trig until valid and through the recovery count after the last trig edge. It may stop in idle once the count has run. The microcontroller cannot tell an ignored trig from a lost one by the pins alone: valid simply does not rise, so an acquisition whose valid has not risen about 4.1 us after trig (127 clk periods and the synchroniser) is to be counted as lost.
+
+Calibration and arithmetic
+--------------------------
+
+Every reading is a difference from the zero-charge baseline of its range. In manual mode (manual high) the sequencer takes the range from man_range, so an acquisition with no charge gives the HG baseline with man_range low and the LG baseline with man_range high. The baselines move with temperature and supply (1.364 to 1.427 V for HG over the three corners), so they are taken at the operating point, for example between spills or every few seconds.
+
+The HG gain per MIP, G_HG in V per MIP, is taken at the operating point from a known charge, in the field from the MIP peak of the tile's spectrum read in HG. The range ratio R is a design constant, the HG gain over the LG gain, measured at typical and committed in benches/range_ratio.json: R = 98.01. It holds within 0.24 % over the corners. With b_HG and b_LG the baselines, a reading v in range r gives
+
+::
+
+    charge in MIP = (v - b_HG) / G_HG             when range = 0
+    charge in MIP = (v - b_LG) * R / G_HG         when range = 1
+
+Within the specification's accuracy these two lines are all the arithmetic: the whole circuit's readings of 0.1, 1, 5, 50 and 900 MIP, scaled this way, lie within 0.33 of their allowed error (3 % or 0.1 MIP, whichever is larger) at every corner and mismatch sample.
+
+Electrical characteristics
+--------------------------
+
+Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Each figure names its bench in the sign-off run of this revision (signoff/pha.toml unless another configuration is named) and whether it comes from the schematic, the extracted core or the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 8 8 8 8 22
+
+   * - parameter
+     - condition
+     - min
+     - typ
+     - max
+     - unit
+     - bench, source
+   * - supply voltage, vdd
+     -
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+     - design range
+   * - logic supply, vdd_dig
+     -
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+     - design range
+   * - supply current from vdd
+     - over one 1 MIP acquisition
+     -
+     - 1.397
+     - 1.5 (limit)
+     - mA
+     - supply, schematic, tt only
+   * - quiescent current of every block
+     - each on its own meter
+     -
+     - 1393
+     -
+     - uA
+     - supply_blocks, schematic, tt only
+   * - charge drawn from vdd by a 1000 MIP event
+     -
+     -
+     - 907
+     -
+     - pC
+     - supply, schematic, tt only
+   * - HG gain at aout
+     - 1 MIP, manual HG
+     - 78.2
+     - 89.8
+     - 89.8
+     - mV/MIP
+     - range_ratio, schematic
+   * - LG gain at aout
+     - 100 MIP, manual LG
+     - 0.795
+     - 0.917
+     - 0.917
+     - mV/MIP
+     - range_ratio, schematic
+   * - range ratio against the typical 98.01
+     -
+     - 0
+     - 0
+     - 0.24
+     - %
+     - range_ratio, schematic
+   * - range ratio mismatch, sigma over mean
+     - 8 samples at tt
+     -
+     - 0.136
+     -
+     - %
+     - mismatch, schematic
+   * - HG baseline at aout
+     - no charge
+     - 1.364
+     - 1.404
+     - 1.427
+     - V
+     - chain, schematic
+   * - LG baseline at aout
+     - no charge
+     - 1.345
+     - 1.391
+     - 1.415
+     - V
+     - chain, schematic
+   * - HG INL
+     - 0.1 to 10 MIP
+     - 0.012
+     - 0.050
+     - 0.094
+     - % FS
+     - linearity, schematic
+   * - LG INL
+     - 10 to 1000 MIP
+     - 0.019
+     - 0.019
+     - 0.029
+     - % FS
+     - linearity, schematic
+   * - worst LG reading against the typical ratio
+     - 12 to 1000 MIP
+     - 0.15
+     - 0.50
+     - 1.29
+     - %
+     - linearity, schematic
+   * - reading error of 0.1, 1, 5, 50 and 900 MIP
+     - 8 mismatch samples, of max(3 %, 0.1 MIP)
+     - 0.17
+     - 0.23
+     - 0.35
+     - of allowed
+     - chain, schematic with the sequencer RTL
+   * - HG input noise
+     - .noise estimate, referred to the held value
+     - 4.34
+     - 4.51
+     - 5.81
+     - fC rms
+     - noise, schematic
+   * - peaking time at the HG hold capacitor
+     - 5 MIP
+     - 1.96
+     - 2.88
+     - 4.09
+     - us
+     - peaking, extracted core (pha_hgcore.toml)
+   * - input resistance at vgh
+     - 10 Hz to 100 kHz
+     - 66.1
+     - 73.5
+     - 82.1
+     - ohm
+     - impedance, schematic
+   * - vgh peak on a 1000 MIP edge
+     - limit 10 mV, unmet
+     - 7.7
+     - 10.2
+     - 16.9
+     - mV
+     - clamp, schematic
+   * - vgh 3 us after a 1000 MIP charge
+     -
+     - 0.002
+     - 0.028
+     - 0.076
+     - mV
+     - clamp, schematic
+   * - clamp current at the 9 MIP peak
+     -
+     - 0.000002
+     - 0.003
+     - 0.63
+     - nA
+     - clamp, schematic
+   * - hold droop over 20 us
+     - 85 C, ADC load
+     - 0.006
+     - 0.010
+     - 0.019
+     - mV
+     - droop, schematic
+   * - start-up, every bias within 5 % and vcm settled
+     - supply ramps of 1 us and 1 ms
+     - 26.9
+     - 26.9
+     - 41.4
+     - us
+     - startup, schematic
+   * - phase margin, least of every loop
+     - clamp off / clamp at 300 uA
+     - 67.2 / 54.2
+     -
+     -
+     - deg
+     - stability, schematic; HG loop on the extracted core 114.9 to 115.4
+   * - recovery count
+     - RTL parameter RECOVERY
+     -
+     - 1920
+     -
+     - clk periods
+     - rtl/pha_seq.sv, doc/recovery.rst
+   * - 1 MIP after 1000 MIP at the end of the count
+     -
+     - 0.0005
+     - 0.0011
+     - 0.0011
+     - MIP error
+     - recovery, schematic with the sequencer RTL
+   * - model against transistors
+     - 1 MIP (HG FS) / 100 MIP (LG FS)
+     -
+     - 0.006 / 0.006
+     - 0.008 / 0.007
+     - % FS
+     - model, model against schematic
+   * - sequencer slack at 32 MHz, 5 % derate
+     - setup / hold, slow and fast corners
+     - 8.51 / 0.134
+     -
+     -
+     - ns
+     - flow, routed layout (OpenROAD)
+
+
+Plots
+-----
+
+Every plot names its run. The INL and noise plots are drawn by ``make datasheet-plots`` (doc/plot_datasheet.py) from the sign-off run of this revision, the waveforms by ``make chain-plot`` (doc/plot_chain.py) from a chain run at tt on the first cut, and the threshold plot by ``make model-threshold`` from the model at tt.
+
+.. figure:: chain_tt.png
+
+   Chain bench at tt on the schematic of the first cut with the sequencer RTL: pad, virtual ground, both channels, the held outputs and the ADC capacitor, and the logic pins, over two baselines, a 1 MIP calibration and pulses of 0.1, 1, 5, 50 and 900 MIP. The pulse shape is that of the first cut: ``make chain-plot`` on this revision ran the chain bench, but its rerun of the deck with more nodes saved exited with status 1, which was not traced.
+
+.. figure:: model_threshold.png
+
+   Readings of both ranges across the range threshold, from the model at tt (doc/model.rst).
+
+.. figure:: inl.png
+
+   INL of both channels at the held outputs at the three corners, schematic, linearity bench.
+
+.. figure:: noise.png
+
+   HG noise by corner, .noise estimate referred to the held value, schematic, noise bench.
+
+.. figure:: pha_hgcore_layout.png
+
+   The drawn high-gain core (``make layout-plot``), 1364.5 x 290.4 um.

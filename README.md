@@ -35,8 +35,8 @@ Figures are from the CI run of this revision (`bash .ci/run`, which runs `signof
 
 | figure | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
-| whole-circuit error, five pulses, nominal (function_typ) | at most 1 of allowed | 0.10 | 0.13 | 0.19 | pha.toml, chain |
-| worst error with mismatch, 8 samples (accuracy) | at most 1 | 0.21 | 0.17 | 0.33 | pha.toml, chain |
+| whole-circuit error, five pulses, nominal (function_typ) | at most 1 of allowed | 0.11 | | | pha.toml, chain |
+| worst error with mismatch, 8 samples (accuracy) | at most 1 | 0.23 | 0.17 | 0.35 | pha.toml, chain |
 | pulses in the wrong range, 8 samples (range_select) | 0 | 0 | 0 | 0 | pha.toml, chain |
 | HG INL, 0.1 to 10 MIP | at most 1 % FS | 0.050 | 0.094 | 0.012 | pha.toml, linearity |
 | LG INL, 10 to 1000 MIP | at most 1.5 % FS | 0.019 | 0.029 | 0.026 | pha.toml, linearity |
@@ -85,6 +85,9 @@ Two commands, from the project's root:
 | `make mismatch-table` | mismatch breakdown of both channels' gains, 8 samples (CORNER=tt) |
 | `make crossings` | the short benches at the crossings of benches/crossings.toml, recorded in doc/crossings.rst |
 | `make stimulus` | regenerates benches/*_stim.inc and *_schedule.json (benches/stimulus.py) |
+| `make recovery-sweep` | 1 MIP after 1000 MIP at several delays, slow_cold (RECOVERY_DELAYS), recorded in doc/recovery.rst |
+| `make model-params`, `model-transfer`, `model-threshold`, `model-rate` | the model's parameters at tt and its long records, recorded in doc/model.rst |
+| `make chain-plot`, `make datasheet-plots` | the datasheet's plots in doc/ |
 | `make rtl` | compiles the sequencer for d_cosim |
 
 ## Pins
@@ -115,6 +118,8 @@ trig passes two synchronising flip-flops, and the count includes them. trig is a
 | 127 | assert valid, 1 us after sel so that aout has settled into the ADC load |
 | trig low | clear valid, release hold, return to idle |
 
+After a large charge the pad and the clamp take tens of microseconds to recover, so the sequencer ignores trig, and never asserts valid, until RECOVERY = 1920 clk periods (60 us at 32 MHz) have passed since the last trig edge. Every trig edge restarts the count, whether its trig is accepted or ignored, and reset loads the whole count. clk must run through the count; it may stop once the count has run. The count and its measurement are in doc/recovery.rst.
+
 ## Benches
 
 | bench | what it runs | figures |
@@ -132,12 +137,16 @@ trig passes two synchronising flip-flops, and the count includes them. trig is a
 | impedance | AC at vgh with the bias, reference, LG amplifier and gain stage, less the current in R_H | zin_*_ohm |
 | clamp | 9, 50, 900 and 1000 MIP into the HG core | vgh_peak_mv_1000, vgh_settled_mv_1000, vgh_mean_mv, iclamp_9mip_na |
 | mismatch | gain of each block of both channels at the hold instant | hg_*, lg_*, ratio |
+| recovery | pha_top with the product's count: 1000 MIP, an early trig with 1000 MIP that must be ignored, then 1 MIP just after the count | early_valid_rises, recovery_error_mip |
+| model | command (model/bench.py): seven runs of pha_analog at the corner, the real-number model fitted to them and run in Icarus, compared at 1 and 100 MIP | err_1mip_pct_fs, err_100mip_pct_fs and the model's parameters |
+| logic | command (verif/logic.sh): the sequencer's reset test and its self-checking bench around the model, in Icarus | reset_unknowns, failures |
+| flow | command (flow/run.sh): pha_seq through the kit's stock OpenROAD flow at 32 MHz, then OpenSTA at the slow and fast corners with a 5 % derate | route_violations, setup_*_ns, hold_*_ns |
 
-Charge is fed as a current pulse of 5 ns rise into the 680 pF, the logic pins through 50 Ohm with 1 ns edges, vth through 5 kOhm. The ADC load is 10 pF reset to 0 V while valid is low and charged through 1 kOhm when it rises. Every bench checks vcm (1.30 to 1.50 V) and the master bias (6 to 16 uA) before it measures and stops otherwise (benches/oppoint.inc). The benches carry `.options rshunt` (100 Gohm to 10 Tohm) because the comparator's latch tail floats while strobe is low and leaves the operating point singular.
+Charge is fed as a current pulse of 5 ns rise into the 680 pF, the logic pins through 50 Ohm with 1 ns edges (clk 14.6 ns in the acquisition benches, where its edges set the run time), vth through 5 kOhm. The ADC load is 10 pF reset to 0 V while valid is low and charged through 1 kOhm when it rises. Every bench checks vcm (1.30 to 1.50 V) and the master bias (6 to 16 uA) before it measures and stops otherwise (benches/oppoint.inc). The benches carry `.options rshunt` (100 Gohm to 10 Tohm) because the comparator's latch tail floats while strobe is low and leaves the operating point singular.
 
 ## Run time of the chain bench
 
-R7 of the review asks for one chain run within 150 s on one thread while eight run at once. In the CI run of this revision each chain run wrote ngspice's own counts (`rusage`) to usage.txt in its run folder, and the 27 runs took 177 to 196 s of analysis time, so the bench is over the 150 s aim since the redesign of the core, the 20 ns step limit and the tighter reltol. The whole CI run on a clean clone, sign-off of both configurations included, took 17.8 minutes on 8 cores.
+R7 of the review asks for one chain run within 150 s on one thread while eight run at once. In the CI run of this revision each chain run wrote ngspice's own counts (`rusage`) to usage.txt in its run folder, and the 27 runs took 153 to 197 s of analysis time, still over the 150 s aim, and each recovery run took 815 to 836 s. The whole CI run on a clean clone, sign-off of both configurations included, took 32.6 minutes on 8 cores, over the 30-minute aim; the recovery bench, with the clock run through the product's count, sets most of the excess.
 
 ## Layout
 
@@ -148,6 +157,10 @@ signoff/pha_hgcore.toml signs the drawn core off on its own: DRC, LVS, the HG lo
 ![drawn pha_hgcore](doc/pha_hgcore_layout.png)
 
 The picture is of the drawn layout (`make layout-plot`).
+
+## Datasheet
+
+doc/datasheet.rst is the reference manual of the IP: pins, sequence, calibration arithmetic and the electrical characteristics at the three corners, with its plots.
 
 ## Status
 
