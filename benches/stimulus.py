@@ -124,6 +124,14 @@ def rising_edges(clk, start, stop):
                if v1 > v0 and start < t0 <= stop)
 
 
+def charge_pulse(charge, t_charge, mip):
+    """A charge of mip as a trapezoid of current into the pad."""
+    if mip > 0:
+        peak = mip * MIP_PC * 1e-12 / (CHARGE_FLAT + CHARGE_RISE)
+        charge.step(t_charge, peak, CHARGE_RISE)
+        charge.step(t_charge + CHARGE_RISE + CHARGE_FLAT, 0.0, CHARGE_RISE)
+
+
 def clock_burst(clk, start, stop, slope=EDGE):
     """Whole clk periods on the global grid from start to stop, low outside."""
     first = int(start / CLK_PERIOD) + 1
@@ -166,10 +174,7 @@ def build(schedule, slope=EDGE):
         if run < BENCH_RECOVERY + 1:
             raise ValueError(f"{name}: {run} clk periods since the last trig edge")
         trig.step(t_trig, 1)
-        if mip > 0:
-            peak = mip * MIP_PC * 1e-12 / (CHARGE_FLAT + CHARGE_RISE)
-            charge.step(t_charge, peak, CHARGE_RISE)
-            charge.step(t_charge + CHARGE_RISE + CHARGE_FLAT, 0.0, CHARGE_RISE)
+        charge_pulse(charge, t_charge, mip)
         trig.step(t_release, 0)
         last_edge = t_release
         clock_burst(clk, t_release - CLK_PERIOD, t_release + 5 * CLK_PERIOD, slope)
@@ -237,10 +242,7 @@ def build_recovery():
         manual.step(t_charge - 0.5e-6, man)
         man_range.step(t_charge - 0.5e-6, mrange)
         trig.step(t_trig, 1)
-        if mip > 0:
-            peak = mip * MIP_PC * 1e-12 / (CHARGE_FLAT + CHARGE_RISE)
-            charge.step(t_charge, peak, CHARGE_RISE)
-            charge.step(t_charge + CHARGE_RISE + CHARGE_FLAT, 0.0, CHARGE_RISE)
+        charge_pulse(charge, t_charge, mip)
         trig.step(t_release, 0)
         rows.append({"name": name, "mip": mip, "manual": man, "man_range": mrange,
                      "expected_range": expect, "t_charge": t_charge,
