@@ -48,11 +48,12 @@ $(PLOT_PYTHON):
 	$(PYTHON) -m venv build/plotenv
 	build/plotenv/bin/pip install -q matplotlib numpy
 
-# waveforms of the chain bench at typical, committed as doc/chain_tt.png
+# waveforms of the chain bench at typical, committed as doc/chain_tt.png and
+# doc/pulse_tt.png
 # signoff sim exits 1 on a missed row; the waveforms are wanted all the same
 chain-plot: rtl $(PLOT_PYTHON)
 	-$(SIGNOFF) sim $(CONFIG) chain --corner tt --samples 0 --out build/signoff/plot
-	$(PLOT_PYTHON) doc/plot_chain.py build/signoff/plot/spec/chain/tt doc/chain_tt.png
+	$(PLOT_PYTHON) doc/plot_chain.py build/signoff/plot/spec/chain/tt doc/chain_tt.png doc/pulse_tt.png
 
 # the datasheet's INL and noise plots, doc/inl.png and doc/noise.png, from
 # the last sign-off run of signoff/pha.toml

@@ -330,11 +330,15 @@ Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), 
 Plots
 -----
 
-Every plot names its run. The INL and noise plots are drawn by ``make datasheet-plots`` (doc/plot_datasheet.py) from the sign-off run of this revision, the waveforms by ``make chain-plot`` (doc/plot_chain.py) from a chain run at tt on the first cut, and the threshold plot by ``make model-threshold`` from the model at tt.
+Every plot names its run. The INL and noise plots are drawn by ``make datasheet-plots`` (doc/plot_datasheet.py) from the sign-off run of this revision, the waveforms by ``make chain-plot`` (doc/plot_chain.py) from a chain run at tt on the circuit and chain bench of commit 79f07eb, and the threshold plot by ``make model-threshold`` from the model at tt.
 
 .. figure:: chain_tt.png
 
-   Chain bench at tt on the schematic of the first cut with the sequencer RTL: pad, virtual ground, both channels, the held outputs and the ADC capacitor, and the logic pins, over two baselines, a 1 MIP calibration and pulses of 0.1, 1, 5, 50 and 900 MIP. The pulse shape is that of the first cut: ``make chain-plot`` on this revision ran the chain bench, but its rerun of the deck with more nodes saved exited with status 1, which was not traced.
+   Chain bench at tt on the schematic with the sequencer RTL (``make chain-plot``, commit 79f07eb): pad, virtual ground, both channels, the held outputs and the ADC capacitor, and the logic pins, over two baselines, a 1 MIP calibration and pulses of 0.1, 1, 5, 50 and 900 MIP. The spikes on the held outputs at the rise of valid are the ADC's 10 pF, reset to 0 V, taking its charge from the buffers; the one on the held LG output near 3 us of the 50 MIP acquisition is the mux turning to low gain.
+
+.. figure:: pulse_tt.png
+
+   Pulse shape at the hold capacitors (inside pha_th, ahead of the buffers) for 5 MIP in high gain and 50 MIP in low gain, from the same run: the shaper output, the hold capacitor following it through the rppd pole, the hold at count 86 (2.69 us) near the capacitor's peak, and valid at count 127. The kicks of the ADC and the mux seen on the buffered outputs are not visible on the capacitors at this scale.
 
 .. figure:: model_threshold.png
 

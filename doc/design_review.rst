@@ -53,7 +53,7 @@ Figures in R1 to C3 are on the schematic from the sign-off run of the first cut 
      - Noise at fast_hot: the floor is 3.64 fC, and the gain stage and VCMG add about 1 fC, so 4.0 fC is not reached there.
      - minor
      - Budget redone at fast_hot, ENC referred to the peak.
-     - noise bench at the three corners, with each device's share printed: 3.74, 3.26 and 4.23 fC. The stretch 4.0 fC is missed at fast_hot, where the hgcore tail bias mirror (xmb1, xmb2) adds 14 % of the noise power and the ten R_H units 61 %.
+     - noise bench at the three corners, with each device's share printed: 3.74, 3.26 and 4.23 fC. The stretch 4.0 fC is missed at fast_hot, where the hgcore tail bias mirror (xmb1, xmb2) adds 14 % of the noise power and the ten R_H units 61 %. These figures are referred to the peak, from the revision before R21; the held-value figures are under R21.
    * - R9
      - An ADC kick settled to 0.1 % lets the ADC read 2.3 mV off, more than the 1 mV droop limit.
      - minor

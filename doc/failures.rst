@@ -218,3 +218,6 @@ Extracted core too slow for the system benches
 
 Floating node in the comparator's set-reset latch
    The last of those stops (slow_cold, mismatch sample 3, 71.006 us) came at the strobe's fall with a step of exactly an eighth of the minimum step, so Newton's method did not converge even there. Saving every node showed the series pmos node of the nor latch 0.34 V above vdd with both devices off, where the gates of rst and qb had kicked it, and rst about to fall. A 1 Gohm resistor on that node alone passed the run, while rshunt, abstol, gear order, trap, minbreak and itl4 of 100 had only moved or kept the stop. The latch is now ratioed (keepers of 1/2 um, set and reset pull-downs of 2/0.45 um), so every node is driven, and the run reads with an error_ratio of 0.42.
+
+Waveform plot lost the deck's own vectors
+   ``make chain-plot`` reruns the chain deck with the plot's nodes saved, and exited with status 1. Its save line replaced the deck's, so the operating-point measures that read vcm, the bias reference and the reference resistor's current found no vectors, and ngspice ended with an error. The plot's nodes are now saved beside the deck's own.

@@ -64,7 +64,7 @@ The range ratio is a design constant measured at tt from a clamped 100 MIP pulse
 
 ![chain bench at tt](doc/chain_tt.png)
 
-The waveforms of the chain bench at tt on the schematic come from `make chain-plot` on the first cut and were not made again for this revision.
+The waveforms of the chain bench at tt on the schematic come from `make chain-plot` on the circuit of commit 79f07eb; doc/datasheet.rst also shows the pulse at the hold capacitors from the same run.
 
 ## Running it
 
