@@ -4,7 +4,8 @@
 chain: error_ratio, range_errors, each pulse's reading in MIP and the mean
 vgh excursion at 50 and 900 MIP. range_ratio: the high-gain over low-gain
 gain at one corner, optionally written to a JSON file. recovery and
-recovery_sweep: the error of the 1 MIP reading that follows 1000 MIP.
+recovery_sweep: the error of the 1 MIP reading that follows 1000 MIP; the
+recovery deck writes its high-gain baseline, read in track mode, to track.txt.
 """
 
 import argparse
@@ -127,16 +128,40 @@ def ratio_figures(acquisitions, committed):
             "range_ratio": ratio, "range_ratio_change_pct": 100 * abs(ratio / committed - 1)}
 
 
-def recovery_figures(acquisitions):
-    """Error of the 1 MIP reading after 1000 MIP, with the chain's scaling."""
-    gain = hg_gain(acquisitions)
-    base = named(acquisitions, "base_hg")["v_adc"]
+def recovery_figures(acquisitions, track=None):
+    """Error of the 1 MIP reading after 1000 MIP, with the chain's scaling.
+
+    The high-gain baseline is the base_hg acquisition where the schedule has
+    one, and otherwise `track`, the level of aout in track mode read by the
+    deck before the calibration charge.
+    """
+    if any(a["name"] == "base_hg" for a in acquisitions):
+        base = named(acquisitions, "base_hg")["v_adc"]
+    elif track is None:
+        raise ReadingError("no base_hg acquisition and no track-mode baseline")
+    else:
+        base = track
+    cal = named(acquisitions, "cal_1")
+    gain = (cal["v_adc"] - base) / cal["mip"]
+    if gain <= 0:
+        raise ReadingError(f"high-gain gain {gain:.4g} V/MIP is not positive")
     late = named(acquisitions, "p1")
     if late["range"]:
         raise ReadingError("the 1 MIP reading after 1000 MIP is in low gain")
     value = (late["v_adc"] - base) / gain
     return {"gain_hg_mv_per_mip": 1000 * gain, "read_p1_mip": value,
             "recovery_error_mip": abs(value - late["mip"])}
+
+
+def load_track(path):
+    """The deck's track-mode baseline, 'aout_track_v = VALUE'."""
+    text = Path(path).read_text().split("=")
+    if len(text) != 2 or text[0].strip() != "aout_track_v":
+        raise ReadingError(f"{path}: not one 'aout_track_v = VALUE' line")
+    value = float(text[1])
+    if not 0.5 < value < 3.0:
+        raise ReadingError(f"{path}: track-mode baseline {value} V is implausible")
+    return value
 
 
 def load_ratio(path):
@@ -164,7 +189,9 @@ def main(argv=None):
         acquisitions = combine(schedule, readings)
         if args.bench == "chain":
             figures = chain_figures(acquisitions, load_ratio(args.ratio))
-        elif args.bench.startswith("recovery"):
+        elif args.bench == "recovery":
+            figures = recovery_figures(acquisitions, load_track(Path(args.dir) / "track.txt"))
+        elif args.bench == "recovery_sweep":
             figures = recovery_figures(acquisitions)
         else:
             figures = ratio_figures(acquisitions, load_ratio(args.ratio))

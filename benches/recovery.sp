@@ -5,17 +5,25 @@ recovery count after 1000 MIP, an ignored early trig, then 1 MIP, product count
 
 .control
 set num_threads=1
-save v(adc) v(valid) v(range) v(xdut.xana.vgh) v(xdut.xana.vcm) v(xdut.xana.xbias.vr) i(vrref)
+save v(adc) v(aout) v(valid) v(range) v(xdut.xana.vgh) v(xdut.xana.vcm) v(xdut.xana.xbias.vr) i(vrref)
 tran 1n $&t_stop 0 20n
 rusage time totiter traniter tranpoints accept rejected > usage.txt
 set op_path = "xdut.xana."
 .include oppoint_tran.inc
 
-* the early trig (acquisition 4) must raise valid no time before the 1 MIP one
+* the high-gain baseline: aout in track mode, sel on high gain since reset,
+* just before the calibration charge (acquisition 1)
+let aout_track = -99
+let t_from = t_charge_1 - 300n
+let t_to = t_charge_1 - 20n
+meas tran aout_track avg v(aout) from=$&t_from to=$&t_to
+echo "aout_track_v = $&aout_track" > track.txt
+
+* the early trig (acquisition 3) must raise valid no time before the 1 MIP one
 let early_valid_rises = -1
 let t_rise = -1
-let t_from = t_charge_4
-let t_to = t_charge_5
+let t_from = t_charge_3
+let t_to = t_charge_4
 meas tran t_rise when v(valid)=0.6 rise=1 from=$&t_from to=$&t_to
 if t_rise > 0
   let early_valid_rises = 1
@@ -41,7 +49,7 @@ end
 * valid rises within each one's own window
 echo "index t_valid v_adc v_range vgh_excursion_mv vdd_dig" > readings.txt
 let row = 1
-foreach k 1 2 3 5
+foreach k 1 2 4
   let t_valid = -1
   let v_adc = -99
   let v_range = -99
@@ -49,7 +57,7 @@ foreach k 1 2 3 5
   let vgh_after = -99
   let t_from = t_charge_$k
   let t_to = t_stop
-  if $k < 5
+  if $k < 4
     let next = $k + 1
     let t_to = t_charge_$&next
   end

@@ -63,17 +63,24 @@ SCHEDULES = {
 
 # the product's count: clk runs from reset to the end, each acquisition's trig
 # comes RECOVERY + RECOVERY_MARGIN periods after the last trig edge, and the
-# early trig, 20 us after the 1000 MIP one fell, is held for 1 us only, so the
-# 1 MIP charge follows the ignored 1000 MIP charge by little more than the count
+# early trig, 3 us after the 1000 MIP one fell, while the channel is still in
+# overload, is held for 1 us only, so the 1 MIP charge follows the ignored
+# 1000 MIP charge by little more than the count; an earlier early trig also
+# shortens the run, which holds the clk through every period
+#
+# The high-gain baseline is not an acquisition of its own, which would cost a
+# whole count of clk: the deck reads aout in track mode, with sel on high gain
+# since reset, just before the 1 MIP calibration charge. That level lacks the
+# hold pedestal, which the readings then carry in their 1 MIP gain, a scale
+# error of the pedestal over about 90 mV.
 RECOVERY_SCHEDULE = [
-    ("base_hg", 0.0, 1, 0, 0),
     ("cal_1", 1.0, 1, 0, 0),
     ("p1000", 1000.0, 0, 0, 1),
     ("early", 1000.0, 0, 0, 1),
     ("p1", 1.0, 0, 0, 0),
 ]
 SWEEP_BASE = 10e-6
-EARLY_AFTER = 20e-6
+EARLY_AFTER = 3e-6
 EARLY_LENGTH = 1e-6
 CLOCK_EDGE = CLK_PERIOD / 2 - EDGE
 
@@ -216,8 +223,8 @@ def build_recovery():
 
     clk edges are 14.6 ns rather than 1 ns, because ngspice restarts at a
     tenth of its step at every corner of a source and the run holds about
-    9,000 periods; 1 ns edges cost about 31 time points a period and these
-    about 24. The sequencer sees the same periods.
+    6,400 periods; 1 ns edges cost about 33 time points a period and these
+    about 23 (doc/recovery.rst). The sequencer sees the same periods.
     """
     rst, trig = Pwl(0), Pwl(0)
     manual, man_range = Pwl(0), Pwl(0)

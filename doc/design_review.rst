@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. A second reading of the plan added S1 to S3, and simulation of the first cut added C1 to C3. A review of the first cut and of the revised plan added R11 to R32, and the work on the corners added R33 to R35. Each case is kept here with its severity, the fix or the reason for none, and the test or run that covers it.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. A second reading of the plan added S1 to S3, and simulation of the first cut added C1 to C3. A review of the first cut and of the revised plan added R11 to R32, the work on the corners added R33 to R35, and the run time of CI added R36. Each case is kept here with its severity, the fix or the reason for none, and the test or run that covers it.
 
 Figures in R1 to C3 are on the schematic from the sign-off run of the first cut (commit c04a12f), and some were superseded by the redesign that R11 to R32 record. Figures in R11 to R35 are on the schematic from ``signoff run signoff/pha.toml`` of this revision, and on the extracted core from ``signoff run signoff/pha_hgcore.toml``, unless another run is named.
 
@@ -219,6 +219,11 @@ Figures in R1 to C3 are on the schematic from the sign-off run of the first cut 
      - serious
      - A replica near the cascode's density with its drain on outh makes the local loop degenerative (0.28 to 0.89); the clamp driver reads its own pin fbc, where the stability bench breaks the clamp loop.
      - stability bench, rows pm_hg and pm_hg_clamp; local loop read at the gate of xmbo on a scratch deck (not committed).
+   * - R36
+     - The clean-clone CI run took 32.6 minutes against 30: each recovery run took 815 to 836 s with clk through about 9,000 periods, started last, and the two sign-off configurations ran one after the other.
+     - moderate
+     - The recovery rows come first in pha.toml, so their runs start as soon as the limits' runs have; the early trig comes 3 us after the 1000 MIP trig fell instead of 20 us; the high-gain baseline is read in track mode instead of by an acquisition of its own, a whole count of clk (doc/recovery.rst); pha_hgcore.toml starts once the recovery runs have. Other clock waveforms did not cut the cost of a period (doc/recovery.rst).
+     - recovery run at tt: 156,150 time points against 207,000; clean-clone CI run time in the README.
 
 Error budget of the worst low-gain reading
 ------------------------------------------

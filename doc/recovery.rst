@@ -53,8 +53,14 @@ The error falls under 0.1 MIP near 43 us. The count of 1920 periods (60 us) leav
 Recovery bench
 --------------
 
-benches/recovery.sp runs pha_top with the product's count and clk running from reset to the end. It takes the high-gain baseline and the 1 MIP gain, then 1000 MIP, then an early trig 20 us after the 1000 MIP trig fell, held for 1 us and carrying another 1000 MIP, which must be ignored, then 1 MIP eight periods after the count has run out from the early trig's fall, 61.3 us after the ignored charge. It prints the number of valid rises that the early trig caused (row recovery_ignored, at most 0) and the error of the 1 MIP reading (row recovery_error, at most 0.1 MIP), at every corner.
+benches/recovery.sp runs pha_top with the product's count and clk running from reset to the end. After the count that reset loads, it takes a 1 MIP calibration charge in manual high gain, then, one count later, 1000 MIP, then an early trig 3 us after the 1000 MIP trig fell, while the channel is still in overload, held for 1 us and carrying another 1000 MIP, which must be ignored, then 1 MIP eight periods after the count has run out from the early trig's fall. It prints the number of valid rises that the early trig caused (row recovery_ignored, at most 0) and the error of the 1 MIP reading (row recovery_error, at most 0.1 MIP), at every corner.
 
-Through this bench clk has edges of 14.6 ns with 1 ns flats rather than the 1 ns edges of the other benches, because ngspice restarts at a tenth of its step at every corner of a source and the run holds about 9,000 periods. With 1 ns edges a period cost about 31 time points (0.127 s at tt), and with these edges about 24. The run at tt took 776 s of analysis time, against 8 minutes wanted, and there the early trig raised valid no time and the 1 MIP read 0.9989 MIP.
+The high-gain baseline is not an acquisition of its own, which would cost another whole count of clk: the deck reads aout in track mode, with sel on high gain since reset, over the 280 ns before the calibration charge. That level lacks the hold pedestal, which then sits in the 1 MIP gain as a scale error of the pedestal over about 90 mV. At tt the track level read 1.4044 V, and the baseline acquisition of the earlier version of the bench 1.40447 V, so the scale error is about 0.1 % of a figure that is itself far under its limit.
+
+Through this bench clk has edges of 14.6 ns with 1 ns flats rather than the 1 ns edges of the other benches, because ngspice restarts at a tenth of its step at every corner of a source and the run holds about 6,400 periods. With 1 ns edges a period cost about 33 time points, and with these edges about 23.
+
+Run at tt with ``signoff sim signoff/pha.toml recovery --corner tt`` on this version: 156,150 time points and 722 s of analysis time, alone on the machine; the early trig raised valid no time and the 1 MIP read 1.49433 V, the same as the calibration to the readings' six digits (below 0.0001 MIP). The earlier version, with a baseline acquisition and the early trig 20 us after the 1000 MIP one, took 207,000 time points (837 s) at tt and read an error of 0.0010 MIP.
+
+Other clock waveforms were tried on the same deck cut to 20 us of idle clock at tt (run by hand with ngspice on a copy of the recovery run's deck, not committed): this clock cost 15,007 time points and 58.6 s; 1 ns edges 21,478 and 82.0 s; 7.8 and 3 ns edges with longer flats about 19,300 and 74 s; a triangle 20,220 and 107 s; a sine source 12,488 points but 60.7 s, and behavioural sine and triangle sources 12,766 to 15,672 points and 61 to 73 s, limited by the truncation error of the 30 fF on the clk pin; KLU, trapezoidal integration and xtrtol of 7 changed nothing. With clk stopped the same 20 us cost 1,026 points and 6.4 s, and with clk running but disconnected from the sequencer 48.6 s, so about a sixth of the clock's cost is the co-simulation's own work at each edge.
 
 The chain, range_ratio and supply benches space their trigs by 7 to 26 us and stop clk between acquisitions, which the product's count would not allow, so they take the bench build of the sequencer. benches/stimulus.py checks that clk runs through that build's count before every trig. Their charges before the last are at most 50 MIP. The chain bench's clk has 14.6 ns edges, which brought its run at tt from 180 to 141 s of analysis time.

@@ -17,7 +17,7 @@ def accepted(bench):
     return [row for row in schedule if not row.get("ignored")]
 
 
-def write_readings(folder, bench, late_mip=1.0, late_range=0, drop=None):
+def write_readings(folder, bench, late_mip=1.0, late_range=0, drop=None, track=BASE_HG):
     lines = [" ".join(readings.COLUMNS)]
     for index, row in enumerate(accepted(bench), 1):
         if index == drop:
@@ -30,6 +30,8 @@ def write_readings(folder, bench, late_mip=1.0, late_range=0, drop=None):
             volts, ranged = BASE_HG + row["mip"] * GAIN, 0
         lines.append(f"{index} {1e-6 * index:.4e} {volts:.7f} {1.2 * ranged:.3f} 0.1 1.2")
     (folder / "readings.txt").write_text("\n".join(lines) + "\n")
+    if track is not None:
+        (folder / "track.txt").write_text(f"aout_track_v = {track}\n")
 
 
 def figures(folder, capsys, bench):
@@ -58,7 +60,22 @@ def test_error_is_the_size_of_either_sign(tmp_path, capsys, late):
 
 
 def test_the_ignored_trig_has_no_row(tmp_path):
-    assert [row["name"] for row in accepted("recovery")] == ["base_hg", "cal_1", "p1000", "p1"]
+    assert [row["name"] for row in accepted("recovery")] == ["cal_1", "p1000", "p1"]
+
+
+def test_missing_track_baseline_fails(tmp_path, capsys):
+    write_readings(tmp_path, "recovery", track=None)
+    assert figures(tmp_path, capsys, "recovery")[0] == 1
+
+
+def test_track_baseline_without_pedestal_only_scales_the_error(tmp_path, capsys):
+    # readings carry a 4 mV hold pedestal that the track level lacks: the
+    # 1 MIP gain reads 84 mV instead of 80, and a 0.25 MIP error 0.25 * 80 / 84
+    write_readings(tmp_path, "recovery", late_mip=1.25, track=BASE_HG - 0.004)
+    code, values = figures(tmp_path, capsys, "recovery")
+    assert code == 0
+    assert values["gain_hg_mv_per_mip"] == pytest.approx(84, rel=1e-6)
+    assert values["recovery_error_mip"] == pytest.approx(0.25 * 80 / 84, rel=1e-6)
 
 
 def test_late_reading_in_low_gain_fails(tmp_path, capsys):
@@ -67,5 +84,5 @@ def test_late_reading_in_low_gain_fails(tmp_path, capsys):
 
 
 def test_missing_acquisition_fails(tmp_path, capsys):
-    write_readings(tmp_path, "recovery", drop=4)
+    write_readings(tmp_path, "recovery", drop=3)
     assert figures(tmp_path, capsys, "recovery")[0] == 1
