@@ -116,7 +116,7 @@ Within the specification's accuracy these two lines are all the arithmetic: the 
 Electrical characteristics
 --------------------------
 
-Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Each figure names its bench in the sign-off run of this revision (signoff/pha.toml unless another configuration is named) and whether it comes from the schematic, the extracted core or the model.
+Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Each figure names its bench in the clean-clone CI run of commit 59696e9 (signoff/pha.toml unless another configuration is named) and whether it comes from the schematic, the extracted core or the model.
 
 .. list-table::
    :header-rows: 1
@@ -305,10 +305,10 @@ Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), 
      - clk periods
      - rtl/pha_seq.sv, doc/recovery.rst
    * - 1 MIP after 1000 MIP at the end of the count
-     -
-     - 0.0005
-     - 0.0011
-     - 0.0011
+     - readings resolve 0.0001 MIP
+     - 0.0000
+     - 0.0000
+     - 0.0028
      - MIP error
      - recovery, schematic with the sequencer RTL
    * - model against transistors
@@ -330,7 +330,7 @@ Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), 
 Plots
 -----
 
-Every plot names its run. The INL and noise plots are drawn by ``make datasheet-plots`` (doc/plot_datasheet.py) from the sign-off run of this revision, the waveforms by ``make chain-plot`` (doc/plot_chain.py) from a chain run at tt on the circuit and chain bench of commit 79f07eb, and the threshold plot by ``make model-threshold`` from the model at tt.
+Every plot names its run. The INL and noise plots are drawn by ``make datasheet-plots`` (doc/plot_datasheet.py) from the clean-clone CI run of commit 59696e9, the waveforms by ``make chain-plot`` (doc/plot_chain.py) from a chain run at tt on the circuit and chain bench of commit 79f07eb, and the threshold plot by ``make model-threshold`` from the model at tt.
 
 .. figure:: chain_tt.png
 

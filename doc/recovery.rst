@@ -59,7 +59,7 @@ The high-gain baseline is not an acquisition of its own, which would cost anothe
 
 Through this bench clk has edges of 14.6 ns with 1 ns flats rather than the 1 ns edges of the other benches, because ngspice restarts at a tenth of its step at every corner of a source and the run holds about 6,400 periods. With 1 ns edges a period cost about 33 time points, and with these edges about 23.
 
-Run at tt with ``signoff sim signoff/pha.toml recovery --corner tt`` on this version: 156,150 time points and 722 s of analysis time, alone on the machine; the early trig raised valid no time and the 1 MIP read 1.49433 V, the same as the calibration to the readings' six digits (below 0.0001 MIP). The earlier version, with a baseline acquisition and the early trig 20 us after the 1000 MIP one, took 207,000 time points (837 s) at tt and read an error of 0.0010 MIP.
+Run at tt with ``signoff sim signoff/pha.toml recovery --corner tt`` on this version: 156,150 time points and 722 s of analysis time, alone on the machine; the early trig raised valid no time and the 1 MIP read 1.49433 V, the same as the calibration to the readings' six digits (below 0.0001 MIP). In the clean-clone CI run of commit 59696e9, eight runs at once, the early trig raised valid no time at any corner, the 1 MIP read errors of 0.0000, 0.0028 and 0.0014 MIP at tt, slow_cold and fast_hot, and the runs took 702 to 714 s of analysis time. The earlier version, with a baseline acquisition and the early trig 20 us after the 1000 MIP one, took 207,000 time points (837 s) at tt and read an error of 0.0010 MIP.
 
 Other clock waveforms were tried on the same deck cut to 20 us of idle clock at tt (run by hand with ngspice on a copy of the recovery run's deck, not committed): this clock cost 15,007 time points and 58.6 s; 1 ns edges 21,478 and 82.0 s; 7.8 and 3 ns edges with longer flats about 19,300 and 74 s; a triangle 20,220 and 107 s; a sine source 12,488 points but 60.7 s, and behavioural sine and triangle sources 12,766 to 15,672 points and 61 to 73 s, limited by the truncation error of the 30 fF on the clk pin; KLU, trapezoidal integration and xtrtol of 7 changed nothing. With clk stopped the same 20 us cost 1,026 points and 6.4 s, and with clk running but disconnected from the sequencer 48.6 s, so about a sixth of the clock's cost is the co-simulation's own work at each edge.
 

@@ -31,7 +31,7 @@ Each feedback amplifier brings its feedback return out on a pin of its own (fb, 
 
 ## Results
 
-Figures are from the CI run of this revision (`bash .ci/run`, which runs `signoff run signoff/pha.toml` and `signoff run signoff/pha_hgcore.toml`), at tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Every figure is on the schematic except the two rows of the drawn core, which are on its extracted netlist. Mismatch rows are the worst of 8 samples. The limit column gives the specification's limit, or the architecture's budget for a row of the project's own.
+Figures are from the clean-clone CI run of commit 59696e9 (`bash .ci/run`, which runs `signoff run signoff/pha.toml` and `signoff run signoff/pha_hgcore.toml`); the commits after it change documents only, at tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Every figure is on the schematic except the two rows of the drawn core, which are on its extracted netlist. Mismatch rows are the worst of 8 samples. The limit column gives the specification's limit, or the architecture's budget for a row of the project's own.
 
 | figure | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
@@ -58,6 +58,11 @@ Figures are from the CI run of this revision (`bash .ci/run`, which runs `signof
 | vgh 3 us after a 1000 MIP charge | within 10 mV | 0.028 | 0.002 | 0.076 | pha.toml, clamp |
 | clamp current at the 9 MIP peak | under 1 nA | 0.003 | 0.000002 | 0.63 | pha.toml, clamp |
 | mean vgh excursion over 3 us, 50 / 900 MIP | under 0.23 / 3 mV | 0.080 / 0.066 | 0.057 / 0.042 | 0.118 / 0.103 | pha.toml, chain |
+| valid rises from an ignored trig with 1000 MIP (recovery_ignored) | 0 | 0 | 0 | 0 | pha.toml, recovery |
+| 1 MIP after 1000 MIP at the end of the count (recovery_error) | at most 0.1 MIP | 0.0000 | 0.0028 | 0.0014 | pha.toml, recovery |
+| model against transistors, 1 MIP / 100 MIP | within 1 % FS | -0.006 / -0.006 | -0.008 / -0.006 | 0.0005 / -0.007 | pha.toml, model |
+| sequencer bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | pha.toml, logic |
+| sequencer in the stock flow: route violations; setup / hold slack, slow and fast | 0; at least 0 ns | 0; 8.51 / 0.318 and 9.01 / 0.134 | | | pha.toml, flow |
 | typical range ratio (HG over LG gain) | | 98.01 | | | make range-ratio |
 
 The range ratio is a design constant measured at tt from a clamped 100 MIP pulse in manual low gain against the 1 MIP high-gain gain, both at one clk phase, and committed in benches/range_ratio.json. A tt row compares it with a fresh run, so a stale constant fails CI. Every reading is scaled by its own corner's 1 MIP gain and by that constant. The rows that are unmet stand in signoff/pending with their analysis.
@@ -142,11 +147,11 @@ After a large charge the pad and the clamp take tens of microseconds to recover,
 | logic | command (verif/logic.sh): the sequencer's reset test and its self-checking bench around the model, in Icarus | reset_unknowns, failures |
 | flow | command (flow/run.sh): pha_seq through the kit's stock OpenROAD flow at 32 MHz, then OpenSTA at the slow and fast corners with a 5 % derate | route_violations, setup_*_ns, hold_*_ns |
 
-Charge is fed as a current pulse of 5 ns rise into the 680 pF, the logic pins through 50 Ohm with 1 ns edges (clk 14.6 ns in the acquisition benches, where its edges set the run time), vth through 5 kOhm. The ADC load is 10 pF reset to 0 V while valid is low and charged through 1 kOhm when it rises. Every bench checks vcm (1.30 to 1.50 V) and the master bias (6 to 16 uA) before it measures and stops otherwise (benches/oppoint.inc). The benches carry `.options rshunt` (100 Gohm to 10 Tohm) because the comparator's latch tail floats while strobe is low and leaves the operating point singular.
+Charge is fed as a current pulse of 5 ns rise into the 680 pF, the logic pins through 50 Ohm with 1 ns edges (clk 14.6 ns in the chain and recovery benches, where its edges set the run time), vth through 5 kOhm. The ADC load is 10 pF reset to 0 V while valid is low and charged through 1 kOhm when it rises. Every bench checks vcm (1.30 to 1.50 V) and the master bias (6 to 16 uA) before it measures and stops otherwise (benches/oppoint.inc). The benches carry `.options rshunt` (100 Gohm to 10 Tohm) because the comparator's latch tail floats while strobe is low and leaves the operating point singular.
 
 ## Run time of the chain bench
 
-R7 of the review asks for one chain run within 150 s on one thread while eight run at once. In the CI run of this revision each chain run wrote ngspice's own counts (`rusage`) to usage.txt in its run folder, and the 27 runs took 153 to 197 s of analysis time, still over the 150 s aim, and each recovery run took 815 to 836 s. The whole CI run on a clean clone, sign-off of both configurations included, took 32.6 minutes on 8 cores, over the 30-minute aim; the recovery bench, with the clock run through the product's count, sets most of the excess.
+R7 of the review asks for one chain run within 150 s on one thread while eight run at once. In the clean-clone CI run of commit 59696e9 each run wrote ngspice's own counts (`rusage`) to usage.txt in its run folder: the 24 mismatch samples and the tt run of the chain bench took 174 to 198 s of analysis time, still over the 150 s aim, and the slow_cold and fast_hot runs, which overlapped the core's sign-off, 250 and 253 s. Each recovery run took 702 to 714 s (156,112 to 156,175 time points). The whole run on a clean clone, both configurations included, took 27.6 minutes on 8 cores, within the 30-minute aim (32.6 minutes before R36 of the review).
 
 ## Layout
 
