@@ -151,7 +151,7 @@ Charge is fed as a current pulse of 5 ns rise into the 680 pF, the logic pins th
 
 ## Run time of the chain bench
 
-R7 of the review asks for one chain run within 150 s on one thread while eight run at once. In the clean-clone CI run of commit 59696e9 each run wrote ngspice's own counts (`rusage`) to usage.txt in its run folder: the 24 mismatch samples and the tt run of the chain bench took 174 to 198 s of analysis time, still over the 150 s aim, and the slow_cold and fast_hot runs, which overlapped the core's sign-off, 250 and 253 s. Each recovery run took 702 to 714 s (156,112 to 156,175 time points). The whole run on a clean clone, both configurations included, took 27.6 minutes on 8 cores, within the 30-minute aim (32.6 minutes before R36 of the review).
+R7 of the review asks for one chain run within 150 s on one thread while eight run at once. In the clean-clone CI run of commit 59696e9 each run wrote ngspice's own counts (`rusage`) to usage.txt in its run folder: the 24 mismatch samples and the tt run of the chain bench took 174 to 198 s of analysis time, still over the 150 s aim (open in signoff/pending, with its attempts), and the slow_cold and fast_hot runs, which overlapped the core's sign-off, 250 and 253 s. Each recovery run took 702 to 714 s (156,112 to 156,175 time points). The whole run on a clean clone, both configurations included, took 27.6 minutes on 8 cores, within the 30-minute aim (32.6 minutes before R36 of the review).
 
 ## Layout
 
