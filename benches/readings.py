@@ -73,8 +73,11 @@ def named(acquisitions, name):
     return found[0]
 
 
-def hg_gain(acquisitions):
-    base = named(acquisitions, "base_hg")["v_adc"]
+def hg_gain(acquisitions, base=None):
+    """High-gain gain in V per MIP from cal_1, against the base_hg reading
+    unless another baseline is given."""
+    if base is None:
+        base = named(acquisitions, "base_hg")["v_adc"]
     cal = named(acquisitions, "cal_1")
     gain = (cal["v_adc"] - base) / cal["mip"]
     if gain <= 0:
@@ -141,10 +144,7 @@ def recovery_figures(acquisitions, track=None):
         raise ReadingError("no base_hg acquisition and no track-mode baseline")
     else:
         base = track
-    cal = named(acquisitions, "cal_1")
-    gain = (cal["v_adc"] - base) / cal["mip"]
-    if gain <= 0:
-        raise ReadingError(f"high-gain gain {gain:.4g} V/MIP is not positive")
+    gain = hg_gain(acquisitions, base)
     late = named(acquisitions, "p1")
     if late["range"]:
         raise ReadingError("the 1 MIP reading after 1000 MIP is in low gain")

@@ -4,9 +4,9 @@
 Reruns the deck of a finished chain run (signoff sim ... chain --out DIR) with
 more nodes saved, then draws the pad, the virtual ground, both channels, the
 held outputs and the ADC reading over the whole run, and the pulse shape at
-the hold capacitors (inside pha_th, ahead of the buffers) around the 5 MIP (high-gain) and 50 MIP (low-gain)
-acquisitions. Run through `make chain-plot`, which writes doc/chain_tt.png and
-doc/pulse_tt.png.
+the hold capacitors (inside pha_th, ahead of the buffers) around the 5 MIP
+(high-gain) and 50 MIP (low-gain) acquisitions. Run through `make chain-plot`,
+which writes doc/chain_tt.png and doc/pulse_tt.png.
 """
 
 import argparse
