@@ -221,3 +221,6 @@ Floating node in the comparator's set-reset latch
 
 Waveform plot lost the deck's own vectors
    ``make chain-plot`` reruns the chain deck with the plot's nodes saved, and exited with status 1. Its save line replaced the deck's, so the operating-point measures that read vcm, the bias reference and the reference resistor's current found no vectors, and ngspice ended with an error. The plot's nodes are now saved beside the deck's own.
+
+CI over its 30 minutes
+   The clean-clone CI run of commit 0ddbdeb took 32.6 minutes. Each recovery run took 815 to 836 s with clk through about 9,000 periods. Those runs started last, about 760 s in, and pha_hgcore.toml ran only after pha.toml. The recovery rows now come first in pha.toml. The recovery bench reads its high-gain baseline in track mode instead of spending a count of clk on a baseline acquisition, and its early trig comes 3 us after the 1000 MIP one. The core's configuration starts once the recovery runs have. The run of commit 59696e9 took 27.6 minutes (review R36, doc/recovery.rst).
