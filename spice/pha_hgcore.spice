@@ -2,28 +2,70 @@
 
 * split array, 43k units with a dummy at each end
 * 3.5 um wide units keep the r_h to r_l split within 0.14 % (one sigma)
+* r_h is 20 pairs in parallel and r_l 10 units in series, each with its middle
+* on a capacitor of equal r x c / 4, so the current into vgh rises over about
+* 72 ns in both legs and the clamp can take over before vgh dips.
 XRD0 vss vss vss rhigh w=3.5u l=104.8u b=0 ; dummy
-XRH0 pad vgh vss rhigh w=3.5u l=104.8u b=0 ; 43k unit, ten in parallel make r_h
-XRH1 pad vgh vss rhigh w=3.5u l=104.8u b=0
-XRH2 pad vgh vss rhigh w=3.5u l=104.8u b=0
-XRH3 pad vgh vss rhigh w=3.5u l=104.8u b=0
-XRH4 pad vgh vss rhigh w=3.5u l=104.8u b=0
-XRH5 pad vgh vss rhigh w=3.5u l=104.8u b=0
-XRH6 pad vgh vss rhigh w=3.5u l=104.8u b=0
-XRH7 pad vgh vss rhigh w=3.5u l=104.8u b=0
-XRH8 pad vgh vss rhigh w=3.5u l=104.8u b=0
-XRH9 pad vgh vss rhigh w=3.5u l=104.8u b=0
-XRL0 pad l1 vss rhigh w=3.5u l=104.8u b=0 ; ten in series make r_l
+XRHA0 pad mh vss rhigh w=3.5u l=104.8u b=0 ; 43k, pad side of a pair
+XRHA1 pad mh vss rhigh w=3.5u l=104.8u b=0
+XRHA2 pad mh vss rhigh w=3.5u l=104.8u b=0
+XRHA3 pad mh vss rhigh w=3.5u l=104.8u b=0
+XRHA4 pad mh vss rhigh w=3.5u l=104.8u b=0
+XRHA5 pad mh vss rhigh w=3.5u l=104.8u b=0
+XRHA6 pad mh vss rhigh w=3.5u l=104.8u b=0
+XRHA7 pad mh vss rhigh w=3.5u l=104.8u b=0
+XRHA8 pad mh vss rhigh w=3.5u l=104.8u b=0
+XRHA9 pad mh vss rhigh w=3.5u l=104.8u b=0
+XRHA10 pad mh vss rhigh w=3.5u l=104.8u b=0
+XRHA11 pad mh vss rhigh w=3.5u l=104.8u b=0
+XRHA12 pad mh vss rhigh w=3.5u l=104.8u b=0
+XRHA13 pad mh vss rhigh w=3.5u l=104.8u b=0
+XRHA14 pad mh vss rhigh w=3.5u l=104.8u b=0
+XRHA15 pad mh vss rhigh w=3.5u l=104.8u b=0
+XRHA16 pad mh vss rhigh w=3.5u l=104.8u b=0
+XRHA17 pad mh vss rhigh w=3.5u l=104.8u b=0
+XRHA18 pad mh vss rhigh w=3.5u l=104.8u b=0
+XRHA19 pad mh vss rhigh w=3.5u l=104.8u b=0
+XRHB0 mh vgh vss rhigh w=3.5u l=104.8u b=0 ; 43k, vgh side of a pair
+XRHB1 mh vgh vss rhigh w=3.5u l=104.8u b=0
+XRHB2 mh vgh vss rhigh w=3.5u l=104.8u b=0
+XRHB3 mh vgh vss rhigh w=3.5u l=104.8u b=0
+XRHB4 mh vgh vss rhigh w=3.5u l=104.8u b=0
+XRHB5 mh vgh vss rhigh w=3.5u l=104.8u b=0
+XRHB6 mh vgh vss rhigh w=3.5u l=104.8u b=0
+XRHB7 mh vgh vss rhigh w=3.5u l=104.8u b=0
+XRHB8 mh vgh vss rhigh w=3.5u l=104.8u b=0
+XRHB9 mh vgh vss rhigh w=3.5u l=104.8u b=0
+XRHB10 mh vgh vss rhigh w=3.5u l=104.8u b=0
+XRHB11 mh vgh vss rhigh w=3.5u l=104.8u b=0
+XRHB12 mh vgh vss rhigh w=3.5u l=104.8u b=0
+XRHB13 mh vgh vss rhigh w=3.5u l=104.8u b=0
+XRHB14 mh vgh vss rhigh w=3.5u l=104.8u b=0
+XRHB15 mh vgh vss rhigh w=3.5u l=104.8u b=0
+XRHB16 mh vgh vss rhigh w=3.5u l=104.8u b=0
+XRHB17 mh vgh vss rhigh w=3.5u l=104.8u b=0
+XRHB18 mh vgh vss rhigh w=3.5u l=104.8u b=0
+XRHB19 mh vgh vss rhigh w=3.5u l=104.8u b=0
+XRL0 pad l1 vss rhigh w=3.5u l=104.8u b=0 ; ten in series make r_l, ml at the middle
 XRL1 l1 l2 vss rhigh w=3.5u l=104.8u b=0
 XRL2 l2 l3 vss rhigh w=3.5u l=104.8u b=0
 XRL3 l3 l4 vss rhigh w=3.5u l=104.8u b=0
-XRL4 l4 l5 vss rhigh w=3.5u l=104.8u b=0
-XRL5 l5 l6 vss rhigh w=3.5u l=104.8u b=0
+XRL4 l4 ml vss rhigh w=3.5u l=104.8u b=0
+XRL5 ml l6 vss rhigh w=3.5u l=104.8u b=0
 XRL6 l6 l7 vss rhigh w=3.5u l=104.8u b=0
 XRL7 l7 l8 vss rhigh w=3.5u l=104.8u b=0
 XRL8 l8 l9 vss rhigh w=3.5u l=104.8u b=0
 XRL9 l9 vgl vss rhigh w=3.5u l=104.8u b=0
 XRD1 vss vss vss rhigh w=3.5u l=104.8u b=0 ; dummy
+XCTH0 mh vss cap_cmim w=75u l=75u ; 8.4p unit, 67p at the middle of r_h
+XCTH1 mh vss cap_cmim w=75u l=75u
+XCTH2 mh vss cap_cmim w=75u l=75u
+XCTH3 mh vss cap_cmim w=75u l=75u
+XCTH4 mh vss cap_cmim w=75u l=75u
+XCTH5 mh vss cap_cmim w=75u l=75u
+XCTH6 mh vss cap_cmim w=75u l=75u
+XCTH7 mh vss cap_cmim w=75u l=75u
+XCTL ml vss cap_cmim w=21u l=21u ; 0.67p, r_l x c / 4 equal to r_h's
 
 * bias
 XMB0 ib ib vss vss sg13_hv_nmos w=8u l=2u ad=2.4p as=2.4p pd=17.2u ps=17.2u ; 10u reference diode, long l for matching
@@ -53,8 +95,17 @@ XCB1 vbnc sn cap_cmim w=40u l=40u ; 2.4p
 XCB2 vbc sn cap_cmim w=40u l=40u ; 2.4p
 XCB3 sp vbcp cap_cmim w=40u l=40u ; 2.4p
 
+* tail gate line, filtered to vdd
+* The tail's gate noise moves the pair's sources, and reaches vcm through the
+* gate capacitance of its vcm-side devices; vcm sits behind 10 mohm.
+XRT0 vbp t1 vss rhigh w=0.5u l=169u b=0 ; 500 kohm, three in series
+XRT1 t1 t2 vss rhigh w=0.5u l=169u b=0
+XRT2 t2 vbpt vss rhigh w=0.5u l=169u b=0
+XCT0 vdd vbpt vdd vdd sg13_hv_pmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u ; 8.9p gate to vdd
+XCT1 vdd vbpt vdd vdd sg13_hv_pmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
+
 * input tails
-XMPT sp vbp vdd vdd sg13_hv_pmos w=1280u l=1u ng=64 ad=384p as=384p pd=2598u ps=2598u ; 64 units, 640u
+XMPT sp vbpt vdd vdd sg13_hv_pmos w=1280u l=1u ng=64 ad=384p as=384p pd=2598u ps=2598u ; 64 units, 640u
 XMNT sn nb vss vss sg13_hv_nmos w=40u l=1u ng=4 ad=12p as=12p pd=82.4u ps=82.4u ; vgs near 1.2 v keeps nb inside the pair's range
 XCNB nb vss cap_cmim w=30u l=30u ; 1.35p, common-mode loop pole
 
