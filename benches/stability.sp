@@ -2,6 +2,14 @@ loop gain of every feedback amplifier with its real load
 .include ../spice/pha_th.spice
 .include stability_hg.inc
 
+* 1000 MIP into the pad, zero until the clamp points
+.param mip=0
+ipmt pad 0 pwl(0 0 1u 0 1.005u {mip*0.64p/20n} 1.02u {mip*0.64p/20n} 1.025u 0)
+
+* reference unit of the clamp source resistor, for its value at the corner
+vsref sref 0 1
+xsref sref 0 0 rppd w=4u l=4u b=0
+
 * static control lines: both channels track, strobe low
 vdd_dig vdd_dig 0 {vdd_dig}
 vlow low_lv 0 0
@@ -45,7 +53,7 @@ cadcl adc_l 0 10p
 
 .control
 set num_threads=1
-save v(vcm) v(xbias.vr) i(vrref)
+save v(vcm) v(xbias.vr) i(vrref) v(vdd) v(xhg.cls) i(vsref)
 save v(o_hg) v(r_hg) vp_hg#branch v(o_lg) v(r_lg) vp_lg#branch v(o_cl) v(r_cl) vp_cl#branch
 save v(o_gain) v(r_gain) vp_gain#branch v(o_vcmg) v(r_vcmg) vp_vcmg#branch
 save v(o_thh) v(r_thh) vp_thh#branch v(o_thl) v(r_thl) vp_thl#branch
@@ -53,6 +61,7 @@ save v(o_lgbuf) v(r_lgbuf) vp_lgbuf#branch
 op
 let vcm_op = v(vcm)
 let ib_op = -v(xbias.vr)*i(vrref)
+let rs = -1/i(vsref)
 .include oppoint.inc
 
 * clamp off, each loop's figures kept in the operating-point plot
@@ -111,31 +120,69 @@ else
   echo "buffer loops: a phase margin cannot be read"
 end
 
-* clamp at its largest current
-alterparam iclamp = 300u
+* clamp at 300 uA and at the largest current of a 1000 MIP edge
+* The edge is run with every loop closed, and its largest shunt current, read
+* across xrs, becomes the second point.
+alterparam mip = 1000
 reset
-op
-* everything that leaves fb at dc is at most what the feedback resistor
-* returns to vgh, so the rest of the drawn current is the clamp's
-let iclamp_ua = 1e6*(300u - i(vp_hg))
-echo "iclamp_ua = $&iclamp_ua"
-* The clamp loop is broken at the driver's return fbc, with the fb loop closed.
-* At the fb break the driver, vgh and Rf_H close a second loop that meets no break:
-* with the amplifier's output a current source, 1 mV more on fb makes the clamp
-* lift vgh by some hundred mV, which pushes current back through Rf_H into fb. That
-* loop is regenerative only while the amplifier is dead, but it gives the return
-* ratio at the fb break a right-half-plane pole (about -3000 at dc).
-if iclamp_ua > 270
-  set loop = cl
+tran 1n 4.5u 0 5n
+let icl = (v(vdd) - v(xhg.cls))/{$keep}.rs
+let iedge = 0
+meas tran iedge max icl from=1u to=4.5u
+set tranplot = $curplot
+setplot $keep
+let icl_300 = 300u
+let icl_edge = {$tranplot}.iedge
+let iedge_ua = 1e6*icl_edge
+echo "iclamp_edge_ua = $&iedge_ua"
+alterparam mip = 0
+
+let pm_clamp = 999
+let clamp_ok = 1
+foreach point 300 edge
+  setplot $keep
+  let idrawn = icl_$point
+  alterparam iclamp = $&idrawn
+  reset
+  op
+  * everything that leaves fb at dc is at most what the feedback resistor
+  * returns to vgh, so the rest of the drawn current is the clamp's
+  let iclamp_ua = 1e6*({$keep}.idrawn - i(vp_hg))
+  echo "iclamp_ua_$point = $&iclamp_ua"
+  * The clamp loop is broken at the driver's return fbc, with the fb loop closed.
+  * At the fb break the driver, vgh and Rf_H close a second loop that meets no break:
+  * with the amplifier's output a current source, 1 mV more on fb makes the clamp
+  * lift vgh by some hundred mV, which pushes current back through Rf_H into fb. That
+  * loop is regenerative only while the amplifier is dead, but it gives the return
+  * ratio at the fb break a right-half-plane pole (about -3000 at dc).
+  let carried = iclamp_ua/(1e6*{$keep}.idrawn)
+  if carried > 0.9
+    set loop = cl
 .include loopgain.inc
-  if pm_ok = 1
-    echo "pm_hg_clamp_deg = $&pm"
-    echo "ugf_hg_clamp_mhz = $&ugf_mhz"
+    set acplot = $curplot
+    setplot $keep
+    let ok_here = {$acplot}.pm_ok
+    if ok_here = 1
+      let pm_here = {$acplot}.pm
+      let f_here = {$acplot}.ugf_mhz
+      echo "pm_hg_clamp_deg_$point = $&pm_here"
+      echo "ugf_hg_clamp_mhz_$point = $&f_here"
+      if pm_here < pm_clamp
+        let pm_clamp = pm_here
+      end
+    else
+      let clamp_ok = 0
+      echo "clamped high-gain loop at the $point point: phase margin cannot be read"
+    end
   else
-    echo "clamped high-gain loop: phase margin cannot be read"
+    setplot $keep
+    let clamp_ok = 0
+    echo "the clamp does not carry the $point point's current: no figure"
   end
-else
-  echo "the clamp does not carry the overflow current: no figure"
+end
+setplot $keep
+if clamp_ok = 1
+  echo "pm_hg_clamp_deg = $&pm_clamp"
 end
 .endc
 .end

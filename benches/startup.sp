@@ -22,7 +22,10 @@ vm_cmp b_cmp ib_cmp 0
 * the blocks, as in the analog part, with both channels in track
 xvref vdd 0 ib_vref vcm vcmg vcmg pha_vref
 cpad pad 0 680p
-xhg vdd 0 pad vgh vgl vcm outh outh ib_hg outh pha_hgcore
+* the core's supply is metered for its input tail, 640 of its 760 uA, which
+* follows its own slow gate line
+vm_core vdd vdd_hg 0
+xhg vdd_hg 0 pad vgh vgl vcm outh outh ib_hg outh pha_hgcore
 xgain vdd 0 outh vcmg outg outg ib_gain pha_gain
 xthh vdd 0 outg hold holdb heldh heldh ib_thh pha_th
 xlg vdd 0 vgl vcm corel corel outl outl ib_lg pha_csa_lg
@@ -42,7 +45,7 @@ xlsstrobe vdd vdd_dig 0 low_lv strobe strobeb pha_lsup
 
 .control
 set num_threads=1
-save i(vm_hg) i(vm_lg) i(vm_gain) i(vm_thh) i(vm_thl) i(vm_vref) i(vm_cmp) v(vcm) v(xbias.vr) i(vrref)
+save i(vm_core) i(vm_hg) i(vm_lg) i(vm_gain) i(vm_thh) i(vm_thl) i(vm_vref) i(vm_cmp) v(vcm) v(xbias.vr) i(vrref)
 
 * final state, from the operating point at the full supply
 * A failed operating point leaves vcm_op at zero, so the check below stops
@@ -91,9 +94,9 @@ foreach ramp 1u 1m
   let vcm_op = v(vcm)[n]
 .include oppoint.inc
 
-  * every bias output, then vcm
+  * every bias output and the core's tail, then vcm
   set worst = worst_bias
-  foreach probe i(vm_hg) i(vm_lg) i(vm_gain) i(vm_thh) i(vm_thl) i(vm_vref) i(vm_cmp)
+  foreach probe i(vm_hg) i(vm_lg) i(vm_gain) i(vm_thh) i(vm_thl) i(vm_vref) i(vm_cmp) i(vm_core)
 .include startup_settle.inc
   end
   set worst = worst_vcm

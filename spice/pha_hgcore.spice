@@ -104,6 +104,17 @@ XRT2 t2 vbpt vss rhigh w=0.5u l=169u b=0
 XCT0 vdd vbpt vdd vdd sg13_hv_pmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u ; 8.9p gate to vdd
 XCT1 vdd vbpt vdd vdd sg13_hv_pmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u
 
+* tail line fast start
+* The line's 27 us would hold the tail current off by more than 5 % for about
+* 100 us after a 1 ms ramp at slow_cold, so xst joins vbpt to vbp while its gate,
+* held at vss by xcst, is low. About 1 na from xms1 to xms3 lifts the gate, and
+* the switch opens some milliseconds after power-up, with no voltage across it.
+XCST ts vss cap_cmim w=40u l=40u ; 2.4p
+XMS1 ts vbp s1t vdd sg13_hv_pmos w=0.5u l=80u ad=0.15p as=0.15p pd=1.6u ps=1.6u ; three in series, 1e-4 of xmb1
+XMS2 s1t vbp s2t vdd sg13_hv_pmos w=0.5u l=80u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMS3 s2t vbp vdd vdd sg13_hv_pmos w=0.5u l=80u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XST vbpt ts vbp vdd sg13_hv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; shorts the line while ts is low
+
 * input tails
 XMPT sp vbpt vdd vdd sg13_hv_pmos w=1280u l=1u ng=64 ad=384p as=384p pd=2598u ps=2598u ; 64 units, 640u
 XMNT sn nb vss vss sg13_hv_nmos w=40u l=1u ng=4 ad=12p as=12p pd=82.4u ps=82.4u ; vgs near 1.2 v keeps nb inside the pair's range
@@ -243,6 +254,25 @@ XRPR vdd pe vss rppd w=1u l=8u b=0 ; 2.1k, eight times xrs
 XPZ e vbp vdd vdd sg13_hv_pmos w=1u l=5u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; 0.1u
 XPR e e pe vdd sg13_hv_pmos w=10u l=0.5u ad=3p as=3p pd=20.6u ps=20.6u
 XRS vdd cls vss rppd w=4u l=4u b=0 ; 280 ohm, 84 mv at 300 ua
-XMCL vgh e cls vdd sg13_hv_pmos w=80u l=0.5u ng=8 ad=24p as=24p pd=164u ps=164u
+XMCL vgh e lim vdd sg13_hv_pmos w=80u l=0.5u ng=8 ad=24p as=24p pd=164u ps=164u
 
+* shunt current limit
+* xml sits between xrs and the shunt and runs out of headroom near 1.15 x
+* 0.94 v / r_h, so the shunt no longer overshoots to twice the pad current on a
+* 1000 mip edge. Its reference is about 1.15 v across eight units of r_h: vcm is
+* lifted by the pmos follower xlf and lowered by xln, whose thresholds cancel in
+* part over the corners, so the limit follows r_h as the pad current does.
+XLS lc vbp vdd vdd sg13_hv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; 1u
+XLF vss vcm lc lc sg13_hv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; well on its source
+XLN ld lc la vss sg13_hv_nmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XRQ0 la q1 vss rhigh w=3.5u l=104.8u b=0 ; units of r_h, eight in series
+XRQ1 q1 q2 vss rhigh w=3.5u l=104.8u b=0
+XRQ2 q2 q3 vss rhigh w=3.5u l=104.8u b=0
+XRQ3 q3 q4 vss rhigh w=3.5u l=104.8u b=0
+XRQ4 q4 q5 vss rhigh w=3.5u l=104.8u b=0
+XRQ5 q5 q6 vss rhigh w=3.5u l=104.8u b=0
+XRQ6 q6 q7 vss rhigh w=3.5u l=104.8u b=0
+XRQ7 q7 vss vss rhigh w=3.5u l=104.8u b=0
+XLD ld ld vdd vdd sg13_hv_pmos w=1.5u l=0.5u ad=0.45p as=0.45p pd=4.1u ps=4.1u ; 3.3u, sets the limit
+XML lim ld cls vdd sg13_hv_pmos w=320u l=0.5u ng=80 ad=96p as=96p pd=648u ps=648u ; 213 times xld
 .ends pha_hgcore

@@ -1,11 +1,12 @@
 .subckt pha_hold vdd vss in hold holdb out
 
-* pole resistor, 68 kohm of rppd
-XR1 in r1 vss rppd w=2u l=105u b=0 ; 2 um wide for matching between the two channels
-XR2 r1 r2 vss rppd w=2u l=105u b=0
-XR3 r2 r3 vss rppd w=2u l=105u b=0
-XR4 r3 r4 vss rppd w=2u l=105u b=0
-XR5 r4 sw vss rppd w=2u l=105u b=0 ; length trimmed for 0.70 us with the switch
+* pole resistor, 54 kohm of rppd
+* 0.55 us with the hold capacitor takes back the delay of r_h's middle capacitor
+XR1 in r1 vss rppd w=2u l=83u b=0 ; 2 um wide for matching between the two channels
+XR2 r1 r2 vss rppd w=2u l=83u b=0
+XR3 r2 r3 vss rppd w=2u l=83u b=0
+XR4 r3 r4 vss rppd w=2u l=83u b=0
+XR5 r4 sw vss rppd w=2u l=83u b=0
 
 * gate resistors
 * they set about 1 ns edges at the switch whatever drives hold, because the
