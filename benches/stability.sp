@@ -6,9 +6,11 @@ loop gain of every feedback amplifier with its real load
 .param mip=0
 ipmt pad 0 pwl(0 0 1u 0 1.005u {mip*0.64p/20n} 1.02u {mip*0.64p/20n} 1.025u 0)
 
-* reference unit of the clamp source resistor, for its value at the corner
+* reference units of the clamp source resistor and of r_h, for their values at the corner
 vsref sref 0 1
 xsref sref 0 0 rppd w=4u l=4u b=0
+vhref href 0 1
+xhref href 0 0 rhigh w=3.5u l=104.8u b=0
 
 * static control lines: both channels track, strobe low
 vdd_dig vdd_dig 0 {vdd_dig}
@@ -53,7 +55,7 @@ cadcl adc_l 0 10p
 
 .control
 set num_threads=1
-save v(vcm) v(xbias.vr) i(vrref) v(vdd) v(xhg.cls) i(vsref)
+save v(vcm) v(xbias.vr) i(vrref) v(vdd) v(xhg.cls) i(vsref) i(vhref)
 save v(o_hg) v(r_hg) vp_hg#branch v(o_lg) v(r_lg) vp_lg#branch v(o_cl) v(r_cl) vp_cl#branch
 save v(o_gain) v(r_gain) vp_gain#branch v(o_vcmg) v(r_vcmg) vp_vcmg#branch
 save v(o_thh) v(r_thh) vp_thh#branch v(o_thl) v(r_thl) vp_thl#branch
@@ -62,6 +64,7 @@ op
 let vcm_op = v(vcm)
 let ib_op = -v(xbias.vr)*i(vrref)
 let rs = -1/i(vsref)
+let rh = -0.1/i(vhref)
 .include oppoint.inc
 
 * clamp off, each loop's figures kept in the operating-point plot
@@ -120,9 +123,11 @@ else
   echo "buffer loops: a phase margin cannot be read"
 end
 
-* clamp at 300 uA and at the largest current of a 1000 MIP edge
-* The edge is run with every loop closed, and its largest shunt current, read
-* across xrs, becomes the second point.
+* clamp at the full pad current of 1000 MIP and at the largest current of its edge
+* The pad current is 640 pC over 680 pF across r_h (20 pairs of 43k units). The
+* edge is run with every loop closed, and its largest shunt current, read across
+* xrs, becomes the second point. The shunt's limit follows r_h, so a fixed point
+* such as 300 uA lies above what the clamp can carry at tt and slow_cold.
 alterparam mip = 1000
 reset
 tran 1n 4.5u 0 5n
@@ -131,7 +136,7 @@ let iedge = 0
 meas tran iedge max icl from=1u to=4.5u
 set tranplot = $curplot
 setplot $keep
-let icl_300 = 300u
+let icl_pad = (640p/680p)/rh
 let icl_edge = {$tranplot}.iedge
 let iedge_ua = 1e6*icl_edge
 echo "iclamp_edge_ua = $&iedge_ua"
@@ -139,7 +144,7 @@ alterparam mip = 0
 
 let pm_clamp = 999
 let clamp_ok = 1
-foreach point 300 edge
+foreach point pad edge
   setplot $keep
   let idrawn = icl_$point
   alterparam iclamp = $&idrawn

@@ -22,8 +22,8 @@ vm_cmp b_cmp ib_cmp 0
 * the blocks, as in the analog part, with both channels in track
 xvref vdd 0 ib_vref vcm vcmg vcmg pha_vref
 cpad pad 0 680p
-* the core's supply is metered for its input tail, 640 of its 760 uA, which
-* follows its own slow gate line
+* the core's supply is metered for its input tail, 640 of its 860 uA, which
+* follows its own filtered gate line
 vm_core vdd vdd_hg 0
 xhg vdd_hg 0 pad vgh vgl vcm outh outh ib_hg outh pha_hgcore
 xgain vdd 0 outh vcmg outg outg ib_gain pha_gain
