@@ -259,7 +259,7 @@ XMCL vgh e lim vdd sg13_hv_pmos w=80u l=0.5u ng=8 ad=24p as=24p pd=164u ps=164u
 * shunt current limit
 * xml sits between xrs and the shunt and runs out of headroom at 1.05 to 1.15
 * times 0.94 v / r_h over the corners, so the shunt no longer overshoots to
-* 1.5 times the pad current on a 1000 mip edge. Its reference is about 1.15 v across eight units of r_h: vcm is
+* about 1.4 times the pad current on a 1000 mip edge. Its reference is about 1.15 v across eight units of r_h: vcm is
 * lifted by the pmos follower xlf and lowered by xln, whose thresholds cancel in
 * part over the corners, so the limit follows r_h as the pad current does.
 XLS lc vbp vdd vdd sg13_hv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; 1u
