@@ -3,8 +3,8 @@ units microns
 snap internal
 
 # nets that run along the routing channel, bottom track first
-set tracks {vss vdd ib ibf vbp vbpc vbnc vbc vbcp sp sn nb d1 d3 fold top outh fb vgh vcm pad vgl
-            cin fr vgf q pb s1 s2 sm da r e pe cls vbr6 vbr8 fbc}
+set tracks {vss vdd ib ibf vbp vbpt t1 t2 vbpc vbnc vbc vbcp sp sn nb d1 d3 fold top outh fb vgh vcm
+            pad vgl mh ml cin fr vgf q pb s1 s2 sm da r e pe cls vbr6 vbr8 fbc}
 set ports {vdd vss pad vgh vgl vcm outh fb ib fbc}
 
 # floor plan: a row of transistors under the channel, passives above it
@@ -392,78 +392,98 @@ proc gatecaps {name type w l nf columns rows gate rail} {
     set cursor_upper [expr {$cursor_upper + 1.5 + $columns * $column_pitch + $device_gap}]
 }
 
-# split array: dummy, H LL HH LL HH LL HH LL HH LL H, dummy; R_H tops on pad
-# and bottoms on vgh, R_L a series chain through the adjacent pairs
+# split array: a dummy at each end and ten groups of A B L B A between them.
+# A runs from pad on top to mh below, B from vgh on top to mh, and the ten L
+# units make the low-gain chain, joined in pairs by metal3 jumpers.
 proc split_array {w l} {
     global upper_bottom cursor_upper device_gap
-    set order {dummy h l l h h l l h h l l h h l l h h l l h dummy}
+    set order dummy
+    for {set group 0} {$group < 10} {incr group} {lappend order a b l b a}
+    lappend order dummy
+    set chain_nodes {pad l1 l2 l3 l4 ml l6 l7 l8 l9 vgl}
     set count [llength $order]
     set parameters [list w $w l $l nx $count guard 1 bar 0]
     lassign [generate rhigh_split rhigh $parameters] ring extent
     lassign $ring rx1 ry1 rx2 ry2
     lassign $extent ex1 ey1 ex2 ey2
     set x [expr {$cursor_upper + 1.5 - $ex1}]
-    set y [expr {$upper_bottom + 6.0 - $ey1}]
+    set y [expr {$upper_bottom + 8.0 - $ey1}]
     place rhigh_split xsplit $x $y
     set pitch [expr {$w + 0.48}]
     set head [expr {$l / 2.0 + 0.28}]
     set x0 [expr {$x - ($count - 1) * $pitch / 2.0}]
     set yt [expr {$y + $head}]
     set yb [expr {$y - $head}]
-    set jumper_y [expr {$y + $ry2 + 1.5}]
-    set pad_y [expr {$y + $ry2 + 3.0}]
-    set vgh_y [expr {$y + $ry1 - 2.0}]
+    set level(jumper,1) [expr {$y + $ry2 + 1.5}]
+    set level(jumper,-1) [expr {$y + $ry1 - 1.5}]
+    set level(pad,1) [expr {$y + $ry2 + 3.5}]
+    set level(vgh,1) [expr {$y + $ry2 + 6.5}]
+    set level(mh,-1) [expr {$y + $ry1 - 4.0}]
     metal5_stub vss [expr {$x + $rx1 - 0.15}] [expr {$y + $ry1}] 1
 
+    # nets of each head, top then bottom
     set chain 0
-    set pad_heads {}
-    set vgh_heads {}
     for {set index 0} {$index < $count} {incr index} {
-        set xh [expr {$x0 + $index * $pitch}]
+        set xh($index) [expr {$x0 + $index * $pitch}]
         switch [lindex $order $index] {
-            dummy {
-                stack $xh $yb 2 3
-                rect metal3 [expr {$xh - 0.15}] $yb [expr {$xh + 0.15}] $yt
-                stack $xh $yt 2 3
-                metal5_stub vss $xh $yb 3
-            }
-            h {
-                lappend pad_heads $xh
-                lappend vgh_heads $xh
-            }
+            dummy {set nets {vss vss}}
+            a {set nets {pad mh}}
+            b {set nets {vgh mh}}
             l {
-                # unit k runs between chain nodes k and k+1; even units start on top
-                if {$chain == 0} {lappend pad_heads $xh}
-                if {$chain == 9} {metal5_stub vgl $xh $yt 2}
-                if {$chain % 2 == 0} {
-                    rect metal2 $xh [expr {$yb - 0.15}] [expr {$xh + $pitch}] [expr {$yb + 0.15}]
-                } elseif {$chain < 9} {
-                    set next [expr {$xh + 3 * $pitch}]
-                    rect metal2 [expr {$xh - 0.15}] $yt [expr {$xh + 0.15}] $jumper_y
-                    rect metal2 [expr {$xh - 0.15}] [expr {$jumper_y - 0.15}] [expr {$next + 0.15}] [expr {$jumper_y + 0.15}]
-                    rect metal2 [expr {$next - 0.15}] $yt [expr {$next + 0.15}] $jumper_y
-                }
+                set near [lindex $chain_nodes $chain]
+                set far [lindex $chain_nodes [expr {$chain + 1}]]
+                if {$chain % 2 == 0} {set nets [list $near $far]} else {set nets [list $far $near]}
                 incr chain
             }
         }
+        lassign $nets top($index) bottom($index)
     }
-    foreach xh $pad_heads {
-        stack $xh $yt 2 3
-        rect metal3 [expr {$xh - 0.15}] $yt [expr {$xh + 0.15}] $pad_y
-        stack $xh $pad_y 3 4
+
+    # buses on metal4, chain jumpers on metal3, every head rising on metal2
+    set jumpers {}
+    for {set index 0} {$index < $count} {incr index} {
+        set xa $xh($index)
+        if {[lindex $order $index] eq "dummy"} {
+            stack $xa $yb 2 3
+            rect metal3 [expr {$xa - 0.15}] $yb [expr {$xa + 0.15}] $yt
+            stack $xa $yt 2 3
+            metal5_stub vss $xa $yb 3
+            continue
+        }
+        foreach side {1 -1} yh [list $yt $yb] net [list $top($index) $bottom($index)] {
+            if {[info exists level($net,$side)]} {
+                set yl $level($net,$side)
+                rect metal2 [expr {$xa - 0.15}] $yh [expr {$xa + 0.15}] $yl
+                stack $xa $yl 2 4
+                lappend bus($net) $xa
+            } elseif {$net eq "vgl"} {
+                metal5_stub vgl $xa $yh 2
+            } elseif {[info exists first($net)]} {
+                # unit k of the chain lands five units along, on unit k+1
+                set next [expr {$first($net) + 5 * $pitch}]
+                set yl $level(jumper,$side)
+                foreach xj [list $first($net) $next] {
+                    rect metal2 [expr {$xj - 0.15}] $yh [expr {$xj + 0.15}] $yl
+                    stack $xj $yl 2 3
+                }
+                rect metal3 [expr {$first($net) - 0.15}] [expr {$yl - 0.15}] [expr {$next + 0.15}] [expr {$yl + 0.15}]
+                if {$net eq "ml"} {metal5_stub ml [expr {$first($net) + $pitch}] $yl 3}
+            } else {
+                set first($net) $xa
+            }
+        }
     }
-    rect metal4 [expr {[lindex $pad_heads 0] - 0.2}] [expr {$pad_y - 0.2}] [expr {[lindex $pad_heads end] + 0.2}] [expr {$pad_y + 0.2}]
-    foreach xh $vgh_heads {
-        stack $xh $yb 2 3
-        rect metal3 [expr {$xh - 0.15}] $vgh_y [expr {$xh + 0.15}] $yb
-        stack $xh $vgh_y 3 4
+    foreach {net half} {pad 0.5 vgh 1.0 mh 0.5} {
+        set side [expr {$net eq "mh" ? -1 : 1}]
+        set yl $level($net,$side)
+        set xs [lsort -real $bus($net)]
+        rect metal4 [expr {[lindex $xs 0] - 0.2}] [expr {$yl - $half}] [expr {[lindex $xs end] + 0.2}] [expr {$yl + $half}]
     }
-    rect metal4 [expr {[lindex $vgh_heads 0] - 0.2}] [expr {$vgh_y - 0.2}] [expr {[lindex $vgh_heads end] + 0.2}] [expr {$vgh_y + 0.2}]
     set xp [expr {$x + $rx2 + 1.0}]
-    rect metal4 [lindex $pad_heads end] [expr {$pad_y - 0.2}] [expr {$xp + 0.2}] [expr {$pad_y + 0.2}]
-    metal5_stub pad $xp $pad_y 4
-    set xv [expr {[lindex $vgh_heads 0] + $pitch / 2.0}]
-    metal5_stub vgh $xv $vgh_y 4
+    rect metal4 [lindex $bus(pad) end] [expr {$level(pad,1) - 0.5}] [expr {$xp + 0.2}] [expr {$level(pad,1) + 0.5}]
+    metal5_stub pad $xp $level(pad,1) 4
+    metal5_stub vgh [expr {$x0 + 25.5 * $pitch}] $level(vgh,1) 4
+    metal5_stub mh [expr {$x0 + 10.5 * $pitch}] $level(mh,-1) 4
     set cursor_upper [expr {$x + $ex2 + 3.0 + $device_gap}]
 }
 
@@ -475,7 +495,7 @@ quad quadn sg13_hv_nmos 4000 1 40 d3 vgh nb vcm sn vss
 
 # tails and cascodes
 group tails {
-    mos mpt sg13_hv_pmos 1280 1 64 sp vbp vdd vdd
+    mos mpt sg13_hv_pmos 1280 1 64 sp vbpt vdd vdd
     mos mc1 sg13_hv_pmos 800 0.5 16 fold vbcp d1 sp
     mos mnt sg13_hv_nmos 40 1 4 sn nb vss vss
     mos mc3 sg13_hv_nmos 500 0.5 10 fold vbc d3 vss
@@ -533,12 +553,16 @@ group clamp {
 }
 
 # cascode bias capacitors at the end of the transistor row
+# shifted so that their stubs miss the upper row's
+set cursor_lower [expr {$cursor_lower + 4.0}]
 caps cb1 40 40 1 1 vbnc sn lower
 caps cb2 40 40 1 1 vbc sn lower
 caps cb3 40 40 1 1 sp vbcp lower
 
 # split array, then the input gate capacitance and its rppd beside the quad
 split_array 3.5 104.8
+caps cth 75 75 4 2 mh vss
+caps ctl 21 21 1 1 ml vss
 resistors rc rppd 2.5 1.5 {{vgh cin} {vgh cin} {vgh cin} {vgh cin}}
 gatecaps cin sg13_hv_nmos 200 10 10 5 8 cin vss
 gatecaps cvcm sg13_hv_nmos 200 10 10 1 8 vcm vss
@@ -555,6 +579,12 @@ resistors rb8 rhigh 1 20 {{vbr8 sn}}
 resistors rfn rhigh 0.5 169 {{ib ibf}}
 gatecaps cfn sg13_hv_pmos 200 10 10 1 2 ibf vdd
 
+# tail gate line
+resistors rt0 rhigh 0.5 169 {{vbp t1}}
+resistors rt1 rhigh 0.5 169 {{t1 t2}}
+resistors rt2 rhigh 0.5 169 {{t2 vbpt}}
+gatecaps ct sg13_hv_pmos 200 10 10 1 2 vbpt vdd
+
 # common-mode capacitor
 caps cnb 30 30 1 1 nb vss
 
@@ -565,6 +595,19 @@ caps dc 20 20 1 1 s1 s2
 resistors rpr rppd 1 8 {{vdd pe}}
 resistors rs rppd 4 4 {{vdd cls}}
 
+# two stubs of one layer may not share a column where their spans overlap
+foreach {stubs reach} [list $metal3_stubs 0.6 $metal5_stubs 0.65] {
+    foreach first $stubs {
+        lassign $first net x y
+        foreach second [lrange $stubs [expr {[lsearch -exact $stubs $first] + 1}] end] {
+            lassign $second other xo yo
+            if {$net eq $other || abs($x - $xo) >= $reach} continue
+            set low [expr {max(min($y, $track_y($net)), min($yo, $track_y($other)))}]
+            set high [expr {min(max($y, $track_y($net)), max($yo, $track_y($other)))}]
+            if {$low < $high + 0.5} {error "stubs of $net and $other cross at x $x"}
+        }
+    }
+}
 # channel: stubs onto their tracks, each track from its first stub to its last
 foreach stub $metal3_stubs {
     lassign $stub net x y
