@@ -3,9 +3,22 @@ units microns
 snap internal
 
 # nets that run along the routing channel, bottom track first
-set tracks {vss vdd ib ibf vbp vbpt t1 t2 vbpc vbnc vbc vbcp sp sn nb d1 d3 fold top outh fb vgh vcm
-            pad vgl mh ml cin fr vgf q pb s1 s2 sm da r e pe cls vbr6 vbr8 fbc}
+set tracks {ib ibf vbp vbpt t1 t2 vbpc vbnc vbc vbcp top outh fb vcm
+            pad vgl mh ml fr vgf q pb s1 s2 sm da r e pe cls vbr6 vbr8 fbc}
 set ports {vdd vss pad vgh vgl vcm outh fb ib fbc}
+
+# nets that carry the supply, a pair's current or the input run as bands at
+# the foot of the channel, on TopMetal2 (metal7) or TopMetal1 (metal6): net,
+# layer, height. vgh is a star: each of its bands is a spoke of its own from
+# the middle of the split array's common end, to the pmos gates (vgh_p), the
+# nmos gates (vgh_n), the clamp (vgh_c), the feedback network (vgh_f) and the
+# input capacitor's resistors (vgh_r).
+set bands {vss 7 12.0 vdd 7 12.0 sp 6 7.0 sn 6 7.0 d1 6 5.0 d3 6 5.0 nb 6 5.0 fold 6 5.0
+           vgh_p 7 6.0 vgh_n 7 8.0 vgh_c 7 6.0 vgh_f 7 4.0 vgh_r 7 4.0 cin 6 8.0}
+
+# the passives above reach their own supply bands at the head of the channel,
+# which join the lower ones at the ends of the cell
+set upper_bands {vss_u 7 8.0 vdd_u 7 8.0}
 
 # floor plan: a row of transistors under the channel, passives above it
 set row_top 0.0
@@ -16,16 +29,51 @@ set device_gap 3.0
 # no point of a pmos diffusion may lie over 20 um from its well tie (LU.a)
 set max_finger 30.0
 
+# the lower supply bands are drawn on TopMetal1 as well, under their vias;
+# bands of TopMetal2 keep 5 um apart (TM2.bR), of TopMetal1 2 um
+set doubled {vss vdd}
+proc zone_gap {previous net} {
+    global band_layer doubled
+    if {$previous eq ""} {return 0.0}
+    set below [expr {$previous in $doubled ? {6 7} : $band_layer($previous)}]
+    set above [expr {$net in $doubled ? {6 7} : $band_layer($net)}]
+    if {7 in $below && 7 in $above} {return 5.0}
+    if {6 in $below && 6 in $above} {return 2.0}
+    return 1.0
+}
 set channel_bottom [expr {$row_top + $channel_gap}]
-set channel_top [expr {$channel_bottom + $track_pitch * ([llength $tracks] + 1)}]
-set upper_bottom [expr {$channel_top + $channel_gap}]
+set zone_top $channel_bottom
+set previous ""
+foreach {net layer height} $bands {
+    set band_layer($net) $layer
+    set band_height($net) $height
+    set zone_top [expr {$zone_top + [zone_gap $previous $net]}]
+    set track_y($net) [expr {$zone_top + $height / 2.0}]
+    set zone_top [expr {$zone_top + $height}]
+    set previous $net
+}
+set zone_top [expr {$zone_top + 1.0}]
 set track_index 0
 foreach net $tracks {
-    set track_y($net) [expr {$channel_bottom + $track_pitch * ($track_index + 1)}]
+    set track_y($net) [expr {$zone_top + $track_pitch * ($track_index + 1)}]
     incr track_index
 }
+set zone_top [expr {$zone_top + $track_pitch * ([llength $tracks] + 1) + 1.0}]
+set previous ""
+foreach {net layer height} $upper_bands {
+    set band_layer($net) $layer
+    set band_height($net) $height
+    set zone_top [expr {$zone_top + [zone_gap $previous $net]}]
+    set track_y($net) [expr {$zone_top + $height / 2.0}]
+    set zone_top [expr {$zone_top + $height}]
+    set previous $net
+}
+set zone_top [expr {$zone_top + 1.0}]
+set channel_top $zone_top
+set upper_bottom [expr {$channel_top + $channel_gap}]
 set metal3_stubs {}
 set metal5_stubs {}
+set star_drops {}
 set cursor_lower 0.0
 set lowest 0.0
 set cursor_upper 0.0
@@ -37,39 +85,48 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc pad {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+proc pad {layer x y half {height ""}} {
+    if {$height eq ""} {set height $half} else {set height [expr {min($half, $height)}]}
+    rect $layer [expr {$x - $half}] [expr {$y - $height}] [expr {$x + $half}] [expr {$y + $height}]
 }
 
 # stacked via between metal levels, cut areas drawn by magic
-proc stack {x y from to} {
+proc stack {x y from to {half 0.0} {height ""}} {
     for {set level $from} {$level < $to} {incr level} {
         set upper [expr {$level + 1}]
-        if {$level == 5} {
-            pad metal5 $x $y 0.6
-            pad metal6 $x $y 1.0
-            pad via5 $x $y 0.5
+        if {$level == 6} {
+            set size [expr {max($half, 1.5)}]
+            pad metal6 $x $y $size $height
+            pad metal7 $x $y $size $height
+            pad via6 $x $y [expr {$size - 0.5}] [expr {$height eq "" ? "" : $height - 0.5}]
+        } elseif {$level == 5} {
+            set size [expr {max($half, 1.0)}]
+            pad metal5 $x $y [expr {max($half, 0.6)}] $height
+            pad metal6 $x $y $size $height
+            pad via5 $x $y [expr {$size - 0.5}] [expr {$height eq "" ? "" : $height - 0.5}]
         } else {
-            pad metal$level $x $y 0.2
-            pad metal$upper $x $y 0.2
-            pad via$level $x $y 0.15
+            set size [expr {max($half, 0.2)}]
+            pad metal$level $x $y $size $height
+            pad metal$upper $x $y $size $height
+            pad via$level $x $y [expr {$size - 0.05}] [expr {$height eq "" ? "" : $height - 0.05}]
         }
     }
 }
 
 # a transistor reaches its track on metal3, a passive on metal5
-proc metal3_stub {net x y from} {
+proc metal3_stub {net x y from {width 0.3}} {
     global metal3_stubs track_y
     if {![info exists track_y($net)]} {error "no track for $net"}
-    if {$from < 3} {stack $x $y $from 3}
-    lappend metal3_stubs [list $net $x $y]
+    if {$from < 3} {stack $x $y $from 3 [expr {$width / 2.0}]}
+    lappend metal3_stubs [list $net $x $y $width]
 }
 
-proc metal5_stub {net x y from} {
+proc metal5_stub {net x y from {width 0.4}} {
     global metal5_stubs track_y
+    if {$net in {vdd vss}} {set net ${net}_u}
     if {![info exists track_y($net)]} {error "no track for $net"}
-    if {$from < 5} {stack $x $y $from 5}
-    lappend metal5_stubs [list $net $x $y]
+    if {$from < 5} {stack $x $y $from 5 [expr {$width / 2.0}]}
+    lappend metal5_stubs [list $net $x $y $width]
 }
 
 # one generator cell, drawn in a fresh cell and returned with its ring box
@@ -107,7 +164,7 @@ proc strip_via {x y1 y2} {
 
 # transistor of the lower row: gate bar on top, drain vias low, source vias
 # in the middle, each on its own metal2 bar; every terminal rises to the channel
-proc mos {name type w l nf drain gate source bulk} {
+proc mos {name type w l nf drain gate source bulk {spread 0}} {
     global row_top cursor_lower device_gap max_finger lowest
     while {[string match *pmos $type] && $w > $nf * $max_finger} {set nf [expr {2 * $nf}]}
     set finger [expr {double($w) / $nf}]
@@ -151,8 +208,12 @@ proc mos {name type w l nf drain gate source bulk} {
         set s1 [expr {$yc - 0.15 * $span}]
         set s2 [expr {$yc + 0.15 * $span}]
         rect metal2 [expr {$x0 + $pitch - 0.1}] $s1 [expr {$xn - $pitch + 0.1}] $s2
-        metal3_stub $drain $x0 [expr {($d1 + $d2) / 2.0}] 2
-        metal3_stub $source [expr {$x0 + $pitch}] $yc 2
+        # a device of the pair's current rises on a column every few strips
+        set step [expr {$spread ? max(2, 2 * ($nf / 16)) : $nf + 2}]
+        for {set strip 0} {$strip <= $nf} {incr strip $step} {
+            metal3_stub $drain [expr {$x0 + $strip * $pitch}] [expr {($d1 + $d2) / 2.0}] 2
+            if {$strip < $nf} {metal3_stub $source [expr {$x0 + ($strip + 1) * $pitch}] $yc 2}
+        }
         set xg [expr {$x + $rx2 + 0.9}]
         rect metal2 [expr {$xn - $pitch / 2.0}] [expr {$gate_y - 0.1}] $xg [expr {$gate_y + 0.1}]
         metal3_stub $gate $xg $gate_y 2
@@ -161,9 +222,11 @@ proc mos {name type w l nf drain gate source bulk} {
 }
 
 # interleaved pair in one diffusion with a common source: two-finger units in
-# ABBA order, one dummy unit at each end with its gate on the source
+# ABBA order, one dummy unit at each end with its gate on the source. Each
+# band rises on columns spread along the device, clear of the middle, where
+# the two gate taps rise side by side on metal5.
 proc quad {name type w l units a_drain a_gate b_drain b_gate source bulk} {
-    global row_top cursor_lower device_gap
+    global row_top cursor_lower device_gap lowest
     set nf [expr {4 * $units + 4}]
     set finger [expr {double($w) / (2 * $units)}]
     set parameters [list w $finger l $l nf $nf guard 1 topc 0 botc 1 conn_gates 0 \
@@ -189,52 +252,75 @@ proc quad {name type w l units a_drain a_gate b_drain b_gate source bulk} {
     if {$units % 2} {lappend order a b}
     set order [concat dummy $order dummy]
 
-    set first(a) {}; set last(a) {}; set first(b) {}; set last(b) {}
+    set strips(source) {}; set strips(a) {}; set strips(b) {}
     for {set strip 0} {$strip <= $nf} {incr strip} {
         set xs [expr {$x0 + $strip * $pitch}]
         set owner [lindex $order [expr {$strip / 2}]]
         if {$strip % 2 == 0 || $owner eq "dummy"} {set band source} else {set band $owner}
-        if {$band ne "source"} {
-            if {$first($band) eq ""} {set first($band) $xs}
-            set last($band) $xs
-        }
+        lappend strips($band) $xs
         strip_via $xs $band_low($band) $band_high($band)
     }
     foreach band {source a b} {
         if {$band eq "source"} {
             set from [expr {$x0 - 0.1}]; set to [expr {$x0 + $nf * $pitch + 0.1}]
         } else {
-            set from [expr {$first($band) - 0.1}]; set to [expr {$last($band) + 0.1}]
+            set from [expr {[lindex $strips($band) 0] - 0.1}]; set to [expr {[lindex $strips($band) end] + 0.1}]
         }
         rect metal2 $from $band_low($band) $to $band_high($band)
     }
 
-    # gate bars under the ring: a on metal3 at the contacts, b one level lower
-    set bar_b [expr {$y + $ry1 - 1.2}]
-    set left [expr {$x + $rx1 - 1.2}]
-    set right [expr {$x + $rx2 + 1.2}]
+    # columns: about twenty a band, none within 12 um of the middle
+    foreach band {source a b} net [list $source $a_drain $b_drain] {
+        set step [expr {max(1, [llength $strips($band)] / 20)}]
+        for {set index [expr {$step / 2}]} {$index < [llength $strips($band)]} {incr index $step} {
+            set xs [lindex $strips($band) $index]
+            if {abs($xs - $x) < 12.0} continue
+            metal3_stub $net $xs [expr {$band_low($band) + 0.3}] 2
+        }
+    }
+
+    # gate bars under the device, each a half of the device long: a on the
+    # first bar at the left and the fourth at the right, b on the second and
+    # third, so both nets reach their fingers over the same mean length of metal2
+    set bar_pitch 1.8
+    for {set level 1} {$level <= 4} {incr level} {
+        set bar($level) [expr {$gate_y - 0.6 - $level * $bar_pitch}]
+    }
+    set tap_a [expr {$x - 5.0}]
+    set tap_b [expr {$x + 5.0}]
     for {set finger_index 0} {$finger_index < $nf} {incr finger_index} {
         set xg [expr {$x0 + ($finger_index + 0.5) * $pitch}]
         set owner [lindex $order [expr {$finger_index / 2}]]
+        set right [expr {$xg > $x}]
         switch $owner {
-            dummy {rect metal2 [expr {$xg - 0.1}] $gate_y [expr {$xg + 0.1}] [expr {$band_low(source) + 0.5}]}
-            a {stack $xg $gate_y 2 3}
-            b {
-                rect metal2 [expr {$xg - 0.1}] $bar_b [expr {$xg + 0.1}] $gate_y
-                stack $xg $bar_b 2 3
-            }
+            dummy {rect metal2 [expr {$xg - 0.1}] $gate_y [expr {$xg + 0.1}] [expr {$band_low(source) + 0.5}]; continue}
+            a {set level [expr {$right ? 4 : 1}]}
+            b {set level [expr {$right ? 3 : 2}]}
         }
+        rect metal2 [expr {$xg - 0.15}] $bar($level) [expr {$xg + 0.15}] $gate_y
+        stack $xg $bar($level) 2 3
     }
-    rect metal3 [expr {$left - 0.15}] [expr {$gate_y - 0.15}] [expr {$x0 + $nf * $pitch}] [expr {$gate_y + 0.15}]
-    rect metal3 $x0 [expr {$bar_b - 0.15}] [expr {$right + 0.15}] [expr {$bar_b + 0.15}]
-    metal3_stub $a_gate $left $gate_y 3
-    metal3_stub $b_gate $right $bar_b 3
+    set left_end [expr {$x0 - 0.2}]
+    set right_end [expr {$x0 + $nf * $pitch + 0.2}]
+    rect metal3 $left_end [expr {$bar(1) - 0.5}] [expr {$x + 0.5}] [expr {$bar(1) + 0.5}]
+    rect metal3 [expr {$tap_a - 0.5}] [expr {$bar(4) - 0.5}] $right_end [expr {$bar(4) + 0.5}]
+    rect metal3 $left_end [expr {$bar(2) - 0.5}] [expr {$tap_b + 0.5}] [expr {$bar(2) + 0.5}]
+    rect metal3 [expr {$x - 0.5}] [expr {$bar(3) - 0.5}] $right_end [expr {$bar(3) + 0.5}]
+
+    # the halves meet on metal4 at their taps, and both taps start level with
+    # the fourth bar
+    foreach tap [list $tap_a $tap_b] top [list $bar(1) $bar(2)] low [list $bar(4) $bar(3)] {
+        rect metal4 [expr {$tap - 0.5}] [expr {$bar(4) - 0.5}] [expr {$tap + 0.5}] [expr {$top + 0.5}]
+        stack $tap $top 3 4 0.45
+        stack $tap $low 3 4 0.45
+        stack $tap $bar(4) 4 5 0.45
+    }
+    metal5_stub $a_gate $tap_a $bar(4) 5 8.0
+    metal5_stub $b_gate $tap_b $bar(4) 5 8.0
+    set lowest [expr {min($lowest, $bar(4) - 4.5)}]
 
     set top [expr {$y + $ry2}]
     metal3_stub $bulk [expr {$x + $rx1 - 0.15}] $top 1
-    metal3_stub $source $x0 [expr {$band_low(source) + 0.3}] 2
-    metal3_stub $a_drain $first(a) [expr {$band_low(a) + 0.3}] 2
-    metal3_stub $b_drain $first(b) [expr {$band_low(b) + 0.3}] 2
     set cursor_lower [expr {$x + $ex2 + 1.5 + $device_gap}]
 }
 
@@ -299,7 +385,7 @@ proc caps {name w l nx ny top bottom {side upper}} {
 
 # rhigh units side by side in one ring; each head either falls to its track
 # or, for a net of this array alone, joins the next unit's head on metal2
-proc resistors {name device w l heads} {
+proc resistors {name device w l heads {width 0.4}} {
     global upper_bottom cursor_upper device_gap track_y
     set count [llength $heads]
     set parameters [list w $w l $l nx $count guard 1 bar 0]
@@ -313,7 +399,8 @@ proc resistors {name device w l heads} {
     if {$count > 1 && $pitch < 1.4} {error "$name: units too narrow to share a ring"}
     set head [expr {$l / 2.0 + 0.28}]
     set x0 [expr {$x - ($count - 1) * $pitch / 2.0}]
-    metal5_stub vss [expr {$x + $rx1 - 0.15}] [expr {$y + $ry1}] 1
+    rect metal1 [expr {$x + $rx1 - 0.7}] [expr {$y + $ry1 - 0.15}] [expr {$x + $rx1}] [expr {$y + $ry1 + 0.15}]
+    metal5_stub vss [expr {$x + $rx1 - 0.5}] [expr {$y + $ry1}] 1
 
     set previous_top ""; set previous_bottom ""
     set index 0
@@ -324,20 +411,24 @@ proc resistors {name device w l heads} {
             set yh [expr {$y + $side * $head}]
             if {$net eq [set $previous]} {
                 rect metal2 [expr {$xh - $pitch}] [expr {$yh - 0.15}] $xh [expr {$yh + 0.15}]
+                if {$side < 0 && [info exists track_y($net)]} {set bottom_stub [list $net $xh $yh]}
             } elseif {[info exists track_y($net)]} {
                 if {$side > 0} {
                     stack $xh $yh 2 3
-                    set xj [expr {$xh + ($count == 1 ? max($pitch / 2.0, 0.8) : $pitch / 2.0)}]
+                    set xj [expr {$xh + ($count == 1 ? max($pitch / 2.0, 1.4) : $pitch / 2.0)}]
                     rect metal3 [expr {$xh - 0.15}] [expr {$yh - 0.15}] [expr {$xj + 0.15}] [expr {$yh + 0.15}]
-                    metal5_stub $net $xj $yh 3
+                    metal5_stub $net $xj $yh 3 $width
                 } else {
-                    metal5_stub $net $xh $yh 2
+                    if {[info exists bottom_stub]} {metal5_stub {*}$bottom_stub 2 $width}
+                    set bottom_stub [list $net $xh $yh]
                 }
             }
             set $previous $net
         }
         incr index
     }
+    # a bottom net falls from the last head it joins
+    if {[info exists bottom_stub]} {metal5_stub {*}$bottom_stub 2 $width}
     set cursor_upper [expr {$x + $ex2 + 1.5 + $device_gap}]
 }
 
@@ -386,17 +477,31 @@ proc gatecaps {name type w l nf columns rows gate rail} {
         }
         rect metal3 [expr {$xs - 0.15}] [expr {$bottom - 0.5}] [expr {$xs + 0.15}] $top
         rect metal3 [expr {$xg - 0.15}] [expr {$bottom - 0.5}] [expr {$xg + 0.15}] $top
-        metal5_stub $rail $xs [expr {$bottom - 0.5}] 3
-        metal5_stub $gate $xg [expr {$bottom - 0.5}] 3
+
+        # the capacitor's current runs on metal5 straps over the column
+        set strap [expr {min(20.0, ($rx2 - $rx1) / 3.0)}]
+        rect metal5 [expr {$xs - 0.3}] [expr {$bottom - 1.5}] [expr {$xs + $strap}] $top
+        rect metal5 [expr {$xg - $strap}] [expr {$bottom - 1.5}] [expr {$xg + 0.3}] $top
+        for {set row 0} {$row < $rows} {incr row} {
+            set y [expr {$bottom + $row * $row_pitch - $ey1}]
+            set yc [expr {$y - 0.095}]
+            stack $xs [expr {$yc + 2.0}] 3 5
+            stack $xs [expr {$yc - 2.0}] 3 5
+            stack $xg [expr {$yc + $finger / 2.0 + 0.22 - 2.0}] 3 5
+            stack $xg [expr {$yc - 2.0}] 3 5
+        }
+        metal5_stub $rail [expr {$xs + $strap / 2.0}] [expr {$bottom - 1.5}] 5 [expr {$strap - 1.0}]
+        metal5_stub $gate [expr {$xg - $strap / 2.0}] [expr {$bottom - 1.5}] 5 [expr {$strap - 1.0}]
     }
     set cursor_upper [expr {$cursor_upper + 1.5 + $columns * $column_pitch + $device_gap}]
 }
 
 # split array: a dummy at each end and ten groups of A B L B A between them.
-# A runs from pad on top to mh below, B from vgh on top to mh, and the ten L
-# units make the low-gain chain, joined in pairs by metal3 jumpers.
+# A runs from pad below to mh on top, B from vgh below to mh, and the ten L
+# units make the low-gain chain, joined in pairs by metal3 jumpers. The B
+# heads meet on a TopMetal1 bus whose middle is the vgh star.
 proc split_array {w l} {
-    global upper_bottom cursor_upper device_gap
+    global upper_bottom cursor_upper device_gap star star_drops
     set order dummy
     for {set group 0} {$group < 10} {incr group} {lappend order a b l b a}
     lappend order dummy
@@ -407,7 +512,7 @@ proc split_array {w l} {
     lassign $ring rx1 ry1 rx2 ry2
     lassign $extent ex1 ey1 ex2 ey2
     set x [expr {$cursor_upper + 1.5 - $ex1}]
-    set y [expr {$upper_bottom + 8.0 - $ey1}]
+    set y [expr {$upper_bottom + 20.0 - $ey1}]
     place rhigh_split xsplit $x $y
     set pitch [expr {$w + 0.48}]
     set head [expr {$l / 2.0 + 0.28}]
@@ -416,10 +521,11 @@ proc split_array {w l} {
     set yb [expr {$y - $head}]
     set level(jumper,1) [expr {$y + $ry2 + 1.5}]
     set level(jumper,-1) [expr {$y + $ry1 - 1.5}]
-    set level(pad,1) [expr {$y + $ry2 + 3.5}]
-    set level(vgh,1) [expr {$y + $ry2 + 6.5}]
-    set level(mh,-1) [expr {$y + $ry1 - 4.0}]
-    metal5_stub vss [expr {$x + $rx1 - 0.15}] [expr {$y + $ry1}] 1
+    set level(pad,-1) [expr {$y + $ry1 - 3.5}]
+    set level(vgh,-1) [expr {$y + $ry1 - 9.0}]
+    set level(mh,1) [expr {$y + $ry2 + 4.0}]
+    rect metal1 [expr {$x + $rx1 - 0.7}] [expr {$y + $ry1 - 0.15}] [expr {$x + $rx1}] [expr {$y + $ry1 + 0.15}]
+    metal5_stub vss [expr {$x + $rx1 - 0.5}] [expr {$y + $ry1}] 1
 
     # nets of each head, top then bottom
     set chain 0
@@ -427,12 +533,12 @@ proc split_array {w l} {
         set xh($index) [expr {$x0 + $index * $pitch}]
         switch [lindex $order $index] {
             dummy {set nets {vss vss}}
-            a {set nets {pad mh}}
-            b {set nets {vgh mh}}
+            a {set nets {mh pad}}
+            b {set nets {mh vgh}}
             l {
                 set near [lindex $chain_nodes $chain]
                 set far [lindex $chain_nodes [expr {$chain + 1}]]
-                if {$chain % 2 == 0} {set nets [list $near $far]} else {set nets [list $far $near]}
+                if {$chain % 2 == 0} {set nets [list $far $near]} else {set nets [list $near $far]}
                 incr chain
             }
         }
@@ -454,10 +560,10 @@ proc split_array {w l} {
             if {[info exists level($net,$side)]} {
                 set yl $level($net,$side)
                 rect metal2 [expr {$xa - 0.15}] $yh [expr {$xa + 0.15}] $yl
-                stack $xa $yl 2 4
+                stack $xa $yl 2 [expr {$net eq "vgh" ? 6 : 4}]
                 lappend bus($net) $xa
             } elseif {$net eq "vgl"} {
-                metal5_stub vgl $xa $yh 2
+                metal5_stub vgl $xa $yh 2 0.4
             } elseif {[info exists first($net)]} {
                 # unit k of the chain lands five units along, on unit k+1
                 set next [expr {$first($net) + 5 * $pitch}]
@@ -467,38 +573,51 @@ proc split_array {w l} {
                     stack $xj $yl 2 3
                 }
                 rect metal3 [expr {$first($net) - 0.15}] [expr {$yl - 0.15}] [expr {$next + 0.15}] [expr {$yl + 0.15}]
-                if {$net eq "ml"} {metal5_stub ml [expr {$first($net) + $pitch}] $yl 3}
+                # ml falls beside an A unit, whose head has no metal5 pad
+                if {$net eq "ml"} {metal5_stub ml [expr {$first($net) + 2 * $pitch}] $yl 3}
             } else {
                 set first($net) $xa
             }
         }
     }
-    foreach {net half} {pad 0.5 vgh 1.0 mh 0.5} {
-        set side [expr {$net eq "mh" ? -1 : 1}]
+    foreach {net side layer half} {pad -1 4 0.5 vgh -1 6 3.0 mh 1 4 0.5} {
         set yl $level($net,$side)
         set xs [lsort -real $bus($net)]
-        rect metal4 [expr {[lindex $xs 0] - 0.2}] [expr {$yl - $half}] [expr {[lindex $xs end] + 0.2}] [expr {$yl + $half}]
+        rect metal$layer [expr {[lindex $xs 0] - 0.2}] [expr {$yl - $half}] [expr {[lindex $xs end] + 0.2}] [expr {$yl + $half}]
     }
     set xp [expr {$x + $rx2 + 1.0}]
-    rect metal4 [lindex $bus(pad) end] [expr {$level(pad,1) - 0.5}] [expr {$xp + 0.2}] [expr {$level(pad,1) + 0.5}]
-    metal5_stub pad $xp $level(pad,1) 4
-    metal5_stub vgh [expr {$x0 + 25.5 * $pitch}] $level(vgh,1) 4
-    metal5_stub mh [expr {$x0 + 10.5 * $pitch}] $level(mh,-1) 4
+    rect metal4 [lindex $bus(pad) end] [expr {$level(pad,-1) - 0.5}] [expr {$xp + 0.2}] [expr {$level(pad,-1) + 0.5}]
+    metal5_stub pad $xp $level(pad,-1) 4 1.0
+    metal5_stub mh [expr {$x0 + 10.5 * $pitch}] $level(mh,1) 4
+
+    # star and its spokes, side by side below the middle of the bus
+    set star [list [expr {$x0 + 25.5 * $pitch}] $level(vgh,-1)]
+    set offset -17.0
+    foreach {spoke width} {vgh_p 6.0 vgh_r 4.0 vgh_f 4.0 vgh_c 5.0 vgh_n 8.0} {
+        set offset [expr {$offset + $width / 2.0}]
+        lappend star_drops [list $spoke [expr {[lindex $star 0] + $offset}] $level(vgh,-1) $width]
+        set offset [expr {$offset + $width / 2.0 + 2.0}]
+    }
     set cursor_upper [expr {$x + $ex2 + 3.0 + $device_gap}]
 }
 
 load pha_hgcore -silent
 
 # input quad, pmos then nmos: units of two fingers per device
-quad quadp sg13_hv_pmos 6000 0.5 120 d1 vgh nb vcm sp sp
-quad quadn sg13_hv_nmos 4000 1 40 d3 vgh nb vcm sn vss
+group quadp {
+    quad quadp sg13_hv_pmos 6000 0.5 120 d1 vgh_p nb vcm sp sp
+}
 
-# tails and cascodes
+# tails and cascodes between the pairs
 group tails {
-    mos mpt sg13_hv_pmos 1280 1 64 sp vbpt vdd vdd
-    mos mc1 sg13_hv_pmos 800 0.5 16 fold vbcp d1 sp
-    mos mnt sg13_hv_nmos 40 1 4 sn nb vss vss
-    mos mc3 sg13_hv_nmos 500 0.5 10 fold vbc d3 vss
+    mos mc1 sg13_hv_pmos 800 0.5 16 fold vbcp d1 sp 1
+    mos mpt sg13_hv_pmos 1280 1 64 sp vbpt vdd vdd 1
+    mos mnt sg13_hv_nmos 40 1 4 sn nb vss vss 1
+    mos mc3 sg13_hv_nmos 500 0.5 10 fold vbc d3 vss 1
+}
+
+group quadn {
+    quad quadn sg13_hv_nmos 4000 1 40 d3 vgh_n nb vcm sn vss
 }
 
 # bias mirrors
@@ -538,7 +657,7 @@ group classab {
 
 # clamp shunt, its replica and driver, next to the output
 group clamp {
-    mos mcl sg13_hv_pmos 80 0.5 8 vgh e cls vdd
+    mos mcl sg13_hv_pmos 80 0.5 8 vgh_c e cls vdd 1
     mos pr sg13_hv_pmos 10 0.5 1 e e pe vdd
     mos pz sg13_hv_pmos 1 5 1 e vbp vdd vdd
     mos dn sg13_hv_nmos 8 0.5 2 e r vss vss
@@ -552,26 +671,22 @@ group clamp {
     mos dt2 sg13_hv_pmos 56 1 4 s2 vbp vdd vdd
 }
 
-# cascode bias capacitors at the end of the transistor row
-# shifted so that their stubs miss the upper row's
-set cursor_lower [expr {$cursor_lower + 4.0}]
-caps cb1 40 40 1 1 vbnc sn lower
-caps cb2 40 40 1 1 vbc sn lower
-caps cb3 40 40 1 1 sp vbcp lower
 
-# split array, then the input gate capacitance and its rppd beside the quad
-split_array 3.5 104.8
+# middle capacitors, split array, and at its star the input capacitor's
+# resistors and the feedback network; the input gate capacitance follows
 caps cth 75 75 4 2 mh vss
 caps ctl 21 21 1 1 ml vss
-resistors rc rppd 2.5 1.5 {{vgh cin} {vgh cin} {vgh cin} {vgh cin}}
+split_array 3.5 104.8
+resistors rc rppd 2.5 1.5 {{vgh_r cin} {vgh_r cin} {vgh_r cin} {vgh_r cin}} 1.0
+caps cf 32.1 32.1 2 2 fb vgh_f
+resistors rf rhigh 2.5 97.8 {{fb f1} {f2 f1} {f2 f3} {vgh_f f3}}
 gatecaps cin sg13_hv_nmos 200 10 10 5 8 cin vss
 gatecaps cvcm sg13_hv_nmos 200 10 10 1 8 vcm vss
 
-# feedback array: four cap units and four rf units in series
-caps cf 32.1 32.1 2 2 fb vgh
-resistors rf rhigh 2.5 97.8 {{fb f1} {f2 f1} {f2 f3} {vgh f3}}
-
-# cascode bias resistors
+# cascode bias capacitors and resistors
+caps cb1 40 40 1 1 vbnc sn
+caps cb2 40 40 1 1 vbc sn
+caps cb3 40 40 1 1 sp vbcp
 resistors rb6 rhigh 1 34 {{vbr6 sn}}
 resistors rb8 rhigh 1 20 {{vbr8 sn}}
 
@@ -595,30 +710,78 @@ caps dc 20 20 1 1 s1 s2
 resistors rpr rppd 1 8 {{vdd pe}}
 resistors rs rppd 4 4 {{vdd cls}}
 
-# two stubs of one layer may not share a column where their spans overlap
-foreach {stubs reach} [list $metal3_stubs 0.6 $metal5_stubs 0.65] {
-    foreach first $stubs {
-        lassign $first net x y
-        foreach second [lrange $stubs [expr {[lsearch -exact $stubs $first] + 1}] end] {
-            lassign $second other xo yo
-            if {$net eq $other || abs($x - $xo) >= $reach} continue
-            set low [expr {max(min($y, $track_y($net)), min($yo, $track_y($other)))}]
-            set high [expr {min(max($y, $track_y($net)), max($yo, $track_y($other)))}]
-            if {$low < $high + 0.5} {error "stubs of $net and $other cross at x $x"}
+# two stubs of one layer may not share a column where their spans overlap,
+# and a metal5 stub that ends on a band has a 1.2 um pad there
+proc stubs_meet {first second reach band_pad} {
+    global track_y band_layer
+    lassign $first net x y width
+    lassign $second other xo yo width_other
+    if {$net eq $other} {return 0}
+    set gap [expr {abs($x - $xo) - $reach}]
+    set low [expr {max(min($y, $track_y($net)), min($yo, $track_y($other)))}]
+    set high [expr {min(max($y, $track_y($net)), max($yo, $track_y($other)))}]
+    if {$low < $high + 0.5 && $gap < (max(0.4, $width) + max(0.4, $width_other)) / 2.0} {return 1}
+    foreach a [list $first $second] b [list $second $first] {
+        lassign $a net_a x_a y_a width_a
+        lassign $b net_b x_b y_b width_b
+        if {![info exists band_layer($net_a)]} continue
+        set yz $track_y($net_a)
+        if {$yz + 1.0 < min($y_b, $track_y($net_b)) || $yz - 1.0 > max($y_b, $track_y($net_b))} continue
+        if {$gap < (max($band_pad, $width_a) + max(0.4, $width_b)) / 2.0} {return 1}
+    }
+    return 0
+}
+foreach {stubs reach band_pad} [list $metal3_stubs 0.25 0.4 $metal5_stubs 0.22 1.2] {
+    set count [llength $stubs]
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            if {[stubs_meet [lindex $stubs $i] [lindex $stubs $j] $reach $band_pad]} {
+                error "stubs meet: [lindex $stubs $i] and [lindex $stubs $j]"
+            }
         }
     }
 }
 # channel: stubs onto their tracks, each track from its first stub to its last
 foreach stub $metal3_stubs {
-    lassign $stub net x y
-    rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $track_y($net)
-    stack $x $track_y($net) 3 4
+    lassign $stub net x y width
+    if {![info exists band_layer($net)]} continue
+    set yz $track_y($net)
+    set reach_x [expr {max($width / 2.0, 1.0) + 0.3}]
+    foreach other_stub $metal5_stubs {
+        lassign $other_stub other xo yo width_other
+        if {$other eq $net || abs($x - $xo) >= $reach_x + $width_other / 2.0} continue
+        if {$yz + 3.0 > min($yo, $track_y($other)) && $yz - 3.0 < max($yo, $track_y($other))} {
+            error "stack of $net at x $x meets the stub of $other"
+        }
+    }
+}
+foreach stub $metal3_stubs {
+    lassign $stub net x y width
+    set level [expr {[info exists band_layer($net)] ? $band_layer($net) : 4}]
+    set half [expr {$width / 2.0}]
+    rect metal3 [expr {$x - $half}] $y [expr {$x + $half}] $track_y($net)
+    set height [expr {[info exists band_height($net)] ? $band_height($net) / 2.0 - 0.5 : ""}]
+    stack $x $track_y($net) 3 $level $half $height
     lappend track_x($net) $x
 }
 foreach stub $metal5_stubs {
-    lassign $stub net x y
-    rect metal5 [expr {$x - 0.2}] $track_y($net) [expr {$x + 0.2}] $y
-    stack $x $track_y($net) 4 5
+    lassign $stub net x y width
+    set half [expr {$width / 2.0}]
+    rect metal5 [expr {$x - $half}] $track_y($net) [expr {$x + $half}] $y
+    if {[info exists band_layer($net)]} {
+        stack $x $track_y($net) 5 $band_layer($net) $half [expr {$band_height($net) / 2.0 - 0.5}]
+    } else {
+        stack $x $track_y($net) 4 5 [expr {min($half, 0.6)}] 0.2
+    }
+    lappend track_x($net) $x
+}
+
+# spokes of the vgh star, dropped on TopMetal1 from the middle of the bus
+foreach drop $star_drops {
+    lassign $drop net x y width
+    set half [expr {$width / 2.0}]
+    rect metal6 [expr {$x - $half}] $track_y($net) [expr {$x + $half}] $y
+    stack $x $track_y($net) 6 7 $half [expr {$band_height($net) / 2.0 - 0.5}]
     lappend track_x($net) $x
 }
 foreach net $tracks {
@@ -627,14 +790,57 @@ foreach net $tracks {
     set y $track_y($net)
     rect metal4 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
 }
+set all_x {}
+foreach net [array names track_x] {set all_x [concat $all_x $track_x($net)]}
+set all_x [lsort -real $all_x]
+set link(vss) [expr {[lindex $all_x 0] - 8.0}]
+set link(vdd) [expr {[lindex $all_x end] + 8.0}]
+foreach {net layer height} [concat $bands $upper_bands] {
+    set xs [lsort -real $track_x($net)]
+    set y $track_y($net)
+    set half [expr {$height / 2.0}]
+    set from [expr {[lindex $xs 0] - 1.5}]
+    set to [expr {[lindex $xs end] + 1.5}]
+    set supply [lindex [split $net _] 0]
+    if {$supply in {vss vdd}} {
+        set from [expr {min($from, $link($supply) - 3.0)}]
+        set to [expr {max($to, $link($supply) + 3.0)}]
+    }
+    rect metal$layer $from [expr {$y - $half}] $to [expr {$y + $half}]
+    if {$net in $doubled} {rect metal6 $from [expr {$y - $half}] $to [expr {$y + $half}]}
+}
 
-# ports on the tracks, in the schematic's order
+# links between the lower and upper supply bands, on TopMetal1
+foreach supply {vss vdd} {
+    set x $link($supply)
+    rect metal6 [expr {$x - 3.0}] $track_y($supply) [expr {$x + 3.0}] $track_y(${supply}_u)
+    stack $x $track_y($supply) 6 7 3.0 3.5
+    stack $x $track_y(${supply}_u) 6 7 3.0 3.5
+}
+
+# ports in the schematic's order: supplies at the middle of their bands,
+# signals at the first stub of their tracks
 set index 1
 foreach net $ports {
-    set x [lindex [lsort -real $track_x($net)] 0]
-    set y $track_y($net)
-    box values [expr {$x - 0.2}]um [expr {$y - 0.2}]um [expr {$x + 0.2}]um [expr {$y + 0.2}]um
-    label $net c metal4
+    if {$net ne "vgh"} {
+        set xs [lsort -real $track_x($net)]
+        set y $track_y($net)
+    }
+    if {$net eq "vgh"} {
+        lassign $star x y
+        set layer metal6
+        set half 1.0
+    } elseif {[info exists band_layer($net)]} {
+        set x [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+        set layer metal$band_layer($net)
+        set half 1.0
+    } else {
+        set x [lindex $xs 0]
+        set layer metal4
+        set half 0.2
+    }
+    box values [expr {$x - $half}]um [expr {$y - $half}]um [expr {$x + $half}]um [expr {$y + $half}]um
+    label $net c $layer
     select area label
     port make $index
     incr index
