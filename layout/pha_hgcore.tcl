@@ -86,7 +86,7 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc pad {layer x y half {height ""}} {
-    if {$height eq ""} {set height $half} else {set height [expr {min($half, $height)}]}
+    if {$height eq ""} {set height $half}
     rect $layer [expr {$x - $half}] [expr {$y - $height}] [expr {$x + $half}] [expr {$y + $height}]
 }
 
@@ -114,10 +114,10 @@ proc stack {x y from to {half 0.0} {height ""}} {
 }
 
 # a transistor reaches its track on metal3, a passive on metal5
-proc metal3_stub {net x y from {width 0.3}} {
+proc metal3_stub {net x y from {width 0.3} {height ""}} {
     global metal3_stubs track_y
     if {![info exists track_y($net)]} {error "no track for $net"}
-    if {$from < 3} {stack $x $y $from 3 [expr {$width / 2.0}]}
+    if {$from < 3} {stack $x $y $from 3 [expr {$width / 2.0}] $height}
     lappend metal3_stubs [list $net $x $y $width]
 }
 
@@ -211,8 +211,8 @@ proc mos {name type w l nf drain gate source bulk {spread 0}} {
         # a device of the pair's current rises on a column every few strips
         set step [expr {$spread ? max(2, 2 * ($nf / 16)) : $nf + 2}]
         for {set strip 0} {$strip <= $nf} {incr strip $step} {
-            metal3_stub $drain [expr {$x0 + $strip * $pitch}] [expr {($d1 + $d2) / 2.0}] 2
-            if {$strip < $nf} {metal3_stub $source [expr {$x0 + ($strip + 1) * $pitch}] $yc 2}
+            metal3_stub $drain [expr {$x0 + $strip * $pitch}] [expr {($d1 + $d2) / 2.0}] 2 0.3 [expr {0.4 * ($d2 - $d1)}]
+            if {$strip < $nf} {metal3_stub $source [expr {$x0 + ($strip + 1) * $pitch}] $yc 2 0.3 [expr {0.4 * ($s2 - $s1)}]}
         }
         set xg [expr {$x + $rx2 + 0.9}]
         rect metal2 [expr {$xn - $pitch / 2.0}] [expr {$gate_y - 0.1}] $xg [expr {$gate_y + 0.1}]
@@ -275,7 +275,8 @@ proc quad {name type w l units a_drain a_gate b_drain b_gate source bulk} {
         for {set index [expr {$step / 2}]} {$index < [llength $strips($band)]} {incr index $step} {
             set xs [lindex $strips($band) $index]
             if {abs($xs - $x) < 12.0} continue
-            metal3_stub $net $xs [expr {$band_low($band) + 0.3}] 2
+            set middle [expr {($band_low($band) + $band_high($band)) / 2.0}]
+            metal3_stub $net $xs $middle 2 0.3 [expr {0.4 * ($band_high($band) - $band_low($band))}]
         }
     }
 
@@ -392,7 +393,7 @@ proc resistors {name device w l heads {width 0.4}} {
     lassign [generate ${device}_$name $device $parameters] ring extent
     lassign $ring rx1 ry1 rx2 ry2
     lassign $extent ex1 ey1 ex2 ey2
-    set x [expr {$cursor_upper + 1.5 - $ex1}]
+    set x [expr {$cursor_upper + 1.5 - $ex1 + ($width >= 2.0 ? $width + 3.0 : 0.0)}]
     set y [expr {$upper_bottom + 1.5 - $ey1}]
     place ${device}_$name x$name $x $y
     set pitch [expr {$w + 0.48}]
@@ -411,9 +412,14 @@ proc resistors {name device w l heads {width 0.4}} {
             set yh [expr {$y + $side * $head}]
             if {$net eq [set $previous]} {
                 rect metal2 [expr {$xh - $pitch}] [expr {$yh - 0.15}] $xh [expr {$yh + 0.15}]
-                if {$side < 0 && [info exists track_y($net)]} {set bottom_stub [list $net $xh $yh]}
+                if {$side < 0 && [info exists wide_bottom]} {set wide_bottom [list $net $xh $yh]}
+                if {$side < 0 && $width < 2.0 && [info exists track_y($net)]} {set bottom_stub [list $net $xh $yh]}
             } elseif {[info exists track_y($net)]} {
-                if {$side > 0} {
+                if {$width >= 2.0} {
+                    # a wide net leaves the array as a whole: the top to the left
+                    # of the ring, the bottom through a metal2 apron under its heads
+                    set wide_[expr {$side > 0 ? "top" : "bottom"}] [list $net $xh $yh]
+                } elseif {$side > 0} {
                     stack $xh $yh 2 3
                     set xj [expr {$xh + ($count == 1 ? max($pitch / 2.0, 1.4) : $pitch / 2.0)}]
                     rect metal3 [expr {$xh - 0.15}] [expr {$yh - 0.15}] [expr {$xj + 0.15}] [expr {$yh + 0.15}]
@@ -429,6 +435,22 @@ proc resistors {name device w l heads {width 0.4}} {
     }
     # a bottom net falls from the last head it joins
     if {[info exists bottom_stub]} {metal5_stub {*}$bottom_stub 2 $width}
+    if {[info exists wide_top]} {
+        lassign $wide_top net xh yh
+        set xs [expr {$x + $rx1 - 2.5 - $width / 2.0}]
+        stack $xh $yh 2 3 [expr {min(1.0, $w / 2.0 - 0.1)}] 0.2
+        rect metal3 $xs [expr {$yh - 0.5}] $xh [expr {$yh + 0.5}]
+        metal5_stub $net $xs $yh 3 $width
+    }
+    if {[info exists wide_bottom]} {
+        lassign $wide_bottom net xh yh
+        set first [expr {$x0 - $w / 2.0}]
+        set apron [expr {$yh - $width - 1.0}]
+        rect metal2 $first $apron [expr {$xh + $w / 2.0}] $yh
+        set xs [expr {($first + $xh + $w / 2.0) / 2.0}]
+        set half [expr {min($width, $xh + $w / 2.0 - $first) / 2.0}]
+        metal5_stub $net $xs [expr {$apron + $half}] 2 [expr {2.0 * $half}]
+    }
     set cursor_upper [expr {$x + $ex2 + 1.5 + $device_gap}]
 }
 
@@ -677,7 +699,7 @@ group clamp {
 caps cth 75 75 4 2 mh vss
 caps ctl 21 21 1 1 ml vss
 split_array 3.5 104.8
-resistors rc rppd 2.5 1.5 {{vgh_r cin} {vgh_r cin} {vgh_r cin} {vgh_r cin}} 1.0
+resistors rc rppd 2.5 1.5 {{vgh_r cin} {vgh_r cin} {vgh_r cin} {vgh_r cin}} 6.0
 caps cf 32.1 32.1 2 2 fb vgh_f
 resistors rf rhigh 2.5 97.8 {{fb f1} {f2 f1} {f2 f3} {vgh_f f3}}
 gatecaps cin sg13_hv_nmos 200 10 10 5 8 cin vss
@@ -713,7 +735,7 @@ resistors rs rppd 4 4 {{vdd cls}}
 # two stubs of one layer may not share a column where their spans overlap,
 # and a metal5 stub that ends on a band has a 1.2 um pad there
 proc stubs_meet {first second reach band_pad} {
-    global track_y band_layer
+    global track_y band_layer band_height
     lassign $first net x y width
     lassign $second other xo yo width_other
     if {$net eq $other} {return 0}
@@ -726,7 +748,8 @@ proc stubs_meet {first second reach band_pad} {
         lassign $b net_b x_b y_b width_b
         if {![info exists band_layer($net_a)]} continue
         set yz $track_y($net_a)
-        if {$yz + 1.0 < min($y_b, $track_y($net_b)) || $yz - 1.0 > max($y_b, $track_y($net_b))} continue
+        set reach_y [expr {$band_height($net_a) / 2.0}]
+        if {$yz + $reach_y < min($y_b, $track_y($net_b)) || $yz - $reach_y > max($y_b, $track_y($net_b))} continue
         if {$gap < (max($band_pad, $width_a) + max(0.4, $width_b)) / 2.0} {return 1}
     }
     return 0
@@ -750,7 +773,8 @@ foreach stub $metal3_stubs {
     foreach other_stub $metal5_stubs {
         lassign $other_stub other xo yo width_other
         if {$other eq $net || abs($x - $xo) >= $reach_x + $width_other / 2.0} continue
-        if {$yz + 3.0 > min($yo, $track_y($other)) && $yz - 3.0 < max($yo, $track_y($other))} {
+        set reach_y [expr {$band_height($net) / 2.0}]
+        if {$yz + $reach_y > min($yo, $track_y($other)) && $yz - $reach_y < max($yo, $track_y($other))} {
             error "stack of $net at x $x meets the stub of $other"
         }
     }
