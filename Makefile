@@ -101,6 +101,11 @@ layout:
 	cd build/layout/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/pha_hgcore.tcl < /dev/null > magic.log 2>&1
 	$(KLAYOUT_PYTHON) layout/resistor_layers.py build/layout/magic/pha_hgcore_magic.gds build/layout/pha_hgcore.gds
 
+# wire resistance of the drawn core from one rc extraction, for doc/pha_hgcore_rc.rst
+.PHONY: layout-rc
+layout-rc: layout
+	$(SIGNOFF) sim layout/pha_hgcore_rc.toml rc --corner tt --out build/layout_rc
+
 # picture of the drawn layout, committed as doc/pha_hgcore_layout.png
 layout-plot: layout
 	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/pha_hgcore.gds -rd png=doc/pha_hgcore_layout.png

@@ -118,7 +118,7 @@ proc metal3_stub {net x y from {width 0.3} {height ""}} {
     global metal3_stubs track_y
     if {![info exists track_y($net)]} {error "no track for $net"}
     if {$from < 3} {stack $x $y $from 3 [expr {$width / 2.0}] $height}
-    lappend metal3_stubs [list $net $x $y $width]
+    lappend metal3_stubs [list $net $x $y $width $height]
 }
 
 proc metal5_stub {net x y from {width 0.4}} {
@@ -190,7 +190,13 @@ proc mos {name type w l nf drain gate source bulk {spread 0}} {
     set gate_y [expr {$yc + $finger / 2.0 + 0.22}]
     set left [expr {$x + $rx1}]
     set top [expr {$y + $ry2}]
-    metal3_stub $bulk [expr {$left - 0.15}] $top 1
+    if {$spread} {
+        # clear of the first column
+        rect metal1 [expr {$left - 0.7}] [expr {$top - 0.15}] $left [expr {$top + 0.15}]
+        metal3_stub $bulk [expr {$left - 0.5}] $top 1
+    } else {
+        metal3_stub $bulk [expr {$left - 0.15}] $top 1
+    }
     if {$nf == 1} {
         set xd [expr {$x - $pitch / 2.0}]
         set xs [expr {$x + $pitch / 2.0}]
@@ -210,9 +216,10 @@ proc mos {name type w l nf drain gate source bulk {spread 0}} {
         rect metal2 [expr {$x0 + $pitch - 0.1}] $s1 [expr {$xn - $pitch + 0.1}] $s2
         # a device of the pair's current rises on a column every few strips
         set step [expr {$spread ? max(2, 2 * ($nf / 16)) : $nf + 2}]
+        set column [expr {$spread && $l >= 1.0 ? 0.6 : 0.3}]
         for {set strip 0} {$strip <= $nf} {incr strip $step} {
-            metal3_stub $drain [expr {$x0 + $strip * $pitch}] [expr {($d1 + $d2) / 2.0}] 2 0.3 [expr {0.4 * ($d2 - $d1)}]
-            if {$strip < $nf} {metal3_stub $source [expr {$x0 + ($strip + 1) * $pitch}] $yc 2 0.3 [expr {0.4 * ($s2 - $s1)}]}
+            metal3_stub $drain [expr {$x0 + $strip * $pitch}] [expr {($d1 + $d2) / 2.0}] 2 $column [expr {0.4 * ($d2 - $d1)}]
+            if {$strip < $nf} {metal3_stub $source [expr {$x0 + ($strip + 1) * $pitch}] $yc 2 $column [expr {0.4 * ($s2 - $s1)}]}
         }
         set xg [expr {$x + $rx2 + 0.9}]
         rect metal2 [expr {$xn - $pitch / 2.0}] [expr {$gate_y - 0.1}] $xg [expr {$gate_y + 0.1}]
@@ -780,10 +787,16 @@ foreach stub $metal3_stubs {
     }
 }
 foreach stub $metal3_stubs {
-    lassign $stub net x y width
+    lassign $stub net x y width start
     set level [expr {[info exists band_layer($net)] ? $band_layer($net) : 4}]
     set half [expr {$width / 2.0}]
     rect metal3 [expr {$x - $half}] $y [expr {$x + $half}] $track_y($net)
+
+    # a column to a band runs on metal4 as well
+    if {[info exists band_layer($net)]} {
+        rect metal4 [expr {$x - $half}] $y [expr {$x + $half}] $track_y($net)
+        stack $x $y 3 4 $half $start
+    }
     set height [expr {[info exists band_height($net)] ? $band_height($net) / 2.0 - 0.5 : ""}]
     stack $x $track_y($net) 3 $level $half $height
     lappend track_x($net) $x

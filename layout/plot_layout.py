@@ -20,6 +20,7 @@ shown = {
     (67, 0): "#606060",    # Metal5
     (36, 0): "#ff60ff",    # MIM
     (126, 0): "#303030",   # TopMetal1
+    (134, 0): "#2080ff",   # TopMetal2
 }
 view.clear_layers()
 for (layer, datatype), color in shown.items():
@@ -27,7 +28,7 @@ for (layer, datatype), color in shown.items():
     node.source = f"{layer}/{datatype}@1"
     node.fill_color = int(color[1:], 16)
     node.frame_color = int(color[1:], 16)
-    node.dither_pattern = 5 if layer in (126, 67, 36) else 0
+    node.dither_pattern = 5 if layer in (134, 126, 67, 36) else 0
     view.insert_layer(view.end_layers(), node)
 
 view.zoom_fit()
