@@ -112,6 +112,11 @@ layout:
 $(CORE_NETLIST): layout/pha_hgcore.tcl layout/resistor_layers.py layout/pha_hgcore_extract.tcl layout/merge_fingers.py spice/pha_hgcore.spice
 	$(MAKE) layout
 
+# wire resistance of the drawn core from one rc extraction, for doc/pha_hgcore_rc.rst
+.PHONY: layout-rc
+layout-rc: layout
+	$(SIGNOFF) sim layout/pha_hgcore_rc.toml rc --corner tt --out build/layout_rc
+
 # picture of the drawn layout, committed as doc/pha_hgcore_layout.png
 layout-plot: layout
 	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/pha_hgcore.gds -rd png=doc/pha_hgcore_layout.png
