@@ -4,7 +4,8 @@ snap internal
 
 # nets that run along the routing channel, bottom track first
 set tracks {ib ibf vbp vbpt t1 t2 vbpc vbnc vbc vbcp top outh fb vcm
-            pad vgl mh ml fr vgf q pb s1 s2 sm da r e pe cls vbr6 vbr8 fbc}
+            pad vgl mh ml fr vgf q pb s1 s2 sm da r e pe vbr6 vbr8 fbc
+            ts s1t s2t lc ld la}
 set ports {vdd vss pad vgh vgl vcm outh fb ib fbc}
 
 # nets that carry the supply, a pair's current or the input run as bands at
@@ -12,9 +13,10 @@ set ports {vdd vss pad vgh vgl vcm outh fb ib fbc}
 # layer, height. vgh is a star: each of its bands is a spoke of its own from
 # the middle of the split array's common end, to the pmos gates (vgh_p), the
 # nmos gates (vgh_n), the clamp (vgh_c), the feedback network (vgh_f) and the
-# input capacitor's resistors (vgh_r).
+# input capacitor's resistors (vgh_r). cls and lim carry the whole clamp current.
 set bands {vss 7 12.0 vdd 7 12.0 sp 6 7.0 sn 6 7.0 d1 6 5.0 d3 6 5.0 nb 6 5.0 fold 6 5.0
-           vgh_p 7 6.0 vgh_n 7 8.0 vgh_c 7 6.0 vgh_f 7 4.0 vgh_r 7 4.0 cin 6 8.0}
+           cls 6 3.0 lim 6 3.0 vgh_p 7 6.0 vgh_n 7 8.0 vgh_c 7 6.0 vgh_f 7 4.0
+           vgh_r 7 4.0 cin 6 8.0}
 
 # the passives above reach their own supply bands at the head of the channel,
 # which join the lower ones at the ends of the cell
@@ -684,9 +686,15 @@ group classab {
     mos mrf sg13_hv_nmos 3 1 1 outh vbnc fr vss
 }
 
-# clamp shunt, its replica and driver, next to the output
+# clamp shunt and its current limit, its replica and driver, next to the output
 group clamp {
-    mos mcl sg13_hv_pmos 80 0.5 8 vgh_c e cls vdd 1
+    set clamp_x $cursor_lower
+    mos ml sg13_hv_pmos 320 0.5 80 lim ld cls vdd 1
+    mos mcl sg13_hv_pmos 80 0.5 8 vgh_c e lim vdd 1
+    mos ld sg13_hv_pmos 1.5 0.5 1 ld ld vdd vdd
+    mos ln sg13_hv_nmos 4 1 1 ld lc la vss
+    mos lf sg13_hv_pmos 2 1 1 vss vcm lc lc
+    mos ls sg13_hv_pmos 2 1 1 lc vbp vdd vdd
     mos pr sg13_hv_pmos 10 0.5 1 e e pe vdd
     mos pz sg13_hv_pmos 1 5 1 e vbp vdd vdd
     mos dn sg13_hv_nmos 8 0.5 2 e r vss vss
@@ -698,6 +706,14 @@ group clamp {
     mos dp2 sg13_hv_pmos 40 1 2 r vcm s2 vdd
     mos dt1 sg13_hv_pmos 56 1 4 s1 vbp vdd vdd
     mos dt2 sg13_hv_pmos 56 1 4 s2 vbp vdd vdd
+}
+
+# tail line start-up switch
+group startup {
+    mos st sg13_hv_pmos 2 1 1 vbpt ts vbp vdd
+    mos ms1 sg13_hv_pmos 0.5 80 1 ts vbp s1t vdd
+    mos ms2 sg13_hv_pmos 0.5 80 1 s1t vbp s2t vdd
+    mos ms3 sg13_hv_pmos 0.5 80 1 s2t vbp vdd vdd
 }
 
 
@@ -731,13 +747,19 @@ gatecaps ct sg13_hv_pmos 200 10 10 1 2 vbpt vdd
 
 # common-mode capacitor
 caps cnb 30 30 1 1 nb vss
+caps cst 40 40 1 1 ts vss
 
 # clamp driver and shunt passives
 resistors dra rppd 1 26.9 {{s1 sm}}
 resistors drb rhigh 1 4.85 {{sm s2}}
 caps dc 20 20 1 1 s1 s2
 resistors rpr rppd 1 8 {{vdd pe}}
-resistors rs rppd 4 4 {{vdd cls}}
+
+# limit reference, units of r_h between two shorted dummies, and the shunt's
+# resistor over the limit device
+resistors rq rhigh 3.5 104.8 {{vss vss} {la q1} {q2 q1} {q2 q3} {q4 q3} {q4 q5} {q6 q5} {q6 q7} {vss q7} {vss vss}}
+set cursor_upper [expr {max($cursor_upper, $clamp_x)}]
+resistors rs rppd 4 4 {{vdd cls}} 2.0
 
 # two stubs of one layer may not share a column where their spans overlap,
 # and a metal5 stub that ends on a band has a 1.2 um pad there
