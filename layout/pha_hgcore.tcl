@@ -218,10 +218,14 @@ proc mos {name type w l nf drain gate source bulk {spread 0}} {
         rect metal2 [expr {$x0 + $pitch - 0.1}] $s1 [expr {$xn - $pitch + 0.1}] $s2
         # a device of the pair's current rises on a column every few strips
         set step [expr {$spread ? max(2, 2 * ($nf / 16)) : $nf + 2}]
-        set column [expr {$spread && $l >= 1.0 ? 0.6 : 0.3}]
+        set column [expr {$spread == 2 ? 1.0 : ($spread && $l >= 1.0 ? 0.6 : 0.3)}]
         for {set strip 0} {$strip <= $nf} {incr strip $step} {
             metal3_stub $drain [expr {$x0 + $strip * $pitch}] [expr {($d1 + $d2) / 2.0}] 2 $column [expr {0.4 * ($d2 - $d1)}]
             if {$strip < $nf} {metal3_stub $source [expr {$x0 + ($strip + 1) * $pitch}] $yc 2 $column [expr {0.4 * ($s2 - $s1)}]}
+        }
+        # a tail of few fingers carries its current on a strap over the drain bar
+        if {$spread == 2} {
+            stack $x [expr {($d1 + $d2) / 2.0}] 2 4 [expr {($xn - $x0) / 2.0 + 0.1}] [expr {0.5 * ($d2 - $d1)}]
         }
         set xg [expr {$x + $rx2 + 0.9}]
         rect metal2 [expr {$xn - $pitch / 2.0}] [expr {$gate_y - 0.1}] $xg [expr {$gate_y + 0.1}]
@@ -643,7 +647,7 @@ group quadp {
 group tails {
     mos mc1 sg13_hv_pmos 800 0.5 16 fold vbcp d1 sp 1
     mos mpt sg13_hv_pmos 1280 1 64 sp vbpt vdd vdd 1
-    mos mnt sg13_hv_nmos 40 1 4 sn nb vss vss 1
+    mos mnt sg13_hv_nmos 40 1 4 sn nb vss vss 2
     mos mc3 sg13_hv_nmos 500 0.5 10 fold vbc d3 vss 1
 }
 
