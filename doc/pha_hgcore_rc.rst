@@ -1,13 +1,15 @@
 Wire resistance of the drawn core
 =================================
 
-The drawn core (layout/pha_hgcore.tcl) runs vdd and vss as TopMetal2 bands, with their ports at the middle of the cell, and the currents of the input pairs (sp, sn, d1, d3, nb and fold) as TopMetal1 bands fed by columns of metal3 and metal4 spread along each device. VGH is a star at the middle of the split array's common end: the 20 B units meet on a TopMetal1 bus, and from its middle separate spokes run to the pmos gates, the nmos gates, the clamp's drain, the feedback network and the input capacitor's rppd resistors. The sign-off extracts capacitance only, so the wiring's resistance is measured here once, from an rc extraction.
+The drawn core (layout/pha_hgcore.tcl) runs vdd and vss as TopMetal2 bands, with their ports at the middle of the cell, and the currents of the input pairs (sp, sn, d1, d3, nb and fold) as TopMetal1 bands fed by columns of metal3 and metal4 spread along each device. VGH is a star at the middle of the split array's common end: the 20 B units meet on a TopMetal1 bus, and from its middle separate spokes run to the pmos gates, the nmos gates, the clamp's drain, the feedback network and the input capacitor's rppd resistors. The clamp current runs from xrs over xml to xmcl on TopMetal1 bands of its own (cls and lim), and the nmos tail xmnt has its drain bar strapped on metal3 and metal4 under widened drain columns. The sign-off extracts capacitance only, so the wiring's resistance is measured here once, from an rc extraction.
 
 The figures below come from ``make layout-rc``, which runs::
 
     signoff sim layout/pha_hgcore_rc.toml rc --corner tt --out build/layout_rc
 
-The configuration extracts the core with ``parasitics = "rc"`` (14,800 wire resistors, Magic's contact resistance included), and layout/rc_record.py solves the resistance of each net's wires and simulates the operating point of the rc netlist at tt in the high-gain loop of benches/stability_hg.inc (vgh 1.4005 V, sp 1.980 V, sn 0.628 V).
+The configuration extracts the core with ``parasitics = "rc"`` (15,000 wire resistors, Magic's contact resistance included), and layout/rc_record.py solves the resistance of each net's wires and simulates the operating point of the rc netlist at tt in the high-gain loop of benches/stability_hg.inc (vgh 1.4005 V, sp 1.980 V, sn 0.628 V).
+
+The figures were made by that command on the layout of commit "Strap the drain bar of the nmos tail", drawn by ``make layout``. Magic's extraction tables give gate poly, diffusion and the rppd heads' poly no sheet resistance, so the figures hold metal, vias and contacts only.
 
 A path between two groups of terminals is given as the power that one ampere dissipates in the wires when it enters evenly at one group and leaves evenly at the other, which is the series resistance that the path adds. The terminals are where Magic places the devices, so each figure includes the contacts, diffusion or poly between a device's metal and that point.
 
@@ -23,18 +25,18 @@ A path between two groups of terminals is given as the power that one ampere dis
      - the 20 B units' vgh ends, the star
      - 2 ohm
      - 1.78 ohm
-   * - vgh to the pmos gates (xm1)
-     - the star, each gate finger (mean, largest)
+   * - gate path of the pmos pair (xm1)
+     - the star, the 240 gate fingers of xm1 evenly
      - 2 ohm
-     - 51.2, 61.4 ohm
-   * - vgh to the nmos gates (xm3)
-     - the star, each gate finger (mean, largest)
+     - 9.49 ohm
+   * - gate path of the nmos pair (xm3)
+     - the star, the 80 gate fingers of xm3 evenly
      - 2 ohm
-     - 34.8, 40.5 ohm
+     - 8.13 ohm
    * - cin
      - the four rppd ends, the 400 gate fingers of xci
      - 2 ohm
-     - 3.63 ohm
+     - 3.70 ohm
    * - sp
      - the drain fingers of xmpt, the source fingers of xm1 and xm2
      - 2 ohm
@@ -42,20 +44,22 @@ A path between two groups of terminals is given as the power that one ampere dis
    * - sn
      - the drain fingers of xmnt, the source fingers of xm3 and xm4
      - 2 ohm
-     - 4.95 ohm
+     - 3.56 ohm
    * - drop on vdd
-     - the vdd port, the source of each device (largest, xmpt)
+     - the vdd port, the source of each device (largest)
      - 5 mV
-     - 0.58 mV
+     - 0.65 mV
    * - drop on vss
-     - the vss port, the source of each device (largest, xmnt)
+     - the vss port, the source of each device (largest)
      - 5 mV
-     - 2.04 mV
+     - 1.53 mV
 
-The common end, sp and both supplies hold their bounds. Three paths do not.
+The star to a single gate finger is given beside the gate paths for information. It is 51.3 ohm on average and 61.6 ohm at most for xm1, and 34.9 and 40.7 ohm for xm3. It is not the series resistance of the input device, because the fingers share the bars in parallel.
 
-The gate paths run through gate bars of metal3, each half of a 428 um (xm1) or 228 um (xm3) device long, a metal2 drop and a via to each finger, and the gate poly to the finger's terminal. Because the gates draw no current, this resistance does not move the split between R_H and R_L, but it adds thermal noise at the input. The figure has not been split into its parts.
+The common end, sp and both supplies hold their bounds. The gate paths, cin and sn do not.
 
-Of the 3.63 ohm of cin, 2.4 ohm lies in four links of 12.5 ohm from one node to the four rppd terminals, and the rest in the wiring to the gate capacitors. Whether those links are the vias into the rppd heads or the heads themselves has not been separated.
+The gate paths run through gate bars of metal3, each half of a 428 um (xm1) or 228 um (xm3) device long, a metal2 drop and a via to each finger. Because the gates draw no current, this resistance does not move the split between R_H and R_L, but it adds thermal noise at the input. The bars have not been changed, and the figure has not been split into its parts.
 
-Of the 4.95 ohm of sn, 2.9 ohm lies in three links of 17.4 ohm from one node to the drain terminals of xmnt, and xmnt has four fingers only, so its three drain columns carry the whole 640 uA tail current. More columns need a wider xmnt or a strap over it.
+Of the cin figure, about 2.4 ohm lies in four links near 12.5 ohm from one node to the four rppd terminals. Magic gives the heads' poly no resistance, so these links are the cut resistance of the heads' poly contacts (15 ohm a cut in Magic's table) and their via1 (9 ohm a cut), with the metal between them. The kit's rppd generator draws these cuts across the full width of each head, so more cuts need wider or more units. How much of this the rppd model's end resistance already holds has not been checked.
+
+The strap on xmnt brought sn from 4.95 ohm to 3.56 ohm. xmnt has four fingers only, so its three drain columns still carry the whole 640 uA tail current, and more columns need more fingers of the same device or a wider one.

@@ -140,6 +140,7 @@ def paths(resistors, devices):
     star = Network(resistors, "vgh", "vgh")
     for side, model, w, l in (("p", pmos, 25.0, 0.5), ("n", nmos, 50.0, 1.0)):
         gates = terminals(select(devices, model, w, l), 1, "vgh")
+        figures[f"r_gate_{side}_ohm"] = effective_resistance(resistors, "vgh", ["vgh"], gates)
         spread = [star.two_point(node) for node in gates]
         figures[f"r_star_gate_{side}_mean_ohm"] = sum(spread) / len(spread)
         figures[f"r_star_gate_{side}_max_ohm"] = max(spread)

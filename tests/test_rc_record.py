@@ -26,6 +26,9 @@ def test_known_network():
     # each head carries half an ampere through 4 ohm, then 1 ohm: 2 + 1
     value = rc_record.effective_resistance(resistors, "net", ["net__t0", "net__t1"], ["net"])
     assert value == pytest.approx(3.0, rel=1e-9)
+    # out of the port evenly at both heads, the same path seen from the other end
+    value = rc_record.effective_resistance(resistors, "net", ["net"], ["net__t0", "net__t1"])
+    assert value == pytest.approx(3.0, rel=1e-9)
     # one head alone: 4 ohm in parallel with 2 + 4, then 1 ohm
     network = rc_record.Network(resistors, "net", "net")
     assert network.two_point("net__t0") == pytest.approx(1.0 + 4.0 * 6.0 / 10.0, rel=1e-9)
