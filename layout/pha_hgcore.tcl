@@ -324,10 +324,12 @@ proc quad {name type w l units a_drain a_gate b_drain b_gate source bulk} {
     # the halves meet on metal4 at their taps, and both taps start level with
     # the fourth bar
     foreach tap [list $tap_a $tap_b] top [list $bar(1) $bar(2)] low [list $bar(4) $bar(3)] {
-        rect metal4 [expr {$tap - 0.5}] [expr {$bar(4) - 0.5}] [expr {$tap + 0.5}] [expr {$top + 0.5}]
-        stack $tap $top 3 4 0.45
-        stack $tap $low 3 4 0.45
-        stack $tap $bar(4) 4 5 0.45
+        # at 9 ohm a cut the taps' vias would hold most of the gate path, so
+        # each tap runs 6 um along its bars
+        rect metal4 [expr {$tap - 1.5}] [expr {$bar(4) - 0.5}] [expr {$tap + 1.5}] [expr {$top + 0.5}]
+        stack $tap $top 3 4 3.0 0.45
+        stack $tap $low 3 4 3.0 0.45
+        stack $tap $bar(4) 4 5 3.0 0.45
     }
     metal5_stub $a_gate $tap_a $bar(4) 5 8.0
     metal5_stub $b_gate $tap_b $bar(4) 5 8.0
