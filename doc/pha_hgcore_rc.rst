@@ -9,9 +9,9 @@ The figures below come from ``make layout-rc``, which runs::
 
 The configuration extracts the core with ``parasitics = "rc"`` (15,000 wire resistors, Magic's contact resistance included), and layout/rc_record.py solves the resistance of each net's wires and simulates the operating point of the rc netlist at tt in the high-gain loop of benches/stability_hg.inc (vgh 1.4005 V, sp 1.980 V, sn 0.628 V).
 
-The figures were made by that command on the layout of commit "Strap the drain bar of the nmos tail", drawn by ``make layout``. Magic's extraction tables give gate poly, diffusion and the rppd heads' poly no sheet resistance, so the figures hold metal, vias and contacts only.
+The figures were made by that command on the layout of commit "Run the input pairs' gate taps 6 um along their bars", drawn by ``make layout``. Magic's extraction tables give gate poly, diffusion and the rppd heads' poly no sheet resistance, so the figures hold metal, vias and contacts only.
 
-A path between two groups of terminals is given as the power that one ampere dissipates in the wires when it enters evenly at one group and leaves evenly at the other, which is the series resistance that the path adds. The terminals are where Magic places the devices, so each figure includes the contacts, diffusion or poly between a device's metal and that point.
+A path between two groups of terminals is given as the power that one ampere dissipates in the wires when it enters evenly at one group and leaves evenly at the other, which is the series resistance that the path adds. The terminals are where Magic places the devices, so each figure includes the contacts between a device's metal and that point.
 
 .. list-table::
    :header-rows: 1
@@ -28,11 +28,11 @@ A path between two groups of terminals is given as the power that one ampere dis
    * - gate path of the pmos pair (xm1)
      - the star, the 240 gate fingers of xm1 evenly
      - 2 ohm
-     - 9.49 ohm
+     - 6.52 ohm
    * - gate path of the nmos pair (xm3)
      - the star, the 80 gate fingers of xm3 evenly
      - 2 ohm
-     - 8.13 ohm
+     - 5.16 ohm
    * - cin
      - the four rppd ends, the 400 gate fingers of xci
      - 2 ohm
@@ -54,12 +54,12 @@ A path between two groups of terminals is given as the power that one ampere dis
      - 5 mV
      - 1.53 mV
 
-The star to a single gate finger is given beside the gate paths for information. It is 51.3 ohm on average and 61.6 ohm at most for xm1, and 34.9 and 40.7 ohm for xm3. It is not the series resistance of the input device, because the fingers share the bars in parallel.
+The star to a single gate finger is given beside the gate paths for information. It is 47.3 ohm on average and 57.7 ohm at most for xm1, and 30.9 and 36.8 ohm for xm3. It is not the series resistance of the input device, because the fingers share the bars in parallel.
 
 The common end, sp and both supplies hold their bounds. The gate paths, cin and sn do not.
 
-The gate paths run through gate bars of metal3, each half of a 428 um (xm1) or 228 um (xm3) device long, a metal2 drop and a via to each finger. Because the gates draw no current, this resistance does not move the split between R_H and R_L, but it adds thermal noise at the input. The bars have not been changed, and the figure has not been split into its parts.
+The gate paths run through gate bars of metal3, each half of a 428 um (xm1) or 228 um (xm3) device long, a metal2 drop and a via to each finger. Because the gates draw no current, this resistance does not move the split between R_H and R_L, but it adds thermal noise at the input. The tap of each input device, where metal5 meets its bars, were widened to 6 um along the bars, because Magic counts 9 ohm for each via cut. That took the gate paths from 9.49 and 8.13 ohm to the figures above. The bars themselves have not been changed, and the rest of the figure has not been split into its parts. About 40 ohm of each finger's own figure lies in the link at the finger (its drop, vias and gate contact), which the 240 or 80 fingers share in parallel.
 
-Of the cin figure, about 2.4 ohm lies in four links near 12.5 ohm from one node to the four rppd terminals. Magic gives the heads' poly no resistance, so these links are the cut resistance of the heads' poly contacts (15 ohm a cut in Magic's table) and their via1 (9 ohm a cut), with the metal between them. The kit's rppd generator draws these cuts across the full width of each head, so more cuts need wider or more units. How much of this the rppd model's end resistance already holds has not been checked.
+In the extraction of the layout before the current limit was added, about 2.4 ohm of cin lay in four links near 12.5 ohm from one node to the four rppd terminals. Magic gives the heads' poly no resistance, so these links are the cut resistance of the heads' poly contacts (15 ohm a cut in Magic's table) and their via1 (9 ohm a cut), with the metal between them. The kit's rppd generator draws these cuts across the full width of each head, so more cuts need wider or more units. How much of this the rppd model's end resistance already holds has not been checked.
 
 The strap on xmnt brought sn from 4.95 ohm to 3.56 ohm. xmnt has four fingers only, so its three drain columns still carry the whole 640 uA tail current, and more columns need more fingers of the same device or a wider one.
