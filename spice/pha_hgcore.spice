@@ -126,8 +126,10 @@ XM1 d1 vgh sp sp sg13_hv_pmos w=6000u l=0.5u ng=120 ad=1800p as=1800p pd=12072u 
 XM2 nb vcm sp sp sg13_hv_pmos w=6000u l=0.5u ng=120 ad=1800p as=1800p pd=12072u ps=12072u ; matches xm1
 XM3 d3 vgh sn vss sg13_hv_nmos w=4000u l=1u ng=80 ad=1200p as=1200p pd=8048u ps=8048u ; l=1u for output resistance
 XM4 nb vcm sn vss sg13_hv_nmos w=4000u l=1u ng=80 ad=1200p as=1200p pd=8048u ps=8048u ; matches xm3
-XMC1 fold vbcp d1 sp sg13_hv_pmos w=800u l=0.5u ng=16 ad=240p as=240p pd=1609.6u ps=1609.6u ; hides xm1 drain from the fold
-XMC3 fold vbc d3 vss sg13_hv_nmos w=500u l=0.5u ng=10 ad=150p as=150p pd=1006u ps=1006u ; hides xm3 drain from the fold
+* The cascodes run near weak inversion, so half their width costs little gm and halves
+* their junctions on the fold, whose pole sets most of the 1000 mip edge dip.
+XMC1 fold vbcp d1 sp sg13_hv_pmos w=400u l=0.5u ng=8 ad=120p as=120p pd=804.8u ps=804.8u ; hides xm1 drain from the fold, half width for the fold pole
+XMC3 fold vbc d3 vss sg13_hv_nmos w=250u l=0.5u ng=5 ad=75p as=75p pd=503u ps=503u ; hides xm3 drain from the fold, half width for the fold pole
 
 * folded cascode output, 60u
 XMNS fold ibf vss vss sg13_hv_nmos w=48u l=2u ng=4 ad=14.4p as=14.4p pd=98.4u ps=98.4u ; 6 units
@@ -233,12 +235,13 @@ XRF3 f3 vgh vss rhigh w=2.5u l=97.8u b=0
 * the fbc side onto r. xdof takes 21u out of r, so r sits at ground and the shunt
 * carries no current until fbc is about 0.29 v above vcm. Half rppd and half rhigh
 * keep the onset within 0.26 to 0.30 v over the corners.
-* xdc adds a derivative term to the clamp loop, a zero near 20 mhz.
+* xdc adds a derivative term to the clamp loop, a zero near 2.4 mhz, so the shunt
+* starts earlier on a fast edge and the edge dip is smaller.
 XDT1 s1 vbp vdd vdd sg13_hv_pmos w=56u l=1u ng=4 ad=16.8p as=16.8p pd=116.4u ps=116.4u ; 28u
 XDT2 s2 vbp vdd vdd sg13_hv_pmos w=56u l=1u ng=4 ad=16.8p as=16.8p pd=116.4u ps=116.4u ; 28u
 XDRA s1 sm vss rppd w=1u l=26.9u b=0 ; 7k
 XDRB sm s2 vss rhigh w=1u l=4.85u b=0 ; 7k
-XDC s1 s2 cap_cmim w=20u l=20u ; 0.6p
+XDC s1 s2 cap_cmim w=56.6u l=56.6u ; 4.8p
 XDP1 da fbc s1 vdd sg13_hv_pmos w=40u l=1u ng=2 ad=12p as=12p pd=82u ps=82u ; body on vdd keeps the well off s1
 XDP2 r vcm s2 vdd sg13_hv_pmos w=40u l=1u ng=2 ad=12p as=12p pd=82u ps=82u
 XDNA da da vss vss sg13_hv_nmos w=14u l=1u ad=4.2p as=4.2p pd=28.6u ps=28.6u
