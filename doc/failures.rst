@@ -87,6 +87,21 @@ Clamp leakage at 85 C
 Clamp edge dip
    Five designs of the clamp driver gave a 1000 MIP edge dip of 29, 16.5, 9.3 (rejected, R_in went negative at fast_hot), 11.9 and 14.4 mV at tt, against 10 mV. The dip is set before the clamp conducts: outh needs 1.8 pC on Cf_H to reach the onset, and the 5 ns pad edge is faster than the loop's R_in x C_in of about 23 ns, so the charge lands on C_in first. The clamp then overshoots to about 800 uA. The row stays open (signoff/pending).
 
+Tail gate line too slow at start-up
+   The tail's new gate line (1.5 Mohm and 17.8 pF, 27 us) held the tail current more than 5 % off for 115 us after a 1 us ramp at slow_cold. A pmos switch joins vbpt to vbp until about 1 nA into 2.4 pF lifts its gate, some milliseconds after power-up, so the filter is kept whole. A smaller resistor was rejected because its noise and the bias's both rise.
+
+Shunt limit above the clamp's source resistor
+   The first current limit sat between vdd and xrs, which falsified the clamp bench's current reading across xrs. The limiting device now sits between xrs and the shunt.
+
+Shunt limit too tight
+   With a limit ratio of 160 the clamp carried only 332 of the 365 uA that the 1000 MIP edge needs at fast_hot, and the clamped loop had no unity-gain crossing. A ratio of 213 carries 381 of 387 uA.
+
+Clamped loop point above the limit
+   The stability bench drew a fixed 300 uA from vgh, which lies above what the limited shunt can carry at tt and slow_cold (280 of 300 uA carried, no crossing). The loop is now measured at the corner's 1000 MIP pad current and at the largest current of the edge.
+
+Hold pole too short for the noise
+   A hold pole of 0.54 us took the noise at fast_hot from 5.15 to 5.66 fC, so the pole is 0.55 us.
+
 Saturation margin of the NMOS input
    The NMOS input pair had 14 mV of saturation margin at slow_cold. Longer cascode-bias diodes give at least 74 mV for every signal-path device at slow_cold and at ff, 85 C, 3.0 V.
 
@@ -161,6 +176,27 @@ Metal2 notches and open gates
 
 Metal3 on narrow rhigh heads
    A head jog of half a pitch (0.49 um) on 0.5 um rhigh hit the next head (M3.b). A lone unit jogs 0.8 um, and arrays with a pitch under 1.4 um are refused by the script.
+
+Shorts from the wider wiring
+   Once the upper row grew, a lower capacitor's stub and an upper stub shared a column (sp to vdd), wide via pads ran past their 12 um band and upper vss stubs crossed lower vdd stacks (vdd to vss), a 1.2 um metal5 pad of a TopVia1 stack sat 0.8 um from the next stub (pe to vdd, ibf to vss), and the ml stub ran beside a B head whose stack carries metal5 (ml to vgh). The script now refuses colliding stubs, the pads are held to the band, the upper supply bands are separate, the head jog is 1.4 um, and ml rises beside an A unit.
+
+Floating input gate finger
+   One middle A finger of each input pair had a floating gate, because its gate bar stopped at the tap. The bar now runs to the device's middle.
+
+Spacing of the top-metal bands
+   Adjacent TopMetal2 bands need 5 um (TM2.bR) and TopMetal1 bands 1.64 um (TM1.b). The gaps between zones are set by layer.
+
+Single-cut columns
+   Each via1 to via4 cut is about 9 ohm, so single-cut columns came to about 30 ohm each and sp and sn read 8.2 and 19.9 ohm. Tall via arrays, metal4 beside each metal3 column and wide stubs from the C_in resistors brought them to 1.96 and 4.95 ohm.
+
+Floating resistor bodies in the extraction
+   Magic's netlist holds 37 nets made of capacitors alone (the resistor bodies), which ngspice cannot solve without rshunt. The merge step folds each into its exact series equivalent.
+
+Inner net names of the extraction
+   Magic names unlabelled nets after the generator instances, so a bench probe such as xhg.cls found nothing. The merge step takes each net's name from the schematic device of the same instance name.
+
+Gate resistance of merged capacitor arrays
+   The merge step first joined the 400 fingers of the 40 input gate capacitors into one device. The kit's MOS model gives each instance its own gate resistance (about 35 ohm), so the one device put 35 ohm in series with C_in where the 40 put 0.9, and the 1000 MIP edge read 14.7 mV at fast_hot against 9.9 with the units apart. The merge now shares the fingers out over as many devices as the schematic repeats.
 
 Model and logic benches
 -----------------------

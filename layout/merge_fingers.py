@@ -2,7 +2,11 @@
 
 Fingers of one model with equal l, gate, bulk and pair of source and drain
 nets become one device with w, ng and the junction areas and perimeters
-summed. Resistors, MIM capacitors and every wiring capacitor are kept, and the
+summed. Where the schematic repeats such a device (an array of gate
+capacitors), the fingers are shared out equally among that many devices, as
+the layout draws them: the kit's MOS model gives each instance its own gate
+resistance, so one device of 400 fingers would put 35 ohm where 40 devices put
+0.9. Resistors, MIM capacitors and every wiring capacitor are kept, and the
 subcircuit takes the schematic's name and port order.
 """
 import re
@@ -123,6 +127,22 @@ def schematic_nets(elements):
     return nets
 
 
+def schematic_repeats(elements):
+    """{(model, gate, bulk, drain and source, l): [(w, ng) of each instance]}."""
+    repeats = defaultdict(list)
+    for words in elements:
+        if words[0][0].upper() not in "XM":
+            continue
+        _, nodes, model, parameters = device(words)
+        if model not in MOS or len(nodes) != 4:
+            continue
+        drain, gate, source, bulk = (node.lower() for node in nodes)
+        length = round(number(parameters.get("l", "0")) * 1e9)
+        repeats[(model, gate, bulk, frozenset((drain, source)), length)].append(
+            (number(parameters.get("w", "0")), int(round(number(parameters.get("ng", "1"))))))
+    return repeats
+
+
 def plain(name):
     return re.sub(r"[^A-Za-z0-9_]", "_", name).strip("_").lower()
 
@@ -167,8 +187,9 @@ def names(nodes, ports, schematic):
     return table
 
 
-def merged(devices):
-    """MOS fingers joined into devices; other devices unchanged."""
+def merged(devices, repeats=None):
+    """MOS fingers joined into devices, shared out over the schematic's repeats;
+    other devices unchanged."""
     groups, order = {}, []
     for name, nodes, model, parameters in devices:
         if model not in MOS:
@@ -195,10 +216,20 @@ def merged(devices):
         if isinstance(entry, tuple):
             result.append(entry)
             continue
-        parameters = {each: f"{entry[each]:.9g}" for each in ("w", "ad", "as", "pd", "ps")}
-        parameters["ng"] = str(entry["ng"])
-        parameters.update(entry["others"])
-        result.append((entry["name"], entry["nodes"], entry["model"], parameters))
+        drain, gate, source, bulk = (node.lower() for node in entry["nodes"])
+        length = round(number(entry["others"].get("l", "0")) * 1e9)
+        copies = (repeats or {}).get((entry["model"], gate, bulk, frozenset((drain, source)), length), [])
+        count = len(copies) if len(copies) > 1 else 1
+        if count > 1:
+            if len(set(copies)) != 1:
+                raise NetlistError(f"{entry['name']}: the schematic's {count} devices on its nets differ in size")
+            if entry["ng"] % count:
+                raise NetlistError(f"{entry['name']}: {entry['ng']} fingers do not share out over {count} devices")
+        for _ in range(count):
+            parameters = {each: f"{entry[each] / count:.9g}" for each in ("w", "ad", "as", "pd", "ps")}
+            parameters["ng"] = str(entry["ng"] // count)
+            parameters.update(entry["others"])
+            result.append((entry["name"], entry["nodes"], entry["model"], parameters))
     return result
 
 
@@ -239,7 +270,7 @@ def merge(magic_text, schematic_text):
     table = names(sorted(nodes), set(magic_ports), schematic)
     devices = [(d, [table[n] for n in each], model, parameters) for d, each, model, parameters in devices]
     capacitors = [(table[a], table[b], farads) for a, b, farads in capacitors]
-    joined = merged(devices)
+    joined = merged(devices, schematic_repeats(elements))
     on_devices = {node for _, each, _, _ in joined for node in each} | set(magic_ports)
     kept = floating_removed(capacitors, on_devices)
 

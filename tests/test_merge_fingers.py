@@ -112,3 +112,35 @@ def test_bad_card_fails(card):
     text = MAGIC.read_text().replace(".ends", card + "\n.ends")
     with pytest.raises(merge_fingers.NetlistError):
         merge_fingers.merge(text, SCHEMATIC.read_text())
+
+
+REPEAT_MAGIC = HERE / "cases" / "fingers_repeat_magic.spice"
+REPEAT_SCHEMATIC = HERE / "cases" / "fingers_repeat_schematic.spice"
+
+
+def test_repeated_schematic_devices_keep_their_count():
+    # six fingers of 1 um, drawn as two devices of three: one device of six
+    # would carry one gate resistance where the two carry half of it each
+    text = merge_fingers.merge(REPEAT_MAGIC.read_text(), REPEAT_SCHEMATIC.read_text())[0]
+    _, _, elements = merge_fingers.subcircuit(text)
+    devices = [merge_fingers.device(words) for words in elements if words[0][0] == "X"]
+    assert len(devices) == 2
+    for _, nodes, _, parameters in devices:
+        assert nodes == ["vss", "g", "vss", "vss"]
+        assert value(parameters, "w") == pytest.approx(3e-6)
+        assert int(parameters["ng"]) == 3
+        assert value(parameters, "ad") == pytest.approx(3e-12)
+        assert value(parameters, "ps") == pytest.approx(12e-6)
+
+
+def test_fingers_that_do_not_share_out_fail():
+    text = REPEAT_MAGIC.read_text().replace(
+        "X5 vss g vss vss sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=1u l=10u\n", "")
+    with pytest.raises(merge_fingers.NetlistError, match="share out"):
+        merge_fingers.merge(text, REPEAT_SCHEMATIC.read_text())
+
+
+def test_repeats_of_unequal_size_fail():
+    schematic = REPEAT_SCHEMATIC.read_text().replace("XC1 vss g vss vss sg13_hv_nmos w=3u", "XC1 vss g vss vss sg13_hv_nmos w=4u")
+    with pytest.raises(merge_fingers.NetlistError, match="differ in size"):
+        merge_fingers.merge(REPEAT_MAGIC.read_text(), schematic)
