@@ -647,10 +647,10 @@ group quadp {
 
 # tails and cascodes between the pairs
 group tails {
-    mos mc1 sg13_hv_pmos 800 0.5 16 fold vbcp d1 sp 1
+    mos mc1 sg13_hv_pmos 400 0.5 8 fold vbcp d1 sp 1
     mos mpt sg13_hv_pmos 1280 1 64 sp vbpt vdd vdd 1
     mos mnt sg13_hv_nmos 40 1 4 sn nb vss vss 2
-    mos mc3 sg13_hv_nmos 500 0.5 10 fold vbc d3 vss 1
+    mos mc3 sg13_hv_nmos 250 0.5 10 fold vbc d3 vss 1
 }
 
 group quadn {
@@ -758,7 +758,7 @@ caps cst 40 40 1 1 ts vss
 # clamp driver and shunt passives
 resistors dra rppd 1 26.9 {{s1 sm}}
 resistors drb rhigh 1 4.85 {{sm s2}}
-caps dc 20 20 1 1 s1 s2
+caps dc 56.6 56.6 1 1 s1 s2
 resistors rpr rppd 1 8 {{vdd pe}}
 
 # limit reference, units of r_h between two shorted dummies, and the shunt's
