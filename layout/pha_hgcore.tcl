@@ -4,9 +4,13 @@ snap internal
 
 # nets that run along the routing channel, bottom track first
 set tracks {ib ibf vbp vbpt t1 t2 vbpc vbnc vbc vbcp top outh fb vcm
-            pad vgl mh ml fr vgf q pb s1 s2 sm da r e pe vbr6 vbr8 fbc
+            pad vgl mh ml s1 s2 sm pe vbr6 vbr8 fbc
             ts s1t s2t lc ld la}
 set ports {vdd vss pad vgh vgl vcm outh fb ib fbc}
+
+# small nets of the class-ab source and the clamp driver stay within their
+# group, on metal5 lines just above the row: net, level
+set local {q 1 pb 2 vgf 3 fr 4 r 1 da 2 e 3}
 
 # nets that carry the supply, a pair's current or the input run as bands at
 # the foot of the channel, on TopMetal2 (metal7) or TopMetal1 (metal6): net,
@@ -14,7 +18,7 @@ set ports {vdd vss pad vgh vgl vcm outh fb ib fbc}
 # the middle of the split array's common end, to the pmos gates (vgh_p), the
 # nmos gates (vgh_n), the clamp (vgh_c), the feedback network (vgh_f) and the
 # input capacitor's resistors (vgh_r). cls and lim carry the whole clamp current.
-set bands {vss 7 12.0 vdd 7 12.0 sp 6 7.0 sn 6 7.0 d1 6 5.0 d3 6 5.0 nb 6 5.0 fold 6 5.0
+set bands {vss 7 12.0 vdd 7 12.0 sp 6 7.0 sn 6 7.0 d1 6 3.0 d3 6 3.0 nb 6 5.0 fold 6 3.0
            cls 6 3.0 lim 6 3.0 vgh_p 7 6.0 vgh_n 7 8.0 vgh_c 7 6.0 vgh_f 7 4.0
            vgh_r 7 4.0 cin 6 8.0}
 
@@ -24,7 +28,7 @@ set upper_bands {vss_u 7 8.0 vdd_u 7 8.0}
 
 # floor plan: a row of transistors under the channel, passives above it
 set row_top 0.0
-set channel_gap 3.0
+set channel_gap 4.5
 set track_pitch 1.0
 set device_gap 3.0
 
@@ -44,6 +48,9 @@ proc zone_gap {previous net} {
     return 1.0
 }
 set channel_bottom [expr {$row_top + $channel_gap}]
+foreach {net level} $local {
+    set track_y($net) [expr {$row_top + 0.9 * $level}]
+}
 set zone_top $channel_bottom
 set previous ""
 foreach {net layer height} $bands {
@@ -219,9 +226,23 @@ proc mos {name type w l nf drain gate source bulk {spread 0}} {
         # a device of the pair's current rises on a column every few strips
         set step [expr {$spread ? max(2, 2 * ($nf / 16)) : $nf + 2}]
         set column [expr {$spread == 2 ? 1.0 : ($spread && $l >= 1.0 ? 0.6 : 0.3)}]
+        set drains {}; set sources {}
         for {set strip 0} {$strip <= $nf} {incr strip $step} {
+            lappend drains $strip
+            if {$strip < $nf} {lappend sources [expr {$strip + 1}]}
+        }
+        # a cascode rises on its two end strips and one source strip between,
+        # to keep the fold light
+        if {$spread == 3} {
+            set column 0.6
+            set drains [list 0 $nf]
+            set sources [list [expr {$nf / 2 | 1}]]
+        }
+        foreach strip $drains {
             metal3_stub $drain [expr {$x0 + $strip * $pitch}] [expr {($d1 + $d2) / 2.0}] 2 $column [expr {0.4 * ($d2 - $d1)}]
-            if {$strip < $nf} {metal3_stub $source [expr {$x0 + ($strip + 1) * $pitch}] $yc 2 $column [expr {0.4 * ($s2 - $s1)}]}
+        }
+        foreach strip $sources {
+            metal3_stub $source [expr {$x0 + $strip * $pitch}] $yc 2 $column [expr {0.4 * ($s2 - $s1)}]
         }
         # a tail of few fingers carries its current on a strap over the drain bar
         if {$spread == 2} {
@@ -647,10 +668,10 @@ group quadp {
 
 # tails and cascodes between the pairs
 group tails {
-    mos mc1 sg13_hv_pmos 400 0.5 8 fold vbcp d1 sp 1
+    mos mc1 sg13_hv_pmos 400 0.5 8 fold vbcp d1 sp 3
     mos mpt sg13_hv_pmos 1280 1 64 sp vbpt vdd vdd 1
     mos mnt sg13_hv_nmos 40 1 4 sn nb vss vss 2
-    mos mc3 sg13_hv_nmos 250 0.5 10 fold vbc d3 vss 1
+    mos mc3 sg13_hv_nmos 250 0.5 10 fold vbc d3 vss 3
 }
 
 group quadn {
@@ -816,7 +837,7 @@ foreach stub $metal3_stubs {
 }
 foreach stub $metal3_stubs {
     lassign $stub net x y width start
-    set level [expr {[info exists band_layer($net)] ? $band_layer($net) : 4}]
+    set level [expr {[info exists band_layer($net)] ? $band_layer($net) : ([dict exists $local $net] ? 5 : 4)}]
     set half [expr {$width / 2.0}]
     rect metal3 [expr {$x - $half}] $y [expr {$x + $half}] $track_y($net)
 
@@ -848,6 +869,11 @@ foreach drop $star_drops {
     rect metal6 [expr {$x - $half}] $track_y($net) [expr {$x + $half}] $y
     stack $x $track_y($net) 6 7 $half [expr {$band_height($net) / 2.0 - 0.5}]
     lappend track_x($net) $x
+}
+foreach {net level} $local {
+    set xs [lsort -real $track_x($net)]
+    set y $track_y($net)
+    rect metal5 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
 }
 foreach net $tracks {
     if {![info exists track_x($net)]} {error "track $net has no stub"}
