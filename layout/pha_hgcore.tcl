@@ -670,7 +670,7 @@ group quadp {
 group tails {
     mos mc1 sg13_hv_pmos 400 0.5 8 fold vbcp d1 sp 3
     mos mpt sg13_hv_pmos 1280 1 64 sp vbpt vdd vdd 1
-    mos mnt sg13_hv_nmos 40 1 4 sn nb vss vss 2
+    mos mnt sg13_hv_nmos 40 1 8 sn nb vss vss 2
     mos mc3 sg13_hv_nmos 250 0.5 10 fold vbc d3 vss 3
 }
 
