@@ -154,7 +154,7 @@ def paths(resistors, devices):
     tail = channel_terminals([d for d in select(devices, pmos, 20.0, 1.0) if net_of(d.nodes[1]) == "vbpt"], "sp")
     pair = channel_terminals([d for d in select(devices, pmos, 25.0, 0.5) if net_of(d.nodes[1]) != "sp"], "sp")
     figures["r_sp_ohm"] = effective_resistance(resistors, "sp", tail, pair)
-    tail = channel_terminals([d for d in select(devices, nmos, 10.0, 1.0) if net_of(d.nodes[1]) == "nb"], "sn")
+    tail = channel_terminals([d for d in select(devices, nmos, 5.0, 1.0) if net_of(d.nodes[1]) == "nb"], "sn")
     pair = channel_terminals([d for d in select(devices, nmos, 50.0, 1.0) if net_of(d.nodes[1]) != "sn"], "sn")
     figures["r_sn_ohm"] = effective_resistance(resistors, "sn", tail, pair)
     return figures
