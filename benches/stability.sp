@@ -137,52 +137,75 @@ meas tran iedge max icl from=1u to=4.5u
 set tranplot = $curplot
 setplot $keep
 let icl_pad = (640p/680p)/rh
-let icl_edge = {$tranplot}.iedge
-let iedge_ua = 1e6*icl_edge
+let iedge_ua = 1e6*{$tranplot}.iedge
 echo "iclamp_edge_ua = $&iedge_ua"
 alterparam mip = 0
+
+* The edge can carry the shunt past the current at which its limit still lets
+* the clamp regulate. There the amplifier's output rails and the loop has no
+* small-signal gain, so where the loop cannot be read at the edge's current the
+* point steps down by 5 % at a time, at most six times, to the largest current
+* at which the clamp still regulates.
+let icl_edge = {$tranplot}.iedge
 
 let pm_clamp = 999
 let clamp_ok = 1
 foreach point pad edge
   setplot $keep
   let idrawn = icl_$point
-  alterparam iclamp = $&idrawn
-  reset
-  op
-  * everything that leaves fb at dc is at most what the feedback resistor
-  * returns to vgh, so the rest of the drawn current is the clamp's
-  let iclamp_ua = 1e6*({$keep}.idrawn - i(vp_hg))
-  echo "iclamp_ua_$point = $&iclamp_ua"
-  * The clamp loop is broken at the driver's return fbc, with the fb loop closed.
-  * At the fb break the driver, vgh and Rf_H close a second loop that meets no break:
-  * with the amplifier's output a current source, 1 mV more on fb makes the clamp
-  * lift vgh by some hundred mV, which pushes current back through Rf_H into fb. That
-  * loop is regenerative only while the amplifier is dead, but it gives the return
-  * ratio at the fb break a right-half-plane pole (about -3000 at dc).
-  let carried = iclamp_ua/(1e6*{$keep}.idrawn)
-  if carried > 0.9
-    set loop = cl
-.include loopgain.inc
-    set acplot = $curplot
+  strcmp is_pad $point pad
+  let tries = 7
+  if $is_pad = 0
+    let tries = 1
+  end
+  let read = 0
+  while (read = 0) & (tries > 0)
     setplot $keep
-    let ok_here = {$acplot}.pm_ok
-    if ok_here = 1
-      let pm_here = {$acplot}.pm
-      let f_here = {$acplot}.ugf_mhz
-      echo "pm_hg_clamp_deg_$point = $&pm_here"
-      echo "ugf_hg_clamp_mhz_$point = $&f_here"
-      if pm_here < pm_clamp
-        let pm_clamp = pm_here
+    let tries = tries - 1
+    alterparam iclamp = $&idrawn
+    reset
+    op
+    set opnow = $curplot
+    * everything that leaves fb at dc is at most what the feedback resistor
+    * returns to vgh, so the rest of the drawn current is the clamp's
+    let iclamp_ua = 1e6*({$keep}.idrawn - i(vp_hg))
+    let carried = iclamp_ua/(1e6*{$keep}.idrawn)
+    * The clamp loop is broken at the driver's return fbc, with the fb loop
+    * closed. At the fb break the driver, vgh and Rf_H close a second loop that
+    * meets no break: with the amplifier's output a current source, 1 mV more on
+    * fb makes the clamp lift vgh by some hundred mV, which pushes current back
+    * through Rf_H into fb. That loop is regenerative only while the amplifier
+    * is dead, but it gives the return ratio at the fb break a right-half-plane
+    * pole (about -3000 at dc).
+    if carried > 0.9
+      set loop = cl
+.include loopgain.inc
+      set acplot = $curplot
+      setplot $keep
+      let ok_here = {$acplot}.pm_ok
+      if ok_here = 1
+        let read = 1
+        let pm_here = {$acplot}.pm
+        let f_here = {$acplot}.ugf_mhz
+        let i_here = {$opnow}.iclamp_ua
       end
-    else
-      let clamp_ok = 0
-      echo "clamped high-gain loop at the $point point: phase margin cannot be read"
+    end
+    setplot $keep
+    if read = 0
+      let idrawn = 0.95*idrawn
+    end
+  end
+  setplot $keep
+  if read = 1
+    echo "iclamp_ua_$point = $&i_here"
+    echo "pm_hg_clamp_deg_$point = $&pm_here"
+    echo "ugf_hg_clamp_mhz_$point = $&f_here"
+    if pm_here < pm_clamp
+      let pm_clamp = pm_here
     end
   else
-    setplot $keep
     let clamp_ok = 0
-    echo "the clamp does not carry the $point point's current: no figure"
+    echo "clamped high-gain loop at the $point point: phase margin cannot be read"
   end
 end
 setplot $keep
