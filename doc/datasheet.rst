@@ -104,7 +104,7 @@ Calibration and arithmetic
 
 Every reading is a difference from the zero-charge baseline of its range. In manual mode (manual high) the sequencer takes the range from man_range, so an acquisition with no charge gives the HG baseline with man_range low and the LG baseline with man_range high. The baselines move with temperature and supply (1.364 to 1.427 V for HG over the three corners), so they are taken at the operating point, for example between spills or every few seconds.
 
-The HG gain per MIP, G_HG in V per MIP, is taken at the operating point from a known charge, in the field from the MIP peak of the tile's spectrum read in HG. The range ratio R is a design constant, the HG gain over the LG gain, measured at typical and committed in benches/range_ratio.json: R = 98.01. It holds within 0.24 % over the corners. With b_HG and b_LG the baselines, a reading v in range r gives
+The HG gain per MIP, G_HG in V per MIP, is taken at the operating point from a known charge, in the field from the MIP peak of the tile's spectrum read in HG. The range ratio R is a design constant, the HG gain over the LG gain, measured at typical and committed in benches/range_ratio.json: R = 97.92. It holds within 0.24 % over the corners. With b_HG and b_LG the baselines, a reading v in range r gives
 
 ::
 
@@ -116,7 +116,7 @@ Within the specification's accuracy these two lines are all the arithmetic: the 
 Electrical characteristics
 --------------------------
 
-Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Each figure names its bench in the clean-clone CI run of commit 59696e9 (signoff/pha.toml unless another configuration is named) and whether it comes from the schematic, the extracted core or the model.
+Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Each figure names its bench in the clean-clone CI run of commit 398a540 (signoff/pha.toml unless another configuration is named) and whether it comes from the schematic, the extracted core or the model.
 
 .. list-table::
    :header-rows: 1
@@ -149,98 +149,98 @@ Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), 
      - 1.397
      - 1.5 (limit)
      - mA
-     - supply, schematic, tt only
+     - supply, extracted core, tt only
    * - quiescent current of every block
      - each on its own meter
      -
      - 1393
      -
      - uA
-     - supply_blocks, schematic, tt only
+     - supply_blocks, extracted core, tt only
    * - charge drawn from vdd by a 1000 MIP event
      -
      -
      - 907
      -
      - pC
-     - supply, schematic, tt only
+     - supply, extracted core, tt only
    * - HG gain at aout
      - 1 MIP, manual HG
      - 78.2
      - 89.8
      - 89.8
      - mV/MIP
-     - range_ratio, schematic
+     - range_ratio, extracted core
    * - LG gain at aout
      - 100 MIP, manual LG
      - 0.795
      - 0.917
      - 0.917
      - mV/MIP
-     - range_ratio, schematic
-   * - range ratio against the typical 98.01
+     - range_ratio, extracted core
+   * - range ratio against the typical 97.92
      -
      - 0
      - 0
      - 0.24
      - %
-     - range_ratio, schematic
+     - range_ratio, extracted core
    * - range ratio mismatch, sigma over mean
      - 8 samples at tt
      -
      - 0.136
      -
      - %
-     - mismatch, schematic
+     - mismatch, extracted core
    * - HG baseline at aout
      - no charge
      - 1.364
      - 1.404
      - 1.427
      - V
-     - chain, schematic
+     - chain, extracted core
    * - LG baseline at aout
      - no charge
      - 1.345
      - 1.391
      - 1.415
      - V
-     - chain, schematic
+     - chain, extracted core
    * - HG INL
      - 0.1 to 10 MIP
      - 0.012
      - 0.050
      - 0.094
      - % FS
-     - linearity, schematic
+     - linearity, extracted core
    * - LG INL
      - 10 to 1000 MIP
      - 0.019
      - 0.019
      - 0.029
      - % FS
-     - linearity, schematic
+     - linearity, extracted core
    * - worst LG reading against the typical ratio
      - 12 to 1000 MIP
      - 0.15
      - 0.50
      - 1.29
      - %
-     - linearity, schematic
+     - linearity, extracted core
    * - reading error of 0.1, 1, 5, 50 and 900 MIP
      - 8 mismatch samples, of max(3 %, 0.1 MIP)
      - 0.17
      - 0.23
      - 0.35
      - of allowed
-     - chain, schematic with the sequencer RTL
+     - chain, extracted core with the sequencer RTL
    * - HG input noise
      - .noise estimate, referred to the held value
      - 4.34
      - 4.51
      - 5.81
      - fC rms
-     - noise, schematic
+     - noise, extracted core
    * - peaking time at the HG hold capacitor
      - 5 MIP
      - 1.96
@@ -254,44 +254,44 @@ Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), 
      - 73.5
      - 82.1
      - ohm
-     - impedance, schematic
+     - impedance, extracted core
    * - vgh peak on a 1000 MIP edge
-     - limit 10 mV, unmet
+     - limit 10 mV
      - 7.7
      - 10.2
      - 16.9
      - mV
-     - clamp, schematic
+     - clamp, extracted core
    * - vgh 3 us after a 1000 MIP charge
      -
      - 0.002
      - 0.028
      - 0.076
      - mV
-     - clamp, schematic
+     - clamp, extracted core
    * - clamp current at the 9 MIP peak
      -
      - 0.000002
      - 0.003
      - 0.63
      - nA
-     - clamp, schematic
+     - clamp, extracted core
    * - hold droop over 20 us
      - 85 C, ADC load
      - 0.006
      - 0.010
      - 0.019
      - mV
-     - droop, schematic
+     - droop, extracted core
    * - start-up, every bias within 5 % and vcm settled
      - supply ramps of 1 us and 1 ms
      - 26.9
      - 26.9
      - 41.4
      - us
-     - startup, schematic
+     - startup, extracted core
    * - phase margin, least of every loop
-     - clamp off / clamp at 300 uA
+     - clamp off / clamp at the 1000 MIP currents
      - 67.2 / 54.2
      -
      -
@@ -310,14 +310,14 @@ Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), 
      - 0.0000
      - 0.0028
      - MIP error
-     - recovery, schematic with the sequencer RTL
+     - recovery, extracted core with the sequencer RTL
    * - model against transistors
      - 1 MIP (HG FS) / 100 MIP (LG FS)
      -
      - 0.006 / 0.006
      - 0.008 / 0.007
      - % FS
-     - model, model against schematic
+     - model, model against the extracted core
    * - sequencer slack at 32 MHz, 5 % derate
      - setup / hold, slow and fast corners
      - 8.51 / 0.134

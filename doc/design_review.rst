@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. A second reading of the plan added S1 to S3, and simulation of the first cut added C1 to C3. A review of the first cut and of the revised plan added R11 to R32, the work on the corners added R33 to R35, and the run time of CI added R36. Each case is kept here with its severity, the fix or the reason for none, and the test or run that covers it.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. A second reading of the plan added S1 to S3, and simulation of the first cut added C1 to C3. A review of the first cut and of the revised plan added R11 to R32, the work on the corners added R33 to R35, the run time of CI added R36, and a review of the built design, its layout and its extraction added T1 to T10. Each case is kept here with its severity, the fix or the reason for none, and the test or run that covers it.
 
-Figures in R1 to C3 are on the schematic from the sign-off run of the first cut (commit c04a12f), and some were superseded by the redesign that R11 to R32 record. Figures in R11 to R35 are on the schematic from ``signoff run signoff/pha.toml`` of this revision, and on the extracted core from ``signoff run signoff/pha_hgcore.toml``, unless another run is named.
+Figures in R1 to C3 are on the schematic from the sign-off run of the first cut (commit c04a12f), and some were superseded by the redesign that R11 to R32 record. Figures in R11 to R35 are on the schematic from ``signoff run signoff/pha.toml`` of this revision, and on the extracted core from ``signoff run signoff/pha_hgcore.toml``, unless another run is named. They are not rerun here: the figures of this revision's design are in the README, and those in T1 to T10 are on the extracted core from the clean-clone CI run of commit 398a540 unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -224,6 +224,56 @@ Figures in R1 to C3 are on the schematic from the sign-off run of the first cut 
      - moderate
      - The recovery rows come first in pha.toml, so their runs start as soon as the limits' runs have; the early trig comes 3 us after the 1000 MIP trig fell instead of 20 us; the high-gain baseline is read in track mode instead of by an acquisition of its own, a whole count of clk (doc/recovery.rst); pha_hgcore.toml starts once the recovery runs have. Other clock waveforms did not cut the cost of a period (doc/recovery.rst).
      - recovery run at tt: 156,150 time points against 207,000; clean-clone CI run time in the README.
+   * - T1
+     - The high-gain tail's bias (xmb1, xmb2) was the largest noise share, 24.7 % at fast_hot (5.81 fC): the tail's gate noise moves the pair's sources and reaches vcm, behind 10 Mohm, through the gate capacitance of the vcm-side devices.
+     - serious (margin 9 %)
+     - The tail xmpt has a gate line of its own, vbpt, fed from vbp through 1.5 Mohm of rhigh and filtered by 17.8 pF of pmos gate capacitance to vdd. A pmos switch joins the line to vbp for some milliseconds after power-up, because the 27 us line alone held the tail off for 115 us at slow_cold. The start-up bench meters the core's supply, which is mostly the tail.
+     - noise bench at every corner, on the extracted core: 4.47 / 4.38 / 5.73 fC (tt / slow_cold / fast_hot); the tail bias's share at fast_hot fell from 24.7 % to about 2 % (schematic runs of the noise bench before and after). startup bench: STARTUP us at worst.
+   * - T2
+     - The 1000 MIP edge was two events: a dip before the clamp conducts and an overshoot of the shunt to 764 uA against 337 uA, 10.2 / 7.7 / 16.9 mV.
+     - serious (row unmet)
+     - R_H is 20 pairs of 43 kOhm units with their middles joined to 67 pF of cmim, and R_L has 0.67 pF at its middle, so both legs keep one delay and the current into vgh rises over about 72 ns. The shunt has a series limit (xml) referred to 1.15 V across eight R_H units, so it follows R_H. The fold cascodes are halved and the driver's derivative capacitor is 4.8 pF, and the layout runs the fold and the driver's small nets short (fold 644 to 301 fF). Attempts are listed in doc/failures.rst.
+     - clamp bench at every corner on the extracted core, row vgh_clamp_peak: 5.94 / 4.27 / 8.57 mV; range ratio, peaking and accuracy rows at every corner.
+   * - T3
+     - The edge drives the clamp well past the 300 uA at which pm_hg_clamp was measured.
+     - moderate
+     - The stability bench runs the 1000 MIP edge and reads the clamped loop at two points: the corner's 1000 MIP pad current (0.94 V over R_H) and the edge's largest shunt current. Where the edge's current lies past what the limited clamp can regulate, the amplifier's output rails and the loop has no gain, so the second point steps down by 5 % at a time, at most six times, to the largest current the clamp regulates. A fixed 300 uA lies above the limited clamp's reach at tt and slow_cold.
+     - stability bench at every corner on the extracted core, row pm_hg_clamp: 52.5 / 49.6 / 61.9 deg at the pad current (223, 154 and 340 uA), 112.3 / 115.3 / 109.7 deg at 266, 196 and 377 uA against edge peaks of 283, 198 and 424 uA. At tt and fast_hot the first edge point could not be read. A clamp current of 61 uA at slow_cold, below both points, read 11 degrees in one trial run and is not covered by a row.
+   * - T4
+     - Peaking of 4.09 us at slow_cold left 2.6 % of margin to 4.2 us.
+     - moderate
+     - The hold pole is 0.55 us (54 kOhm of rppd), which takes back the T network's delay and centres tt near 2.79 us. The corner spread allows about 4.5 % at each end at best.
+     - peaking rows on the extracted core: 2.79 / 4.02 / 1.89 us, 4.8 % above 1.8 us and 4.2 % below 4.2 us at the extremes.
+   * - T5
+     - Every net of the drawn core, supplies included, ran as a 0.4 um Metal4 track: 258 ohm along vss and 133 mV on the sp track.
+     - serious
+     - vdd and vss run on 12 um TopMetal2 bands with their ports at the middle, and the pair currents on TopMetal1 bands fed by metal3 and metal4 columns.
+     - rc record (doc/pha_hgcore_rc.rst, ``make layout-rc``): vdd drop 0.66 mV, vss drop 1.20 mV, sp 1.95 ohm, sn 3.40 ohm (over the 2 ohm bound, pending).
+   * - T6
+     - vgh was a 1.1 mm wire, 60 ohm between R_H and the input gates, and C_in sat behind 124 to 283 ohm of wiring.
+     - serious
+     - vgh is a star at the middle of the split array's common end, with spokes to each input device, the clamp, the feedback network and the C_in resistors beside it, and cin is wide.
+     - rc record: common end 1.78 ohm; gate paths of xm1 and xm3 6.45 and 5.09 ohm and cin 3.62 ohm, over the 2 ohm bound (pending core_wire_paths); range ratio on the extracted core 97.92.
+   * - T7
+     - Extraction is capacitance only, so T5 and T6 were in no simulated netlist.
+     - serious
+     - One rc extraction of the core (layout/pha_hgcore_rc.toml with ``parasitics = "rc"``), whose figures and command are recorded; the configurations keep capacitance only.
+     - doc/pha_hgcore_rc.rst, made by ``make layout-rc``.
+   * - T8
+     - The system configuration simulated the core's schematic, and Magic's netlist of 1382 finger devices made a chain run 1058 s long.
+     - serious
+     - ``make layout`` extracts the core with Magic and merges its fingers (layout/merge_fingers.py), and both configurations name that netlist with signoff's extracted key. The merge shares a repeated schematic device's fingers out over as many devices, because the kit's MOS model gives each instance its own gate resistance: one merged device for the 40 input capacitor units put 35 ohm in series with C_in and read 14.7 mV on the 1000 MIP edge at fast_hot.
+     - every row of pha.toml on the extracted core; chain run time CHAIN_S s; range ratio measured again on the extracted core (97.92 against 97.77 on the schematic).
+   * - T9
+     - rshunt at every node of about 400 finger devices on vcm drew 5.6 nA and pulled vcm 70 mV low.
+     - moderate
+     - The merged netlist has about four devices on vcm, so rshunt moves vcm by 3 mV (1.3962 against 1.3994 V at tt without rshunt; Magic's netlist gave 1.3257 V). The operating-point check reads vcm on the extracted core.
+     - scratch decks of the old core at tt (not committed); vcm in every bench's operating-point line.
+   * - T10
+     - The input pairs had no substrate ring of their own, and the B gates ran one metal lower than the A gates.
+     - minor
+     - Each input pair has its own ring, and both gates use metal2 drops to metal3 bars of equal mean length, with both taps side by side on metal5.
+     - layout picture (doc/pha_hgcore_layout.png); LVS in pha_hgcore.toml.
 
 Error budget of the worst low-gain reading
 ------------------------------------------

@@ -85,7 +85,7 @@ Clamp leakage at 85 C
    The driver's output device leaked through the 8 to 1 shunt mirror, 29 nA at 9 MIP at fast_hot. A 0.1 uA pull-up holds the shunt gate at vdd until the driver pulls more, and the leakage is 0.63 nA.
 
 Clamp edge dip
-   Five designs of the clamp driver gave a 1000 MIP edge dip of 29, 16.5, 9.3 (rejected, R_in went negative at fast_hot), 11.9 and 14.4 mV at tt, against 10 mV. The dip is set before the clamp conducts: outh needs 1.8 pC on Cf_H to reach the onset, and the 5 ns pad edge is faster than the loop's R_in x C_in of about 23 ns, so the charge lands on C_in first. The clamp then overshoots to about 800 uA. The row stays open (signoff/pending).
+   Five designs of the clamp driver gave a 1000 MIP edge dip of 29, 16.5, 9.3 (rejected, R_in went negative at fast_hot), 11.9 and 14.4 mV at tt, against 10 mV. The dip is set before the clamp conducts: outh needs 1.8 pC on Cf_H to reach the onset, and the 5 ns pad edge is faster than the loop's R_in x C_in of about 23 ns, so the charge lands on C_in first. The clamp then overshoots to about 800 uA. The row stays open (signoff/pending). Later attempts, on the schematic unless named (tt / slow_cold / fast_hot): the T network on the split array, 6.70 / 4.98 / 9.19 mV with the shunt at 488 uA at fast_hot; a shunt limit referred to R_H units, 6.71 / 4.98 / 9.20 mV with the overshoot at fast_hot down from +7.6 to +4.5 mV, the 9.2 mV being the dip at 51 ns; ten middle capacitor units, 8.72 mV at fast_hot, not kept for its cost in peaking. On the extracted core the same circuit read 10.2 and 14.7 mV at tt and fast_hot, most of it from the merged input capacitor's gate resistance (below) and about 2 mV from the wiring on the fold and the driver's nets. A larger derivative capacitor in the driver (4.8 pF) with halved fold cascodes, the merge that keeps the capacitor units apart, and the fold and driver nets run short in the layout give 5.94 / 4.27 / 8.57 mV on the extracted core, and the row is met. A faster or stronger driver only raised the overshoot, because the dip is set by the fold's pole.
 
 Tail gate line too slow at start-up
    The tail's new gate line (1.5 Mohm and 17.8 pF, 27 us) held the tail current more than 5 % off for 115 us after a 1 us ramp at slow_cold. A pmos switch joins vbpt to vbp until about 1 nA into 2.4 pF lifts its gate, some milliseconds after power-up, so the filter is kept whole. A smaller resistor was rejected because its noise and the bias's both rise.
@@ -250,7 +250,7 @@ Time-step failures after the redesign
    With the new core, three chain mismatch samples stopped with 'timestep too small' 40 to 300 ns after the strobe, and the start-up ramp at slow_cold stopped on the threshold reference's compensation node. A looser abstol passed one sample and not another. rshunt of 1 Tohm passed the start-up case, and in the chain fixture 100 Gohm passed the first three samples but not a fourth. The chain bench now also limits its time step to 20 ns, which passed that sample too.
 
 Extracted core too slow for the system benches
-   Magic's netlist of the drawn core lists every finger as a device (1383 in all). With it in every bench, a range_ratio run had not finished after 9.5 minutes against about one minute on the schematic. The system configuration keeps the schematic, and the rows on the extracted core (pm_hg, peaking) run in the core's own configuration.
+   Magic's netlist of the drawn core lists every finger as a device (1383 in all). With it in every bench, a range_ratio run had not finished after 9.5 minutes against about one minute on the schematic. The system configuration kept the schematic until ``make layout`` merged the parallel fingers (1531 devices into 205), with which a chain run takes about as long as on the schematic.
 
 Floating node in the comparator's set-reset latch
    The last of those stops (slow_cold, mismatch sample 3, 71.006 us) came at the strobe's fall with a step of exactly an eighth of the minimum step, so Newton's method did not converge even there. Saving every node showed the series pmos node of the nor latch 0.34 V above vdd with both devices off, where the gates of rst and qb had kicked it, and rst about to fall. A 1 Gohm resistor on that node alone passed the run, while rshunt, abstol, gear order, trap, minbreak and itl4 of 100 had only moved or kept the stop. The latch is now ratioed (keepers of 1/2 um, set and reset pull-downs of 2/0.45 um), so every node is driven, and the run reads with an error_ratio of 0.42.

@@ -2,7 +2,7 @@
 
 pha is a dual-range pulse-height front end for IHP SG13G2 at 3.3 V. It takes the anode charge of a photomultiplier on one pad, from 0.1 to 1000 MIP (0.064 to 640 pC at 0.64 pC per MIP), and hands a mixed-signal microcontroller one held voltage per event together with the range it was taken in. The charge lands on an external 680 pF capacitor and is split by a matched array of 43 kOhm rhigh units into two virtual grounds: 100/101 into the high-gain (HG) charge amplifier and 1/101 into the low-gain (LG) one. Above the HG full scale of 10 MIP an overload clamp, driven from the HG amplifier's output, carries the overflow into the HG virtual ground, so the split holds for every pulse. Both channels shape to a peak near 2.85 us and are held by a sequencer clocked by the microcontroller. A latched comparator picks the range from the held HG voltage.
 
-The design uses only sg13_hv MOS, rhigh, rppd and cap_cmim. Every block is a hand-written SPICE subcircuit in `spice/`, the sequencer is synthesisable SystemVerilog in `rtl/`, and the high-gain core is drawn by one Magic script in `layout/`. Every figure below comes from ngspice on transistors, with the sequencer RTL co-simulated in Icarus through d_cosim where the whole circuit runs.
+The design uses only sg13_hv MOS, rhigh, rppd and cap_cmim. Every block is a hand-written SPICE subcircuit in `spice/`, the sequencer is synthesisable SystemVerilog in `rtl/`, and the high-gain core is drawn by one Magic script in `layout/`. Every figure below comes from ngspice on transistors, with the high-gain core as the netlist of its drawn layout's extraction and the sequencer RTL co-simulated in Icarus through d_cosim where the whole circuit runs.
 
 ## Block diagram
 
@@ -16,11 +16,11 @@ The design uses only sg13_hv MOS, rhigh, rppd and cap_cmim. Every block is a han
 |---|---|
 | pha_bias | constant-gm reference on rppd, with start-up, for the HG core (ib_hg, 10 uA); threshold-referenced reference on rhigh, with start-up, for the six other 10 uA outputs |
 | pha_vref | VCM = 1.40 V from its own weak-inversion PTAT core on rppd and a diode with an rhigh divider, filtered by 2 MOhm and 26 pF, then 10 MOhm and 34 pF, with an NMOS switch across the filters for the first 3 to 4 ms; pha_buf copy as VCMG |
-| pha_hgcore | split array (20 units of 3.5 um and two dummies), complementary current-reuse folded-cascode CSA with a class-AB source on outh, 342 pF of gate-capacitor C_in behind 46 ohm of rppd, Cf_H = 6.2 pF, Rf_H = 4 x 54 kOhm, rectifying clamp driver and PMOS shunt; drawn (layout/pha_hgcore.tcl) |
+| pha_hgcore | split array of 50 units of 43 kOhm and two dummies (R_H as 20 pairs with their middles on 67 pF, R_L as 10 in series with its middle on 0.67 pF), complementary current-reuse folded-cascode CSA with a class-AB source on outh, its tail on a gate line of its own filtered by 1.5 MOhm and 17.8 pF, 342 pF of gate-capacitor C_in behind 46 ohm of rppd, Cf_H = 6.2 pF, Rf_H = 4 x 54 kOhm, rectifying clamp driver and PMOS shunt with a current limit referred to R_H units; drawn (layout/pha_hgcore.tcl) |
 | pha_csa_lg | PMOS-input folded-cascode CSA, Cf_L = 1.55 pF, Rf_L = 4 narrow 220 kOhm units, reference filtered from VCM by 10 MOhm and 8.6 pF, pha_buf output stage |
 | pha_gain | two-stage Miller non-inverting stage, gain 3.9 from 12/18 um rhigh units, R1 returned to VCMG, 112 kOhm and 0.25 pF lag at its input to match the LG channel's delay |
 | pha_buf | two-stage Miller unity buffer, NMOS input |
-| pha_hold, pha_th | 68 kOhm rppd pole, transmission gate with dummies, 10.1 pF cmim; pha_th adds pha_buf |
+| pha_hold, pha_th | 54 kOhm rppd pole (0.55 us), transmission gate with dummies, 10.1 pF cmim; pha_th adds pha_buf |
 | pha_cmp | preamplifier, StrongARM latch and ratioed set-reset latch |
 | pha_mux | two transmission gates onto aout |
 | pha_lsup, pha_lsdn | level shifters between 1.2 V logic and 3.3 V |
@@ -84,7 +84,8 @@ Two commands, from the project's root:
 
 | target | what it does |
 |---|---|
-| `make layout` | draws pha_hgcore in Magic and adds the resistor layers in KLayout, build/layout/pha_hgcore.gds |
+| `make layout` | draws pha_hgcore in Magic, adds the resistor layers in KLayout (build/layout/pha_hgcore.gds), extracts it with Magic and merges its fingers (build/layout/pha_hgcore_merged.spice) |
+| `make layout-rc` | the rc extraction of the drawn core and its wire resistances, recorded in doc/pha_hgcore_rc.rst |
 | `make layout-plot` | doc/pha_hgcore_layout.png from the drawn layout |
 | `make range-ratio` | measures the typical range ratio into benches/range_ratio.json |
 | `make mismatch-table` | mismatch breakdown of both channels' gains, 8 samples (CORNER=tt) |
@@ -137,7 +138,7 @@ After a large charge the pad and the clamp take tens of microseconds to recover,
 | droop | 9 MIP (HG) and 900 MIP (LG) held 20 us at 85 C, aout read by the ADC load at both ends | droop_mv |
 | supply | pha_top over a 1 MIP and a 1000 MIP acquisition | idd_ma over the 1 MIP acquisition, idle_ma, charge_1000_pc |
 | supply_blocks | operating point of every block on its own supply meter | idd_*_ua, idd_total_ua |
-| stability | loop gain of every feedback loop by Tian's method at its break pin, with its real load; the HG loop again with 300 uA drawn from vgh | pm_*_deg, ugf_*_mhz |
+| stability | loop gain of every feedback loop by Tian's method at its break pin, with its real load; the HG loop again with the clamp at the corner's 1000 MIP pad current and at the largest current of a 1000 MIP edge that the clamp regulates | pm_*_deg, ugf_*_mhz |
 | startup | supply ramps of 1 us and 1 ms from 0 V with no operating point, every bias output metered into its block | time_us |
 | impedance | AC at vgh with the bias, reference, LG amplifier and gain stage, less the current in R_H | zin_*_ohm |
 | clamp | 9, 50, 900 and 1000 MIP into the HG core | vgh_peak_mv_1000, vgh_settled_mv_1000, vgh_mean_mv, iclamp_9mip_na |
@@ -155,9 +156,11 @@ R7 of the review asks for one chain run within 150 s on one thread while eight r
 
 ## Layout
 
-pha_hgcore is drawn by layout/pha_hgcore.tcl from the kit's Magic device generators, and `make layout` writes build/layout/pha_hgcore.gds after a short KLayout step (layout/resistor_layers.py) adds the EXTBlock and nSD layers that Magic leaves off rhigh and rppd. The cell is 1364.5 x 290.4 um. A row of transistors sits under one routing channel and the passives above it. The input pairs are interdigitated in common centroid (ABBA) with a dummy unit at each end, the split array is 20 interleaved rhigh units between two dummies in one ring, Cf_H and Rf_H sit side by side in their own ring, and the clamp with its driver sits next to the output. C_in and the vcm capacitor are thick-oxide gate-capacitor arrays above the input pair, because the plan's cmim arrays took 291,000 um2 against the kit's recommended 174,800 um2 of MIM per chip.
+pha_hgcore is drawn by layout/pha_hgcore.tcl from the kit's Magic device generators, and `make layout` writes build/layout/pha_hgcore.gds after a short KLayout step (layout/resistor_layers.py) adds the EXTBlock and nSD layers that Magic leaves off rhigh and rppd. The cell is 2022.4 x 458.8 um. A row of transistors sits under a channel of small nets, and the passives above it. vdd and vss run on 12 um TopMetal2 bands with their ports at the middle of the cell, and the currents of the input pairs (sp, sn, d1, d3, nb, fold) on TopMetal1 bands fed by metal3 and metal4 columns. vgh is a star at the middle of the split array's common end, with spokes to each input device, the clamp's drain, the feedback network and the C_in resistors beside it. The input pairs are interdigitated in common centroid (ABBA) with a dummy unit at each end, each in a ring of its own with gate bars of equal mean length. The split array is 50 interleaved rhigh units between two dummies in one ring, Cf_H and Rf_H sit side by side in their own ring, and the clamp with its limit and driver sits next to the output, its small nets run short on metal5. C_in and the vcm capacitor are thick-oxide gate-capacitor arrays, because cmim arrays would pass the kit's recommended 174,800 um2 of MIM per chip.
 
-signoff/pha_hgcore.toml signs the drawn core off on its own: DRC, LVS, the HG loop's phase margin (pm_hg) and the peaking time (peaking_extracted) on the extracted netlist, and a planted layout fault (tests/faults/layout_split_jumper.patch) that LVS must catch. The system configuration signoff/pha.toml simulates the core's schematic, without wire loads, because the extracted core has 1383 finger devices: a range_ratio run with it had not finished after 9.5 minutes, against about one minute on the schematic, and the chain bench's 27 runs could not finish within CI's time. The rows that the specification sets on the extracted core run in signoff/pha_hgcore.toml, and the other rows hold the schematic.
+`make layout` also extracts the GDS with Magic (capacitance only) and merges parallel fingers of equal length and nets into one device each (layout/merge_fingers.py), with a repeated schematic device kept as that many devices, because the kit's MOS model gives each instance its own gate resistance. The 1531 finger devices become 205. Both configurations name that netlist with signoff's extracted key, which checks it against the schematic and Magic's capacitance, so every row of signoff/pha.toml that simulates the core runs on its extraction. signoff/pha_hgcore.toml signs the drawn core off on its own: DRC, LVS, the HG loop's phase margin (pm_hg) and the peaking time (peaking_extracted), and a planted layout fault (tests/faults/layout_split_jumper.patch) that LVS must catch.
+
+The sign-off extracts capacitance only, so the wires are sized for their current and their resistance is measured once from an rc extraction (`make layout-rc`, doc/pha_hgcore_rc.rst): the split array's common end to the star 1.78 ohm, sp 1.95 ohm, supply drops of 0.66 mV on vdd and 1.20 mV on vss. The gate paths of the input pairs (6.45 and 5.09 ohm), cin (3.62 ohm) and sn (3.40 ohm) miss the 2 ohm bound of a signal path and are listed in signoff/pending.
 
 ![drawn pha_hgcore](doc/pha_hgcore_layout.png)
 
