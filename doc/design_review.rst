@@ -228,7 +228,7 @@ Figures in R1 to C3 are on the schematic from the sign-off run of the first cut 
      - The high-gain tail's bias (xmb1, xmb2) was the largest noise share, 24.7 % at fast_hot (5.81 fC): the tail's gate noise moves the pair's sources and reaches vcm, behind 10 Mohm, through the gate capacitance of the vcm-side devices.
      - serious (margin 9 %)
      - The tail xmpt has a gate line of its own, vbpt, fed from vbp through 1.5 Mohm of rhigh and filtered by 17.8 pF of pmos gate capacitance to vdd. A pmos switch joins the line to vbp for some milliseconds after power-up, because the 27 us line alone held the tail off for 115 us at slow_cold. The start-up bench meters the core's supply, which is mostly the tail.
-     - noise bench at every corner, on the extracted core: 4.47 / 4.38 / 5.73 fC (tt / slow_cold / fast_hot); the tail bias's share at fast_hot fell from 24.7 % to about 2 % (schematic runs of the noise bench before and after). startup bench: STARTUP us at worst.
+     - noise bench at every corner, on the extracted core: 4.47 / 4.38 / 5.73 fC (tt / slow_cold / fast_hot); the tail bias's share at fast_hot fell from 24.7 % to about 2 % (schematic runs of the noise bench before and after). startup bench: 57.2 / 76.5 / 40.0 us.
    * - T2
      - The 1000 MIP edge was two events: a dip before the clamp conducts and an overshoot of the shunt to 764 uA against 337 uA, 10.2 / 7.7 / 16.9 mV.
      - serious (row unmet)
@@ -263,7 +263,7 @@ Figures in R1 to C3 are on the schematic from the sign-off run of the first cut 
      - The system configuration simulated the core's schematic, and Magic's netlist of 1382 finger devices made a chain run 1058 s long.
      - serious
      - ``make layout`` extracts the core with Magic and merges its fingers (layout/merge_fingers.py), and both configurations name that netlist with signoff's extracted key. The merge shares a repeated schematic device's fingers out over as many devices, because the kit's MOS model gives each instance its own gate resistance: one merged device for the 40 input capacitor units put 35 ohm in series with C_in and read 14.7 mV on the 1000 MIP edge at fast_hot.
-     - every row of pha.toml on the extracted core; chain run time CHAIN_S s; range ratio measured again on the extracted core (97.92 against 97.77 on the schematic).
+     - every row of pha.toml on the extracted core; chain runs of 174 to 238 s of analysis time; range ratio measured again on the extracted core (97.92 against 97.77 on the schematic).
    * - T9
      - rshunt at every node of about 400 finger devices on vcm drew 5.6 nA and pulled vcm 70 mV low.
      - moderate

@@ -31,39 +31,29 @@ Each feedback amplifier brings its feedback return out on a pin of its own (fb, 
 
 ## Results
 
-Figures are from the clean-clone CI run of commit 59696e9 (`bash .ci/run`, which runs `signoff run signoff/pha.toml` and `signoff run signoff/pha_hgcore.toml`); the commits after it change documents only, at tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Every figure is on the schematic except the two rows of the drawn core, which are on its extracted netlist. Mismatch rows are the worst of 8 samples. The limit column gives the specification's limit, or the architecture's budget for a row of the project's own.
+Figures are from the clean-clone CI run of commit 398a540 (`bash .ci/run`, which runs `signoff run` on signoff/pha.toml and signoff/pha_hgcore.toml); the commits after it change documents only. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Every figure is on the extracted core (the merged netlist of its drawn layout) with the other blocks as schematics. Mismatch rows are the worst of 8 samples. The limit column gives the specification's limit, or the architecture's budget for a row of the project's own.
 
 | figure | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
 | whole-circuit error, five pulses, nominal (function_typ) | at most 1 of allowed | 0.11 | | | pha.toml, chain |
-| worst error with mismatch, 8 samples (accuracy) | at most 1 | 0.23 | 0.17 | 0.35 | pha.toml, chain |
+| worst error with mismatch, 8 samples (accuracy) | at most 1 | 0.36 | 0.25 | 0.53 | pha.toml, chain |
 | pulses in the wrong range, 8 samples (range_select) | 0 | 0 | 0 | 0 | pha.toml, chain |
-| HG INL, 0.1 to 10 MIP | at most 1 % FS | 0.050 | 0.094 | 0.012 | pha.toml, linearity |
-| LG INL, 10 to 1000 MIP | at most 1.5 % FS | 0.019 | 0.029 | 0.026 | pha.toml, linearity |
-| worst LG reading against the typical ratio (lg_ratio_error) | at most 1.8 % | 0.50 | 0.15 | 1.29 | pha.toml, linearity |
-| range ratio against the typical constant (range_ratio_corners) | at most 0.5 % | 0.00 | 0.24 | 0.07 | pha.toml, range_ratio |
-| range ratio mismatch, sigma over mean (range_ratio_sigma) | at most 0.35 % | 0.136 | | | pha.toml, mismatch |
-| HG noise, .noise estimate referred to the held value | at most 6.4 fC (stretch 4.0) | 4.51 | 4.34 | 5.81 | pha.toml, noise; stretch missed |
-| peaking time at the HG hold capacitor, extracted core | 1.8 to 4.2 us | 2.88 | 4.09 | 1.96 | pha_hgcore.toml, peaking |
-| peaking time, schematic | 1.8 to 4.2 us | 2.87 | 4.09 | 1.96 | pha.toml, peaking |
-| hold droop over 20 us at 85 C with the ADC load | at most 1 mV | 0.010 | 0.006 | 0.019 | pha.toml, droop |
-| supply current over one 1 MIP acquisition | at most 1.5 mA | 1.397 | | | pha.toml, supply |
-| quiescent current of every block (supply_budget) | at most 1440 uA | 1393 | | | pha.toml, supply_blocks |
-| phase margin, HG loop, clamp off, extracted core | at least 60 deg | 115.4 | 114.9 | 115.3 | pha_hgcore.toml, stability |
-| phase margin, HG / LG / gain / worst buffer loop | at least 60 deg | 113.1 / 86.5 / 79.8 / 75.3 | 112.6 / 86.6 / 86.6 / 86.8 | 113.0 / 86.1 / 73.8 / 67.2 | pha.toml, stability |
-| phase margin, clamp loop with 300 uA in the clamp (pm_hg_clamp) | at least 45 deg | 62.1 | 63.7 | 54.2 | pha.toml, stability |
-| start-up, slowest reference within 5 % | at most 100 us | 26.9 | 41.4 | 27.1 | pha.toml, startup |
-| input resistance at vgh, 10 Hz to 100 kHz | below 86 ohm | 73.5 | 82.1 | 66.1 | pha.toml, impedance |
-| vgh peak on a 1000 MIP edge | within 10 mV | 10.2 | 7.7 | 16.9 | pha.toml, clamp, unmet |
-| vgh 3 us after a 1000 MIP charge | within 10 mV | 0.028 | 0.002 | 0.076 | pha.toml, clamp |
+| HG INL, 0.1 to 10 MIP | at most 1 % FS | 0.030 | 0.068 | 0.014 | pha.toml, linearity |
+| LG INL, 10 to 1000 MIP | at most 1.5 % FS | 0.019 | 0.131 | 0.022 | pha.toml, linearity |
+| worst LG reading against the typical ratio (lg_ratio_error) | at most 1.8 % | 0.49 | 0.38 | 1.10 | pha.toml, linearity |
+| range ratio against the typical constant (range_ratio_corners) | at most 0.5 % | 0.00 | 0.33 | 0.03 | pha.toml, range_ratio |
+| HG noise, .noise estimate referred to the held value | at most 6.4 fC (stretch 4.0) | 4.47 | 4.38 | 5.73 | pha.toml, noise; stretch missed |
+| peaking time at the HG hold capacitor | 1.8 to 4.2 us | 2.79 | 4.02 | 1.89 | pha.toml and pha_hgcore.toml, peaking |
+| supply current over one 1 MIP acquisition | at most 1.5 mA | 1.404 | | | pha.toml, supply |
+| quiescent current of every block (supply_budget) | at most 1440 uA | 1398 | | | pha.toml, supply_blocks |
+| phase margin, HG loop, clamp off | at least 60 deg | 111.8 | 111.6 | 111.2 | pha.toml, stability |
+| phase margin, clamp loop at the 1000 MIP pad current and edge (pm_hg_clamp) | at least 45 deg | 52.5 | 49.6 | 61.9 | pha.toml, stability |
+| start-up, slowest reference within 5 % | at most 100 us | 57.2 | 76.5 | 40.0 | pha.toml, startup |
+| input resistance at vgh, 10 Hz to 100 kHz | below 86 ohm | 74.6 | 82.7 | 68.3 | pha.toml, impedance |
+| vgh peak on a 1000 MIP edge (vgh_clamp_peak) | within 10 mV | 5.94 | 4.27 | 8.57 | pha.toml, clamp |
 | clamp current at the 9 MIP peak | under 1 nA | 0.003 | 0.000002 | 0.63 | pha.toml, clamp |
-| mean vgh excursion over 3 us, 50 / 900 MIP | under 0.23 / 3 mV | 0.080 / 0.066 | 0.057 / 0.042 | 0.118 / 0.103 | pha.toml, chain |
-| valid rises from an ignored trig with 1000 MIP (recovery_ignored) | 0 | 0 | 0 | 0 | pha.toml, recovery |
-| 1 MIP after 1000 MIP at the end of the count (recovery_error) | at most 0.1 MIP | 0.0000 | 0.0028 | 0.0014 | pha.toml, recovery |
-| model against transistors, 1 MIP / 100 MIP | within 1 % FS | -0.006 / -0.006 | -0.008 / -0.006 | 0.0005 / -0.007 | pha.toml, model |
-| sequencer bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | pha.toml, logic |
-| sequencer in the stock flow: route violations; setup / hold slack, slow and fast | 0; at least 0 ns | 0; 8.51 / 0.318 and 9.01 / 0.134 | | | pha.toml, flow |
-| typical range ratio (HG over LG gain) | | 98.01 | | | make range-ratio |
+| mean vgh excursion over 3 us, 50 / 900 MIP, nominal | under 0.23 / 3 mV | 0.089 / 0.105 | 0.065 / 0.076 | 0.126 / 0.154 | pha.toml, chain |
+| typical range ratio (HG over LG gain) | | 97.92 | | | make range-ratio |
 
 The range ratio is a design constant measured at tt from a clamped 100 MIP pulse in manual low gain against the 1 MIP high-gain gain, both at one clk phase, and committed in benches/range_ratio.json. A tt row compares it with a fresh run, so a stale constant fails CI. Every reading is scaled by its own corner's 1 MIP gain and by that constant. The rows that are unmet stand in signoff/pending with their analysis.
 
