@@ -30,7 +30,43 @@ XMQB mg vbpc tb vdd sg13_hv_pmos w=40u l=0.5u ng=2 ad=12p as=12p pd=81.2u ps=81.
 * 12 MIP 2 % high. The 86 us filter holds its reference over the pulse. The
 * resistor's noise current flows into vcm too, so it is as large as the one in
 * pha_vref; 2.1 megohm added 7 % to the high-gain noise power.
-XRV vcm vref vss rhigh w=0.5u l=3380u b=0 ; 10 megohm
+* The 10 megohm resistor is drawn as 34 units of 99.32 um, because one
+* 3380 um strip fits no array; the shorter units make up for the
+* contacts of the 33 extra heads, so the chain matches the strip within 0.01 %.
+XRV0 vcm v1 vss rhigh w=0.5u l=99.32u b=0 ; 10 megohm in all
+XRV1 v1 v2 vss rhigh w=0.5u l=99.32u b=0
+XRV2 v2 v3 vss rhigh w=0.5u l=99.32u b=0
+XRV3 v3 v4 vss rhigh w=0.5u l=99.32u b=0
+XRV4 v4 v5 vss rhigh w=0.5u l=99.32u b=0
+XRV5 v5 v6 vss rhigh w=0.5u l=99.32u b=0
+XRV6 v6 v7 vss rhigh w=0.5u l=99.32u b=0
+XRV7 v7 v8 vss rhigh w=0.5u l=99.32u b=0
+XRV8 v8 v9 vss rhigh w=0.5u l=99.32u b=0
+XRV9 v9 v10 vss rhigh w=0.5u l=99.32u b=0
+XRV10 v10 v11 vss rhigh w=0.5u l=99.32u b=0
+XRV11 v11 v12 vss rhigh w=0.5u l=99.32u b=0
+XRV12 v12 v13 vss rhigh w=0.5u l=99.32u b=0
+XRV13 v13 v14 vss rhigh w=0.5u l=99.32u b=0
+XRV14 v14 v15 vss rhigh w=0.5u l=99.32u b=0
+XRV15 v15 v16 vss rhigh w=0.5u l=99.32u b=0
+XRV16 v16 v17 vss rhigh w=0.5u l=99.32u b=0
+XRV17 v17 v18 vss rhigh w=0.5u l=99.32u b=0
+XRV18 v18 v19 vss rhigh w=0.5u l=99.32u b=0
+XRV19 v19 v20 vss rhigh w=0.5u l=99.32u b=0
+XRV20 v20 v21 vss rhigh w=0.5u l=99.32u b=0
+XRV21 v21 v22 vss rhigh w=0.5u l=99.32u b=0
+XRV22 v22 v23 vss rhigh w=0.5u l=99.32u b=0
+XRV23 v23 v24 vss rhigh w=0.5u l=99.32u b=0
+XRV24 v24 v25 vss rhigh w=0.5u l=99.32u b=0
+XRV25 v25 v26 vss rhigh w=0.5u l=99.32u b=0
+XRV26 v26 v27 vss rhigh w=0.5u l=99.32u b=0
+XRV27 v27 v28 vss rhigh w=0.5u l=99.32u b=0
+XRV28 v28 v29 vss rhigh w=0.5u l=99.32u b=0
+XRV29 v29 v30 vss rhigh w=0.5u l=99.32u b=0
+XRV30 v30 v31 vss rhigh w=0.5u l=99.32u b=0
+XRV31 v31 v32 vss rhigh w=0.5u l=99.32u b=0
+XRV32 v32 v33 vss rhigh w=0.5u l=99.32u b=0
+XRV33 v33 vref vss rhigh w=0.5u l=99.32u b=0
 XCV vss vref vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=412u ; 8.6p gate unit
 
 * input capacitance, keeps the feedback factor low
@@ -53,10 +89,5 @@ XRF3 f3 vgl vss rhigh w=0.7u l=100.3u b=0
 * left the charge gain 6 % dependent on the corner
 XMBB bb vbp vdd vdd sg13_hv_pmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u ; 5u, a 30u output stage is plenty for 68k and the hold capacitor
 XBUF vdd vss core outl fbl bb pha_buf
-
-* wire loads
-Cw_vgl vgl vss 50f ; from the split array
-Cw_core core vss 20f
-Cw_outl outl vss 50f
 
 .ends pha_csa_lg
