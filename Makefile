@@ -5,8 +5,10 @@ RATIO_RUN := build/signoff/ratio
 MISMATCH_RUN := build/signoff/mismatch
 CROSSINGS_RUN := build/signoff/crossings
 JOBS ?= 8
-# the drawn core's merged extraction, which every configuration simulates
+# the drawn blocks' merged extractions, which every configuration simulates
 CORE_NETLIST := build/layout/pha_hgcore_merged.spice
+LG_NETLIST := build/layout/pha_csa_lg_merged.spice
+NETLISTS := $(CORE_NETLIST) $(LG_NETLIST)
 CROSSINGS := ss_cold_bcs,ff_hot_low,ff_hot_wcs,ff_hot_wcs_low,ss_bcs,tt_cold,tt_hot
 CROSSING_BENCHES := impedance clamp stability startup peaking droop
 
@@ -35,12 +37,12 @@ stimulus:
 # typical range ratio, committed as benches/range_ratio.json
 # the run's own rows compare with the old constant and miss when it is stale,
 # so their verdict is not what this target acts on
-range-ratio: rtl $(CORE_NETLIST)
+range-ratio: rtl $(NETLISTS)
 	-$(SIGNOFF) sim $(CONFIG) range_ratio --corner tt --out $(RATIO_RUN)
 	$(PYTHON) benches/readings.py range_ratio --dir $(RATIO_RUN)/spec/range_ratio/tt --write benches/range_ratio.json
 
 # the whole circuit at typical without mismatch, with its five readings
-chain: rtl $(CORE_NETLIST)
+chain: rtl $(NETLISTS)
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt --samples 0
 
 # plotting runs in its own environment, with matplotlib from PyPI
@@ -53,7 +55,7 @@ $(PLOT_PYTHON):
 # waveforms of the chain bench at typical, committed as doc/chain_tt.png and
 # doc/pulse_tt.png
 # signoff sim exits 1 on a missed row; the waveforms are wanted all the same
-chain-plot: rtl $(PLOT_PYTHON) $(CORE_NETLIST)
+chain-plot: rtl $(PLOT_PYTHON) $(NETLISTS)
 	-$(SIGNOFF) sim $(CONFIG) chain --corner tt --samples 0 --out build/signoff/plot
 	$(PLOT_PYTHON) doc/plot_chain.py build/signoff/plot/spec/chain/tt doc/chain_tt.png doc/pulse_tt.png
 
@@ -64,20 +66,20 @@ datasheet-plots: $(PLOT_PYTHON)
 
 # mismatch breakdown of both channels' gains, 8 samples at one corner
 CORNER ?= tt
-mismatch-table: $(CORE_NETLIST)
+mismatch-table: $(NETLISTS)
 	$(SIGNOFF) sim $(CONFIG) mismatch --corner $(CORNER) --samples 8 -j 8 --out $(MISMATCH_RUN)
 	$(PYTHON) benches/mismatch_table.py $(MISMATCH_RUN)/spec/mismatch --corner $(CORNER)
 
 # each block's short benches at the crossings, recorded in doc/crossings.rst;
 # a missed row is part of the record, so the table is printed either way
-crossings: rtl $(CORE_NETLIST)
+crossings: rtl $(NETLISTS)
 	-$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(CROSSINGS_RUN)
 	cat $(CROSSINGS_RUN)/spec/table.md
 
 # the 1 MIP reading at several delays after 1000 MIP at slow_cold, from which
 # the recovery count is set (doc/recovery.rst)
 RECOVERY_DELAYS ?= 40,45,50,60
-recovery-sweep: rtl $(CORE_NETLIST)
+recovery-sweep: rtl $(NETLISTS)
 	$(SIGNOFF) sim benches/recovery_sweep.toml recovery_sweep --corner slow_cold --at delay_us=$(RECOVERY_DELAYS) -j 2 --out build/signoff/recovery_sweep
 	grep -H recovery_error_mip build/signoff/recovery_sweep/spec/recovery_sweep/*/post.log
 
@@ -87,19 +89,23 @@ test: rtl
 signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/pha_hgcore.toml
+	$(SIGNOFF) run signoff/pha_csa_lg.toml
 
 clean:
 	rm -rf build
 
-# drawn high-gain core: Magic from the kit's generators, then the resistor
-# layers; Magic extracts the final GDS and the fingers of its netlist are merged
-# into the netlist that both configurations simulate
+# drawn blocks: Magic from the kit's generators, then the resistor layers;
+# Magic extracts the final GDS and the fingers of its netlist are merged into
+# the netlist that the configurations simulate. Each block builds in its own
+# folders, so make -j2 layout draws both at once.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: layout layout-plot
+.PHONY: layout layout-hgcore layout-lg layout-plot layout-lg-plot
 
-layout:
+layout: layout-hgcore layout-lg
+
+layout-hgcore:
 	rm -rf build/layout/magic $(CORE_NETLIST)
 	mkdir -p build/layout/magic
 	cd build/layout/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/pha_hgcore.tcl < /dev/null > magic.log 2>&1
@@ -109,17 +115,34 @@ layout:
 	cd build/layout/extract && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/pha_hgcore_extract.tcl < /dev/null > magic.log 2>&1
 	$(PYTHON) layout/merge_fingers.py build/layout/extract/pha_hgcore_magic.spice spice/pha_hgcore.spice $(CORE_NETLIST)
 
+layout-lg:
+	rm -rf build/layout/lg_magic $(LG_NETLIST)
+	mkdir -p build/layout/lg_magic
+	cd build/layout/lg_magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/pha_csa_lg.tcl < /dev/null > magic.log 2>&1
+	$(KLAYOUT_PYTHON) layout/resistor_layers.py build/layout/lg_magic/pha_csa_lg_magic.gds build/layout/pha_csa_lg.gds
+	rm -rf build/layout/lg_extract
+	mkdir -p build/layout/lg_extract
+	cd build/layout/lg_extract && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/pha_csa_lg_extract.tcl < /dev/null > magic.log 2>&1
+	$(PYTHON) layout/merge_fingers.py build/layout/lg_extract/pha_csa_lg_magic.spice spice/pha_csa_lg.spice $(LG_NETLIST)
+
 $(CORE_NETLIST): layout/pha_hgcore.tcl layout/resistor_layers.py layout/pha_hgcore_extract.tcl layout/merge_fingers.py spice/pha_hgcore.spice
-	$(MAKE) layout
+	$(MAKE) layout-hgcore
+
+$(LG_NETLIST): layout/pha_csa_lg.tcl layout/resistor_layers.py layout/pha_csa_lg_extract.tcl layout/merge_fingers.py spice/pha_csa_lg.spice
+	$(MAKE) layout-lg
 
 # wire resistance of the drawn core from one rc extraction, for doc/pha_hgcore_rc.rst
 .PHONY: layout-rc
-layout-rc: layout
+layout-rc: layout-hgcore
 	$(SIGNOFF) sim layout/pha_hgcore_rc.toml rc --corner tt --out build/layout_rc
 
-# picture of the drawn layout, committed as doc/pha_hgcore_layout.png
-layout-plot: layout
+# pictures of the drawn layouts, committed as doc/pha_hgcore_layout.png and
+# doc/pha_csa_lg_layout.png
+layout-plot: layout-hgcore
 	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/pha_hgcore.gds -rd png=doc/pha_hgcore_layout.png
+
+layout-lg-plot: layout-lg
+	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/pha_csa_lg.gds -rd png=doc/pha_csa_lg_layout.png -rd width=800 -rd height=470
 
 # real-number model: parameters from the model bench at tt, then the long records
 MODEL_RUN := build/signoff/model
@@ -129,7 +152,7 @@ MODEL_PARAMS := build/model/params_tt.json
 
 model-params: $(MODEL_PARAMS)
 
-$(MODEL_PARAMS): model/bench.py model/pha_top_model.sv rtl/pha_seq.sv $(CORE_NETLIST)
+$(MODEL_PARAMS): model/bench.py model/pha_top_model.sv rtl/pha_seq.sv $(NETLISTS)
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out $(MODEL_RUN)
 	mkdir -p build/model
 	cp $(MODEL_RUN)/spec/model/tt/model_params.json $@
