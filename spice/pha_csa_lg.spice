@@ -10,7 +10,7 @@ XMB5 vbnc vbp vdd vdd sg13_hv_pmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u ; 5u
 XMB6 vbnc vbnc vss vss sg13_hv_nmos w=1u l=4u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; fold nodes near 0.45 v
 
 * pmos input pair, 15u each
-XMPT sp vbp vdd vdd sg13_hv_pmos w=60u l=1u ng=3 ad=18p as=18p pd=121.8u ps=121.8u ; 30u tail
+XMPT sp vbp vdd vdd sg13_hv_pmos w=60u l=1u ng=4 ad=18p as=18p pd=121.8u ps=121.8u ; 30u tail
 XM1 folda vgl sp sp sg13_hv_pmos w=200u l=1u ng=8 ad=60p as=60p pd=404.8u ps=404.8u ; weak inversion
 XM2 foldb vref sp sp sg13_hv_pmos w=200u l=1u ng=8 ad=60p as=60p pd=404.8u ps=404.8u ; matches xm1
 
