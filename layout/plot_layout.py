@@ -32,4 +32,6 @@ for (layer, datatype), color in shown.items():
     view.insert_layer(view.end_layers(), node)
 
 view.zoom_fit()
-view.save_image(png, 1600, 520)
+# the core's picture is 1600 by 520; -rd width=W -rd height=H sets another size
+size = (int(globals().get("width", 1600)), int(globals().get("height", 520)))
+view.save_image(png, *size)
