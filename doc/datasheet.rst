@@ -355,3 +355,7 @@ Every plot names its run. The INL and noise plots are drawn by ``make datasheet-
 .. figure:: pha_hgcore_layout.png
 
    The drawn high-gain core (``make layout-plot``), 1364.5 x 290.4 um.
+
+.. figure:: pha_csa_lg_layout.png
+
+   The drawn low-gain charge amplifier (``make layout-lg-plot``), 364.0 x 206.9 um.

@@ -2,7 +2,7 @@
 
 pha is a dual-range pulse-height front end for IHP SG13G2 at 3.3 V. It takes the anode charge of a photomultiplier on one pad, from 0.1 to 1000 MIP (0.064 to 640 pC at 0.64 pC per MIP), and hands a mixed-signal microcontroller one held voltage per event together with the range it was taken in. The charge lands on an external 680 pF capacitor and is split by a matched array of 43 kOhm rhigh units into two virtual grounds: 100/101 into the high-gain (HG) charge amplifier and 1/101 into the low-gain (LG) one. Above the HG full scale of 10 MIP an overload clamp, driven from the HG amplifier's output, carries the overflow into the HG virtual ground, so the split holds for every pulse. Both channels shape to a peak near 2.85 us and are held by a sequencer clocked by the microcontroller. A latched comparator picks the range from the held HG voltage.
 
-The design uses only sg13_hv MOS, rhigh, rppd and cap_cmim. Every block is a hand-written SPICE subcircuit in `spice/`, the sequencer is synthesisable SystemVerilog in `rtl/`, and the high-gain core is drawn by one Magic script in `layout/`. Every figure below comes from ngspice on transistors, with the high-gain core as the netlist of its drawn layout's extraction and the sequencer RTL co-simulated in Icarus through d_cosim where the whole circuit runs.
+The design uses only sg13_hv MOS, rhigh, rppd and cap_cmim. Every block is a hand-written SPICE subcircuit in `spice/`, the sequencer is synthesisable SystemVerilog in `rtl/`, and the high-gain core and the low-gain amplifier are each drawn by one Magic script in `layout/`. Every figure below comes from ngspice on transistors, with the high-gain core as the netlist of its drawn layout's extraction and the sequencer RTL co-simulated in Icarus through d_cosim where the whole circuit runs.
 
 ## Block diagram
 
@@ -17,7 +17,7 @@ The design uses only sg13_hv MOS, rhigh, rppd and cap_cmim. Every block is a han
 | pha_bias | constant-gm reference on rppd, with start-up, for the HG core (ib_hg, 10 uA); threshold-referenced reference on rhigh, with start-up, for the six other 10 uA outputs |
 | pha_vref | VCM = 1.40 V from its own weak-inversion PTAT core on rppd and a diode with an rhigh divider, filtered by 2 MOhm and 26 pF, then 10 MOhm and 34 pF, with an NMOS switch across the filters for the first 3 to 4 ms; pha_buf copy as VCMG |
 | pha_hgcore | split array of 50 units of 43 kOhm and two dummies (R_H as 20 pairs with their middles on 67 pF, R_L as 10 in series with its middle on 0.67 pF), complementary current-reuse folded-cascode CSA with a class-AB source on outh, its tail on a gate line of its own filtered by 1.5 MOhm and 17.8 pF, 342 pF of gate-capacitor C_in behind 46 ohm of rppd, Cf_H = 6.2 pF, Rf_H = 4 x 54 kOhm, rectifying clamp driver and PMOS shunt with a current limit referred to R_H units; drawn (layout/pha_hgcore.tcl) |
-| pha_csa_lg | PMOS-input folded-cascode CSA, Cf_L = 1.55 pF, Rf_L = 4 narrow 220 kOhm units, reference filtered from VCM by 10 MOhm and 8.6 pF, pha_buf output stage |
+| pha_csa_lg | PMOS-input folded-cascode CSA, Cf_L = 1.55 pF, Rf_L = 4 narrow 220 kOhm units, reference filtered from VCM by 10 MOhm (34 rhigh units) and 8.6 pF, pha_buf output stage; drawn (layout/pha_csa_lg.tcl) |
 | pha_gain | two-stage Miller non-inverting stage, gain 3.9 from 12/18 um rhigh units, R1 returned to VCMG, 112 kOhm and 0.25 pF lag at its input to match the LG channel's delay |
 | pha_buf | two-stage Miller unity buffer, NMOS input |
 | pha_hold, pha_th | 54 kOhm rppd pole (0.55 us), transmission gate with dummies, 10.1 pF cmim; pha_th adds pha_buf |
@@ -74,9 +74,10 @@ Two commands, from the project's root:
 
 | target | what it does |
 |---|---|
-| `make layout` | draws pha_hgcore in Magic, adds the resistor layers in KLayout (build/layout/pha_hgcore.gds), extracts it with Magic and merges its fingers (build/layout/pha_hgcore_merged.spice) |
+| `make layout` | draws pha_hgcore in Magic, adds the resistor layers in KLayout (build/layout/pha_hgcore.gds), extracts it with Magic and merges its fingers (build/layout/pha_hgcore_merged.spice), and does the same for pha_csa_lg; `make layout-hgcore` and `make layout-lg` build one each, and `make -j2 layout` both at once |
 | `make layout-rc` | the rc extraction of the drawn core and its wire resistances, recorded in doc/pha_hgcore_rc.rst |
 | `make layout-plot` | doc/pha_hgcore_layout.png from the drawn layout |
+| `make layout-lg-plot` | doc/pha_csa_lg_layout.png from the drawn layout |
 | `make range-ratio` | measures the typical range ratio into benches/range_ratio.json |
 | `make mismatch-table` | mismatch breakdown of both channels' gains, 8 samples (CORNER=tt) |
 | `make crossings` | the short benches at the crossings of benches/crossings.toml, recorded in doc/crossings.rst |
@@ -155,6 +156,12 @@ The sign-off extracts capacitance only, so the wires are sized for their current
 ![drawn pha_hgcore](doc/pha_hgcore_layout.png)
 
 The picture is of the drawn layout (`make layout-plot`).
+
+pha_csa_lg is drawn the same way by layout/pha_csa_lg.tcl, on a cell of 364.0 x 206.9 um (75,309 um2). Its row holds the input pair, interdigitated in common centroid (ABBA) with a dummy unit at each end and a substrate ring of its own, then the tail and folded cascode, the bias mirrors and the output buffer, each group in its ring. Above the channel sit C_in, Cf_L beside the four Rf_L units in one ring, the reference filter (34 rhigh units of 99.32 um in one ring, which make the 10 MOhm that one 3380 um strip would, and its 8.6 pF gate capacitor), and the buffer's compensation. Every current in the block is under 100 uA, so its signals run on 0.4 um metal4 tracks and only vdd and vss have 8 um TopMetal2 bands, with their ports at the middle of the bands. The merged extraction (build/layout/pha_csa_lg_merged.spice) holds 71 devices, from 130 fingers, and carries the wiring that the schematic's estimated loads stood for. signoff/pha_csa_lg.toml signs the drawn amplifier off on its own: DRC, LVS and the LG loop's phase margin (pm_lg, benches/stability_lg.sp, with the low-gain track-and-hold as load), and a planted layout fault (tests/faults/layout_lg_pair_gate.patch) that LVS must catch.
+
+![drawn pha_csa_lg](doc/pha_csa_lg_layout.png)
+
+The picture is of the drawn layout (`make layout-lg-plot`).
 
 ## Datasheet
 
