@@ -142,7 +142,7 @@ layout-plot: layout-hgcore
 	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/pha_hgcore.gds -rd png=doc/pha_hgcore_layout.png
 
 layout-lg-plot: layout-lg
-	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/pha_csa_lg.gds -rd png=doc/pha_csa_lg_layout.png -rd width=1200 -rd height=684
+	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/pha_csa_lg.gds -rd png=doc/pha_csa_lg_layout.png -rd width=1200 -rd height=700
 
 # real-number model: parameters from the model bench at tt, then the long records
 MODEL_RUN := build/signoff/model

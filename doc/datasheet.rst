@@ -358,4 +358,4 @@ Every plot names its run. The INL and noise plots are drawn by ``make datasheet-
 
 .. figure:: pha_csa_lg_layout.png
 
-   The drawn low-gain charge amplifier (``make layout-lg-plot``), 364.0 x 206.9 um.
+   The drawn low-gain charge amplifier (``make layout-lg-plot``), 355.0 x 206.9 um.

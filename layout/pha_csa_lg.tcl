@@ -6,7 +6,6 @@ snap internal
 set tracks {ib vbp vbpc vbnc sp folda foldb ta tb mg core vgl vref fb vcm
             bb tail d1 d2 fbl outl cz}
 set ports {vdd vss vgl vcm core fb outl fbl ib}
-set local {}
 
 # the supplies run as bands at the foot of the channel, on TopMetal2 (metal7)
 # over TopMetal1: net, layer, height
@@ -38,9 +37,6 @@ proc zone_gap {previous net} {
     return 1.0
 }
 set channel_bottom [expr {$row_top + $channel_gap}]
-foreach {net level} $local {
-    set track_y($net) [expr {$row_top + 0.9 * $level}]
-}
 set zone_top $channel_bottom
 set previous ""
 foreach {net layer height} $bands {
@@ -162,7 +158,7 @@ proc strip_via {x y1 y2} {
 
 # transistor of the lower row: gate bar on top, drain vias low, source vias
 # in the middle, each on its own metal2 bar; every terminal rises to the channel
-proc mos {name type w l nf drain gate source bulk {spread 0}} {
+proc mos {name type w l nf drain gate source bulk} {
     global row_top cursor_lower device_gap max_finger lowest
     while {[string match *pmos $type] && $w > $nf * $max_finger} {set nf [expr {2 * $nf}]}
     set finger [expr {double($w) / $nf}]
@@ -188,13 +184,7 @@ proc mos {name type w l nf drain gate source bulk {spread 0}} {
     set gate_y [expr {$yc + $finger / 2.0 + 0.22}]
     set left [expr {$x + $rx1}]
     set top [expr {$y + $ry2}]
-    if {$spread} {
-        # clear of the first column
-        rect metal1 [expr {$left - 0.7}] [expr {$top - 0.15}] $left [expr {$top + 0.15}]
-        metal3_stub $bulk [expr {$left - 0.5}] $top 1
-    } else {
-        metal3_stub $bulk [expr {$left - 0.15}] $top 1
-    }
+    metal3_stub $bulk [expr {$left - 0.15}] $top 1
     if {$nf == 1} {
         set xd [expr {$x - $pitch / 2.0}]
         set xs [expr {$x + $pitch / 2.0}]
@@ -212,31 +202,9 @@ proc mos {name type w l nf drain gate source bulk {spread 0}} {
         set s1 [expr {$yc - 0.15 * $span}]
         set s2 [expr {$yc + 0.15 * $span}]
         rect metal2 [expr {$x0 + $pitch - 0.1}] $s1 [expr {$xn - $pitch + 0.1}] $s2
-        # a device of the pair's current rises on a column every few strips
-        set step [expr {$spread ? max(2, 2 * ($nf / 16)) : $nf + 2}]
-        set column [expr {$spread == 2 ? 1.0 : ($spread && $l >= 1.0 ? 0.6 : 0.3)}]
-        set drains {}; set sources {}
-        for {set strip 0} {$strip <= $nf} {incr strip $step} {
-            lappend drains $strip
-            if {$strip < $nf} {lappend sources [expr {$strip + 1}]}
-        }
-        # a cascode rises on its two end strips and one source strip between,
-        # to keep the fold light
-        if {$spread == 3} {
-            set column 0.6
-            set drains [list 0 $nf]
-            set sources [list [expr {$nf / 2 | 1}]]
-        }
-        foreach strip $drains {
-            metal3_stub $drain [expr {$x0 + $strip * $pitch}] [expr {($d1 + $d2) / 2.0}] 2 $column [expr {0.4 * ($d2 - $d1)}]
-        }
-        foreach strip $sources {
-            metal3_stub $source [expr {$x0 + $strip * $pitch}] $yc 2 $column [expr {0.4 * ($s2 - $s1)}]
-        }
-        # a tail of few fingers carries its current on a strap over the drain bar
-        if {$spread == 2} {
-            stack $x [expr {($d1 + $d2) / 2.0}] 2 4 [expr {($xn - $x0) / 2.0 + 0.1}] [expr {0.5 * ($d2 - $d1)}]
-        }
+        # drain and source each rise from their first strip
+        metal3_stub $drain $x0 [expr {($d1 + $d2) / 2.0}] 2 0.3 [expr {0.4 * ($d2 - $d1)}]
+        metal3_stub $source [expr {$x0 + $pitch}] $yc 2 0.3 [expr {0.4 * ($s2 - $s1)}]
         set xg [expr {$x + $rx2 + 0.9}]
         rect metal2 [expr {$xn - $pitch / 2.0}] [expr {$gate_y - 0.1}] $xg [expr {$gate_y + 0.1}]
         metal3_stub $gate $xg $gate_y 2
@@ -246,8 +214,8 @@ proc mos {name type w l nf drain gate source bulk {spread 0}} {
 
 # interleaved pair in one diffusion with a common source: two-finger units in
 # ABBA order, one dummy unit at each end with its gate on the source. Each
-# band rises on columns spread along the device, clear of the middle, where
-# the two gate taps rise side by side on metal5.
+# band rises from every strip, and the two gate taps rise side by side on
+# metal5 from the gate bars below.
 proc quad {name type w l units a_drain a_gate b_drain b_gate source bulk} {
     global row_top cursor_lower device_gap lowest
     set nf [expr {4 * $units + 4}]
@@ -370,53 +338,40 @@ proc group {name body} {
     set cursor_lower [expr {$x2 + $device_gap}]
 }
 
-# cmim array: plates joined across the gaps, the bottom plate reaches the
-# channel on metal5, the top plate through a TopVia1 beside it; an array of
-# the lower row sits under the row's top edge with its tabs upward
-proc caps {name w l nx ny top bottom {side upper}} {
-    global upper_bottom cursor_upper cursor_lower row_top device_gap
+# cmim array above the channel: plates joined across the gaps, the bottom
+# plate reaches the channel on metal5, the top plate through a TopVia1 beside it
+proc caps {name w l nx ny top bottom} {
+    global upper_bottom cursor_upper device_gap
     set parameters [list w $w l $l wmax 75 lmax 75 nx $nx ny $ny]
     lassign [generate cmim_$name cap_cmim $parameters] ring extent
     lassign $extent ex1 ey1 ex2 ey2
-    if {$side eq "upper"} {
-        set x [expr {$cursor_upper + 3.0 - $ex1}]
-        set y [expr {$upper_bottom + 4.0 - $ey1}]
-        set direction -1
-    } else {
-        set x [expr {$cursor_lower + 3.0 - $ex1}]
-        set y [expr {$row_top - 4.0 - $ey2}]
-        set direction 1
-    }
+    set x [expr {$cursor_upper + 3.0 - $ex1}]
+    set y [expr {$upper_bottom + 4.0 - $ey1}]
     place cmim_$name x$name $x $y
     set x1 [expr {$x + $ex1}]; set x2 [expr {$x + $ex2}]
     set y1 [expr {$y + $ey1}]; set y2 [expr {$y + $ey2}]
     rect metal5 $x1 $y1 $x2 $y2
     rect metal6 [expr {$x1 + 0.62}] [expr {$y1 + 0.62}] [expr {$x2 - 0.62}] [expr {$y2 - 0.62}]
 
-    set edge [expr {$direction < 0 ? $y1 : $y2}]
     set tab_x [expr {$x2 - 2.0}]
-    rect metal6 [expr {$tab_x - 1.0}] [expr {$edge + 3.0 * $direction}] [expr {$tab_x + 1.0}] [expr {$edge - 2.0 * $direction}]
-    stack $tab_x [expr {$edge + 2.0 * $direction}] 5 6
-    metal5_stub $top $tab_x [expr {$edge + 2.0 * $direction}] 5
-    rect metal5 [expr {$x1 + 0.5}] [expr {$edge + $direction}] [expr {$x1 + 1.5}] $edge
-    metal5_stub $bottom [expr {$x1 + 1.0}] [expr {$edge + 0.5 * $direction}] 5
-    if {$side eq "upper"} {
-        set cursor_upper [expr {$x2 + $device_gap}]
-    } else {
-        set cursor_lower [expr {$x2 + $device_gap}]
-    }
+    rect metal6 [expr {$tab_x - 1.0}] [expr {$y1 - 3.0}] [expr {$tab_x + 1.0}] [expr {$y1 + 2.0}]
+    stack $tab_x [expr {$y1 - 2.0}] 5 6
+    metal5_stub $top $tab_x [expr {$y1 - 2.0}] 5
+    rect metal5 [expr {$x1 + 0.5}] [expr {$y1 - 1.0}] [expr {$x1 + 1.5}] $y1
+    metal5_stub $bottom [expr {$x1 + 1.0}] [expr {$y1 - 0.5}] 5
+    set cursor_upper [expr {$x2 + $device_gap}]
 }
 
 # rhigh units side by side in one ring; each head either falls to its track
 # or, for a net of this array alone, joins the next unit's head on metal2
-proc resistors {name device w l heads {width 0.4}} {
+proc resistors {name device w l heads} {
     global upper_bottom cursor_upper device_gap track_y
     set count [llength $heads]
     set parameters [list w $w l $l nx $count guard 1 bar 0]
     lassign [generate ${device}_$name $device $parameters] ring extent
     lassign $ring rx1 ry1 rx2 ry2
     lassign $extent ex1 ey1 ex2 ey2
-    set x [expr {$cursor_upper + 1.5 - $ex1 + ($width >= 2.0 ? $width + 3.0 : 0.0)}]
+    set x [expr {$cursor_upper + 1.5 - $ex1}]
     set y [expr {$upper_bottom + 1.5 - $ey1}]
     place ${device}_$name x$name $x $y
     set pitch [expr {$w + 0.48}]
@@ -445,21 +400,16 @@ proc resistors {name device w l heads {width 0.4}} {
             set yh [expr {$y + $side * $head}]
             if {$net eq [set $previous]} {
                 rect metal2 [expr {$xh - $pitch}] [expr {$yh - 0.15}] $xh [expr {$yh + 0.15}]
-                if {$side < 0 && [info exists wide_bottom]} {set wide_bottom [list $net $xh $yh]}
-                if {$side < 0 && $width < 2.0 && [info exists track_y($net)]} {set bottom_stub [list $net $xh $yh]}
+                if {$side < 0 && [info exists track_y($net)]} {set bottom_stub [list $net $xh $yh]}
             } elseif {[info exists track_y($net)]} {
-                if {$width >= 2.0} {
-                    # a wide net leaves the array as a whole: the top to the left
-                    # of the ring, the bottom through a metal2 apron under its heads
-                    set wide_[expr {$side > 0 ? "top" : "bottom"}] [list $net $xh $yh]
-                } elseif {$side > 0} {
+                if {$side > 0} {
                     stack $xh $yh 2 3
                     set xj [expr {$xh + ($count == 1 ? max($pitch / 2.0, 1.4) : $pitch / 2.0)}]
                     # as tall as the via pads at both ends, which leave no notch
                     rect metal3 [expr {$xh - 0.2}] [expr {$yh - 0.2}] [expr {$xj + 0.2}] [expr {$yh + 0.2}]
-                    metal5_stub $net $xj $yh 3 $width
+                    metal5_stub $net $xj $yh 3
                 } else {
-                    if {[info exists bottom_stub]} {metal5_stub {*}$bottom_stub 2 $width}
+                    if {[info exists bottom_stub]} {metal5_stub {*}$bottom_stub 2}
                     set bottom_stub [list $net $xh $yh]
                 }
             }
@@ -468,23 +418,7 @@ proc resistors {name device w l heads {width 0.4}} {
         incr index
     }
     # a bottom net falls from the last head it joins
-    if {[info exists bottom_stub]} {metal5_stub {*}$bottom_stub 2 $width}
-    if {[info exists wide_top]} {
-        lassign $wide_top net xh yh
-        set xs [expr {$x + $rx1 - 2.5 - $width / 2.0}]
-        stack $xh $yh 2 3 [expr {min(1.0, $w / 2.0 - 0.1)}] 0.2
-        rect metal3 $xs [expr {$yh - 0.5}] $xh [expr {$yh + 0.5}]
-        metal5_stub $net $xs $yh 3 $width
-    }
-    if {[info exists wide_bottom]} {
-        lassign $wide_bottom net xh yh
-        set first [expr {$x0 - $w / 2.0}]
-        set apron [expr {$yh - $width - 1.0}]
-        rect metal2 $first $apron [expr {$xh + $w / 2.0}] $yh
-        set xs [expr {($first + $xh + $w / 2.0) / 2.0}]
-        set half [expr {min($width, $xh + $w / 2.0 - $first) / 2.0}]
-        metal5_stub $net $xs [expr {$apron + $half}] 2 [expr {2.0 * $half}]
-    }
+    if {[info exists bottom_stub]} {metal5_stub {*}$bottom_stub 2}
     set cursor_upper [expr {$x + $ex2 + 1.5 + $device_gap}]
 }
 
@@ -664,7 +598,7 @@ foreach stub $metal3_stubs {
 }
 foreach stub $metal3_stubs {
     lassign $stub net x y width start
-    set level [expr {[info exists band_layer($net)] ? $band_layer($net) : ([dict exists $local $net] ? 5 : 4)}]
+    set level [expr {[info exists band_layer($net)] ? $band_layer($net) : 4}]
     set half [expr {$width / 2.0}]
     rect metal3 [expr {$x - $half}] $y [expr {$x + $half}] $track_y($net)
 
@@ -689,11 +623,6 @@ foreach stub $metal5_stubs {
     lappend track_x($net) $x
 }
 
-foreach {net level} $local {
-    set xs [lsort -real $track_x($net)]
-    set y $track_y($net)
-    rect metal5 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
-}
 foreach net $tracks {
     if {![info exists track_x($net)]} {error "track $net has no stub"}
     set xs [lsort -real $track_x($net)]
@@ -703,30 +632,22 @@ foreach net $tracks {
 set all_x {}
 foreach net [array names track_x] {set all_x [concat $all_x $track_x($net)]}
 set all_x [lsort -real $all_x]
-set link(vss) [expr {[lindex $all_x 0] - 8.0}]
-set link(vdd) [expr {[lindex $all_x end] + 8.0}]
+set link [expr {[lindex $all_x 0] - 8.0}]
 foreach {net layer height} [concat $bands $upper_bands] {
     set xs [lsort -real $track_x($net)]
     set y $track_y($net)
     set half [expr {$height / 2.0}]
     set from [expr {[lindex $xs 0] - 1.5}]
     set to [expr {[lindex $xs end] + 1.5}]
-    set supply [lindex [split $net _] 0]
-    if {$supply in {vss vdd}} {
-        set from [expr {min($from, $link($supply) - 3.0)}]
-        set to [expr {max($to, $link($supply) + 3.0)}]
-    }
+    if {$net in {vss vss_u}} {set from [expr {min($from, $link - 3.0)}]}
     rect metal$layer $from [expr {$y - $half}] $to [expr {$y + $half}]
     if {$net in $doubled} {rect metal6 $from [expr {$y - $half}] $to [expr {$y + $half}]}
 }
 
-# link between the lower and upper ground bands, on TopMetal1
-foreach supply {vss} {
-    set x $link($supply)
-    rect metal6 [expr {$x - 3.0}] $track_y($supply) [expr {$x + 3.0}] $track_y(${supply}_u)
-    stack $x $track_y($supply) 6 7 3.0 3.5
-    stack $x $track_y(${supply}_u) 6 7 3.0 3.5
-}
+# link between the lower and upper ground bands at the left end, on TopMetal1
+rect metal6 [expr {$link - 3.0}] $track_y(vss) [expr {$link + 3.0}] $track_y(vss_u)
+stack $link $track_y(vss) 6 7 3.0 3.5
+stack $link $track_y(vss_u) 6 7 3.0 3.5
 
 # ports in the schematic's order: supplies at the middle of their bands,
 # signals at the first stub of their tracks
