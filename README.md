@@ -157,7 +157,7 @@ The sign-off extracts capacitance only, so the wires are sized for their current
 
 The picture is of the drawn layout (`make layout-plot`).
 
-pha_csa_lg is drawn the same way by layout/pha_csa_lg.tcl, on a cell of 355.0 x 206.9 um (73,447 um2). Its row holds the input pair, interdigitated in common centroid (ABBA) with a dummy unit at each end and a substrate ring of its own, then the tail and folded cascode, the bias mirrors and the output buffer, each group in its ring. Above the channel sit C_in, Cf_L beside the four Rf_L units, which share one ring, the reference filter (34 rhigh units of 99.32 um in one ring, which make the 10 MOhm that one 3380 um strip would, and its 8.6 pF gate capacitor), and the buffer's compensation. Every bias current in the block is under 100 uA, so its signals run on 0.4 um metal4 tracks and only vdd and vss have 8 um TopMetal2 bands, with their ports at the middle of the bands. The merged extraction (build/layout/pha_csa_lg_merged.spice) holds 71 devices, from 130 fingers. Its wiring puts 100 fF on vgl, 52 fF on core and 55 fF on outl (every wiring capacitor of the net summed), so the schematic's estimates of 50, 20 and 50 fF are dropped. The wire between the two cells from the split array to vgl is in neither extraction. 5.8 fF of the wiring lies between fb and vgl, across Cf_L, and adds 0.4 % to it. signoff/pha_csa_lg.toml signs the drawn amplifier off on its own: DRC, LVS and the LG loop's phase margin (pm_lg, benches/stability_lg.sp, with the low-gain track-and-hold as load), and a planted layout fault (tests/faults/layout_lg_pair_gate.patch) that LVS must catch.
+pha_csa_lg is drawn the same way by layout/pha_csa_lg.tcl, on a cell of 355.0 x 206.9 um (73,447 um2). Its row holds the input pair, interdigitated in common centroid (ABBA) with a dummy unit at each end and a substrate ring of its own, then the tail and folded cascode, the bias mirrors and the output buffer, each group in its ring. Above the channel sit C_in, Cf_L beside the four Rf_L units, which share one ring, the reference filter (34 rhigh units of 99.32 um in one ring, which make the 10 MOhm that one 3380 um strip would, and its 8.6 pF gate capacitor), and the buffer's compensation. Every bias current in the block is under 100 uA, so its signals run on 0.4 um metal4 tracks and only vdd and vss have 8 um TopMetal2 bands, with their ports at the middle of the bands. The merged extraction (build/layout/pha_csa_lg_merged.spice) holds 71 devices, from 130 fingers. Its wiring puts 100 fF on vgl, 52 fF on core and 55 fF on outl (every wiring capacitor of the net summed), so the schematic's estimates of 50, 20 and 50 fF are dropped. The wire between the two cells from the split array to vgl is in neither extraction. 5.8 fF of the wiring lies between fb and vgl, across Cf_L, and adds 0.4 % to it. signoff/pha_csa_lg.toml signs the drawn amplifier off on its own: DRC, LVS and the LG loop's phase margin (pm_lg, benches/stability_lg.sp, with the low-gain track-and-hold as load), and a planted layout fault (tests/faults/layout_lg_pair_gate.patch) that LVS must catch. In `signoff run signoff/pha_csa_lg.toml` on commit 275cbb7, on the extracted amplifier, pm_lg read 86.0 degrees at tt (unity gain at 4.29 MHz), 86.0 at slow_cold (3.96 MHz) and 85.8 at fast_hot (4.97 MHz).
 
 ![drawn pha_csa_lg](doc/pha_csa_lg_layout.png)
 
