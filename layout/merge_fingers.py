@@ -1,4 +1,4 @@
-"""Magic's netlist of the drawn core with its parallel MOS fingers merged.
+"""Magic's netlist of a drawn block with its parallel MOS fingers merged.
 
 Fingers of one model with equal l, gate, bulk and pair of source and drain
 nets become one device with w, ng and the junction areas and perimeters
