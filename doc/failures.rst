@@ -199,7 +199,7 @@ Gate resistance of merged capacitor arrays
    The merge step first joined the 400 fingers of the 40 input gate capacitors into one device. The kit's MOS model gives each instance its own gate resistance (about 35 ohm), so the one device put 35 ohm in series with C_in where the 40 put 0.9, and the 1000 MIP edge read 14.7 mV at fast_hot against 9.9 with the units apart. The merge now shares the fingers out over as many devices as the schematic repeats.
 
 Open end strip of an odd finger count
-   The LG tail (three fingers) and the reference filter's gate capacitor (two units of five fingers) each came out of Magic with a source strip of its own, because the source bar stops one pitch short of the last strip, which an odd count makes a source. LVS found an extra device on vdd and two on vss. Both are drawn with even counts, the tail as four 15 um fingers and the capacitor as one unit of ten.
+   The LG tail (three fingers) and the reference filter's gate capacitor (two units of five fingers) each came out of Magic with a source strip of its own, because the source bar stops one pitch short of the last strip, which an odd count makes a source. LVS counted one PMOS and two NMOS devices more than the schematic. Both are drawn with even counts, the tail as four 15 um fingers and the capacitor as one unit of ten.
 
 Notches at the rising heads of narrow rhigh units
    The 0.3 um metal3 jog from a rising head to its metal5 stub left 0.05 um notches between the 0.4 um via pads at its ends (M3.b), on the 0.7 um Rf_L units and the 0.5 um reference filter units, whose half pitch puts the pads 0.19 and 0.09 um apart. The jog is now as tall as the pads. Units under a 1.4 um pitch may still share a ring, as long as no two neighbouring heads rise.
