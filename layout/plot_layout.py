@@ -32,6 +32,6 @@ for (layer, datatype), color in shown.items():
     view.insert_layer(view.end_layers(), node)
 
 view.zoom_fit()
-# the core's picture is 1600 by 520; -rd width=W -rd height=H sets another size
+# 1600 by 520 pixels unless -rd gives width and height
 size = (int(globals().get("width", 1600)), int(globals().get("height", 520)))
 view.save_image(png, *size)
