@@ -6,32 +6,35 @@ module pha_top_model #(
 
     // pad and split array
     parameter real C_PAD      = 680e-12,
-    parameter real R_H        = 4.3e3,
-    parameter real R_L        = 430e3,
-    parameter real RIN_H      = 73.0,       // HG virtual ground, clamp off
-    parameter real RIN_H_CLAMP = 5.0,       // HG virtual ground, clamp carrying
-    parameter real RIN_L      = 100.0,
+    parameter real R_H        = 4.17e3,
+    parameter real R_L        = 417e3,
+    parameter real C_MH       = 67.6e-12,   // at the middle of r_h
+    parameter real C_ML       = 0.665e-12,  // at the middle of r_l
+    parameter real RIN_H      = 44.9,       // HG virtual ground, clamp off
+    parameter real RIN_H_CLAMP = 0.20,      // HG virtual ground, clamp carrying
+    parameter real RIN_L      = 3.79e3,
 
     // charge amplifiers
-    parameter real CF_H       = 6.2e-12,
-    parameter real RF_H       = 216e3,
-    parameter real CF_L       = 1.55e-12,
-    parameter real RF_L       = 880e3,
-    parameter real X_CLAMP    = 0.30,       // outh above vcm where the clamp takes over, V
-    parameter real TAU_L      = 28e-9,      // LG output buffer
+    parameter real CF_H       = 6.29e-12,
+    parameter real RF_H       = 220e3,
+    parameter real CF_L       = 1.58e-12,
+    parameter real RF_L       = 881e3,
+    parameter real X_CLAMP    = 0.298,      // outh above its quiescent level where the clamp takes over, V
+    parameter real TAU_L      = 32e-9,      // LG output buffer
 
     // gain stage
-    parameter real GAIN       = 3.9,
-    parameter real TAU_GAIN   = 28e-9,      // 112 kOhm and 0.25 pF input lag
-    parameter real XG_MAX     = 1.20,       // output swing above vcm at saturation, V
+    parameter real GAIN       = 3.894,
+    parameter real TAU_GAIN   = 41e-9,
+    parameter real XG_MAX     = 1.88,       // output swing above its quiescent level at saturation, V
 
     // hold
-    parameter real R_HOLD     = 68e3,
-    parameter real C_HOLD     = 10.1e-12,
+    parameter real TAU_HOLD   = 0.557e-6,
+    parameter real PED_H      = 0.10e-3,    // step of the held level when hold closes, V
+    parameter real PED_L      = 0.09e-3,
 
-    // quiescent held levels and comparator
-    parameter real VH0        = 1.40,
-    parameter real VL0        = 1.40,
+    // quiescent held levels in track mode and comparator
+    parameter real VH0        = 1.4065,
+    parameter real VL0        = 1.3969,
     parameter real CMP_OFFSET = 0.0
 ) (
     input  real  i_pad,
@@ -48,6 +51,7 @@ module pha_top_model #(
 
   // state, each a deviation from its quiescent level
   real vp;        // pad
+  real vmh, vml;  // middles of r_h and r_l
   real xh, xl;    // charge amplifier outputs
   real xlb;       // LG output buffer
   real xg;        // gain stage output
@@ -81,6 +85,8 @@ module pha_top_model #(
 
   initial begin
     vp = 0.0;
+    vmh = 0.0;
+    vml = 0.0;
     xh = 0.0;
     xl = 0.0;
     xlb = 0.0;
@@ -95,10 +101,12 @@ module pha_top_model #(
   end
 
   always #(DT * 1e9) begin
-    // split of the pad charge
-    ih = -vp / (R_H + (clamped ? RIN_H_CLAMP : RIN_H));
-    il = -vp / (R_L + RIN_L);
-    vp = vp + DT * (ih + il - i_pad) / C_PAD;
+    // split of the pad charge, each leg a tee of two halves and its middle capacitor
+    ih = -vmh / (R_H / 2 + (clamped ? RIN_H_CLAMP : RIN_H));
+    il = -vml / (R_L / 2 + RIN_L);
+    vmh = vmh + DT * (ih + (vp - vmh) / (R_H / 2)) / C_MH;
+    vml = vml + DT * (il + (vp - vml) / (R_L / 2)) / C_ML;
+    vp = vp + DT * ((vmh - vp) / (R_H / 2) + (vml - vp) / (R_L / 2) - i_pad) / C_PAD;
 
     // HG charge amplifier and clamp
     xh = xh + DT * (ih - xh / RF_H) / CF_H;
@@ -113,13 +121,13 @@ module pha_top_model #(
     // gain stage
     xg = xg + DT * (clip(GAIN * xh, XG_MAX) - xg) / TAU_GAIN;
 
-    // track and hold
+    // track and hold, with the pedestal once hold closes
     if (!hold) begin
-      yh = yh + DT * (xg - yh) / (R_HOLD * C_HOLD);
-      yl = yl + DT * (xlb - yl) / (R_HOLD * C_HOLD);
+      yh = yh + DT * (xg - yh) / TAU_HOLD;
+      yl = yl + DT * (xlb - yl) / TAU_HOLD;
     end
-    heldh = VH0 + yh;
-    heldl = VL0 + yl;
+    heldh = VH0 + yh + (hold ? PED_H : 0.0);
+    heldl = VL0 + yl + (hold ? PED_L : 0.0);
   end
 
   // comparator on the held HG value
