@@ -7,6 +7,8 @@ then each reading scaled by the HG gain and, in low gain, by the range ratio.
 
 import argparse
 import json
+import math
+import re
 import sys
 from pathlib import Path
 
@@ -15,12 +17,18 @@ import bench  # noqa: E402
 
 ROOT = bench.ROOT
 SPACING_NS = 80000.0          # past the product's recovery count after trig falls
-RECOVERY = 2400
+
+# the product's count, from the sequencer's own parameter
+RECOVERY = int(re.search(r"parameter int RECOVERY\s*=\s*(\d+)",
+                         (ROOT / "rtl" / "pha_seq.sv").read_text()).group(1))
 TRANSFER_MIP = [0.1, 0.2, 0.5, 1, 2, 5, 7, 8, 9, 10, 12, 20, 50, 100, 200, 500, 700, 900, 1000]
 THRESHOLD_MIP = [6.0, 6.5, 7.0, 7.5, 7.75, 8.0, 8.25, 8.5, 9.0, 9.5, 10.0]
 RATE_FIRST_MIP = 1000.0
 RATE_SECOND_MIP = 1.0
-RATE_INTERVALS_US = [6, 8, 10, 15, 20, 40, 60, 79, 80, 120]
+
+# second charges on both sides of the first trig's fall plus the count
+GATE_US = (RECOVERY * bench.CLK_PERIOD_NS + bench.T_TRIG_NS + bench.TRIG_LENGTH_NS - bench.T_CHARGE_NS) / 1000.0
+RATE_INTERVALS_US = sorted({6, 8, 10, 15, 20, 40, 60, math.floor(GATE_US), math.ceil(GATE_US), 80, 120})
 
 
 def allowed_error(q):
