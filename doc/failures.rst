@@ -207,6 +207,21 @@ Model runs that never held
 Model deck logs overwritten
    Three of the model bench's seven ngspice logs were overwritten by Icarus logs of the same name, which hid their operating-point lines. The model runs' files now carry a model\_ prefix.
 
+Model that could not fail
+   The model's gains were fitted to the held outputs of the same transistor chain at 5 and 300 MIP, so a model that is linear matched it at 1 and 100 MIP by construction. Time constants 40 times too slow left both figures unchanged, a doubled Cf_L read -0.004 % FS, and the signed figures were judged on their max only. The parameters now come from runs of each block with its next stage's load (model/blocks), the comparison uses charges that no block run uses, and the rows take both bounds.
+
+Input resistance of the low-gain amplifier
+   The first model took RIN_L as 100 Ohm. The LG block run measures 3.8 kOhm at tt (3.5 to 3.8 kOhm over the corners), about 0.9 % of R_L, and the model now takes it from that run.
+
+Block deck without an operating point at slow_cold
+   With a pha_th in track mode on outl and on outg, gmin and source stepping failed at slow_cold and ngspice went on from a transient operating point. vcm_op was never set, so the deck's check did not stop the run, every later analysis stepped gmin again, and the deck took 146 s before the bench failed on a missing file. The deck now uses the chain decks' rshunt of 10 Tohm, which gives the operating point in 3 s, and each block deck sets vcm_op and ib_op to failing values before op.
+
+Transimpedance read against ground
+   The first extraction took the charge amplifier's transimpedance as v(out) over its current, which counts the input resistance as part of the feedback (0.02 % of RF_H and 0.4 % of RF_L). The synthetic test of the extraction caught it. The feedback network's voltage, v(out) - v(in), is used now.
+
+Model record with a stale count
+   model/records.py held a recovery count of 2400 while rtl/pha_seq.sv has 1920. It now reads the count from the RTL, and the rate record's intervals bracket the resulting gate.
+
 Clock edges set the run time of acquisition benches
    An idle clk burst with 1 ns edges took about 31 time points a period (0.127 s at tt), because ngspice cuts its step at every corner of a PWL source. The chain's bursts took about 150 of its 180 s. Edges of 14.6 ns with 1 ns flats bring a chain run to 141 s at tt. The recovery bench still needs about 9,000 clocked periods and takes 776 s at tt.
 

@@ -1,7 +1,7 @@
 Real-number model
 =================
 
-model/pha_top_model.sv is a SystemVerilog real-number model of pha_top with the pins of pha_top. The pad current (i_pad, in A, drawn out of the pad), vth and aout are reals, and the logic pins are logic. The sequencer inside it is rtl/pha_seq.sv itself, with RECOVERY passed through, so every instant of the model's sequence is the product's. The model is integrated by forward Euler with a fixed step DT (1 ns) and builds on its own with typical defaults:
+model/pha_top_model.sv is a SystemVerilog real-number model of pha_top with the pins of pha_top. The pad current (i_pad, in A, drawn out of the pad), vth and aout are reals, and the logic pins are logic. The sequencer inside it is rtl/pha_seq.sv itself, with RECOVERY passed through, so every instant of the model's sequence is the product's. The model is integrated by forward Euler with a fixed step DT (1 ns) and builds on its own with defaults from the tt block runs below:
 
 ::
 
@@ -10,15 +10,19 @@ model/pha_top_model.sv is a SystemVerilog real-number model of pha_top with the 
 Equations
 ---------
 
-Each state is a deviation from its quiescent level. The pad node vp sits on C_PAD and feeds the two virtual grounds through the split array:
+Each state is a deviation from its quiescent level. The pad node vp sits on C_PAD and feeds the two virtual grounds through the split array. Each leg of the array is a tee, two halves with a capacitor at their middle (v_mh on C_MH for R_H, v_ml on C_ML for R_L), which delays the current into both amplifiers by about 72 ns:
 
 .. list-table::
    :header-rows: 1
 
    * - block
      - equation
-   * - pad and split
-     - i_h = -vp / (R_H + R_in,H), i_l = -vp / (R_L + RIN_L), C_PAD dvp/dt = i_h + i_l - i_pad
+   * - HG leg
+     - i_h = -v_mh / (R_H/2 + R_in,H), C_MH dv_mh/dt = i_h + (vp - v_mh) / (R_H/2)
+   * - LG leg
+     - i_l = -v_ml / (R_L/2 + RIN_L), C_ML dv_ml/dt = i_l + (vp - v_ml) / (R_L/2)
+   * - pad
+     - C_PAD dvp/dt = (v_mh - vp) / (R_H/2) + (v_ml - vp) / (R_L/2) - i_pad
    * - HG charge amplifier
      - CF_H dx_h/dt = i_h - x_h / RF_H, held at X_CLAMP once it gets there, and the rest of i_h is carried by the clamp into vgh
    * - clamp on the split
@@ -28,7 +32,9 @@ Each state is a deviation from its quiescent level. The pad node vp sits on C_PA
    * - gain stage
      - TAU_GAIN dx_g/dt = min(GAIN x_h, XG_MAX) - x_g
    * - hold
-     - R_HOLD C_HOLD dy/dt = x - y while hold is low, y frozen while it is high; held outputs VH0 + y_h and VL0 + y_l
+     - TAU_HOLD dy/dt = x - y while hold is low, y frozen while it is high
+   * - held outputs
+     - VH0 + y_h and VL0 + y_l in track mode, plus PED_H and PED_L while hold is high
    * - comparator
      - cmp = held HG > vth + CMP_OFFSET, sampled on the rise of strobe
    * - mux
@@ -37,29 +43,72 @@ Each state is a deviation from its quiescent level. The pad node vp sits on C_PA
 Model bench
 -----------
 
-The command bench ``model`` (model/bench.py) runs at each corner. It writes seven ngspice decks of pha_analog in its run folder, each on $SIGNOFF_HEADER and $SIGNOFF_NETLIST, each checking its operating point with benches/oppoint.inc, with the hold taken at the instant the model's sequencer takes it (count 86 after trig). The parameters are taken from those runs:
+The command bench ``model`` (model/bench.py) runs at each corner. Its parameters come from three block decks in model/blocks/, and it is then compared with three runs of the whole analog chain at charges that no block run uses. Every deck is written into the run folder on $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the HG core is its extracted netlist and the other blocks are their schematics, and every deck checks its operating point with benches/oppoint.inc or benches/oppoint_tran.inc and stops with exit 1 when vcm or the master bias is outside its window.
 
-.. list-table::
+.. list-table:: Block decks
+   :header-rows: 1
+
+   * - deck
+     - block and load
+     - analyses
+   * - csa.sp
+     - benches/core.inc (pha_hgcore with its split array, pha_csa_lg on vgl, pha_gain on outh, pha_bias, pha_vref), with a pha_th in track mode on outl and on outg
+     - operating point; DC with 0.5 uA drawn from the pad; DC with 20 and 20.5 uA drawn from vgh; AC with 1 A drawn from vgh, then from vgl
+   * - gain.sp
+     - pha_gain driven from vcm plus an offset, with a pha_th on outg
+     - DC sweep of the offset from -50 to +600 mV; AC
+   * - hold.sp
+     - two pha_th at 0 and 100 mV above vcm, hold from a pha_lsup through 50 Ohm, 100 fF on each output
+     - AC in track mode; transient with hold closing at 2 us
+
+.. list-table:: Parameters
    :header-rows: 1
 
    * - parameter
-     - transistor run
+     - deck
+     - measurement
+   * - C_PAD
+     -
+     - the benches' external 680 pF pad capacitor (benches/analog.inc), not a block of the IP
+   * - R_H, R_L
+     - csa.sp, DC
+     - drop across each leg (pad to vgh, pad to vgl) for 0.5 uA drawn from the pad, over the leg's current, which is the drop across its feedback resistor over RF_H or RF_L
+   * - C_MH, C_ML
+     - csa.sp, AC at 10 kHz
+     - a cmim unit of each size beside the core (eight 75 um units at the middle of R_H, one 21 um unit at that of R_L)
+   * - RF_H, CF_H, RIN_H
+     - csa.sp, AC at 10 kHz, 1 A out of vgh
+     - the amplifier's current i_amp is 1 A less the current that returns from the pad through R_H; 1/RF_H + j omega CF_H = i_amp / (v(outh) - v(vgh)), and RIN_H is the resistive part of -v(vgh) / i_amp, as the impedance bench takes it
+   * - RF_L, CF_L, RIN_L
+     - csa.sp, AC at 10 kHz, 1 A out of vgl
+     - the same at vgl and the LG amplifier's output (core)
+   * - TAU_L
+     - csa.sp, AC at 1 MHz
+     - phase of outl over the LG amplifier's output
+   * - X_CLAMP, RIN_H_CLAMP
+     - csa.sp, DC
+     - outh above its quiescent level with 20 uA drawn from vgh, where the clamp carries nearly all of it, and the change of vgh for 0.5 uA more
+   * - GAIN, TAU_GAIN
+     - gain.sp, AC
+     - outg over the input at 10 kHz, and the phase at 1 MHz
+   * - XG_MAX
+     - gain.sp, DC sweep
+     - highest outg above its level at the input offset where csa.sp leaves outh
+   * - TAU_HOLD
+     - hold.sp, AC at 100 kHz
+     - phase of the hold capacitor over the input in track mode
+   * - PED_H, PED_L
+     - hold.sp, transient
+     - held output 1.2 us after hold closes (when the bench reads) less its level just before, at the two inputs, taken on the line through them at each channel's quiescent input
    * - VH0, VL0
-     - held outputs with no charge
-   * - GAIN
-     - outg over outh at the peak of a 5 MIP pulse, hold in track mode
-   * - R_HOLD
-     - first-order pole that maps outg onto the held HG node in the same run (grid of 10 ns)
-   * - R_H, R_L, RF_H, RF_L
-     - scaled together so that the model's peaking time at outg equals the transistors'
-   * - CF_H, CF_L
-     - scaled, with RF_H x CF_H and RF_L x CF_L kept, to the held outputs at 5 MIP (HG) and 300 MIP (LG)
-   * - X_CLAMP, XG_MAX
-     - largest excursion of outh and outg above their quiescent levels on a 30 MIP pulse
+     - all three
+     - the gain stage's outg at outh's quiescent offset (HG) or the quiescent outl (LG) from csa.sp, plus the pha_th buffer's offset from hold.sp on the same line
 
-RIN_H (73 Ohm, the impedance bench's figure at tt), RIN_H_CLAMP (5 Ohm), RIN_L (100 Ohm), TAU_L and TAU_GAIN (28 ns) stay at their defaults. The model is then run at 1 MIP in manual high gain and at 100 MIP in manual low gain, and its aout after valid is compared with the transistors' held outputs, in percent of the channel's full scale (10 MIP and 1000 MIP from the fitted gains). The bench's own run takes 25 s a corner with two ngspice runs at once.
+The three chain runs are pha_analog with the sources of benches/analog.inc at 0, 1 and 100 MIP, with hold taken at the instant the model's sequencer takes it (count 86 after trig), and both held outputs read 10 ns after valid. The model is run at 1 MIP in manual high gain and at 100 MIP in manual low gain, and its aout is compared with the transistors' held output of that channel. The absolute levels are compared, so the quiescent levels and the pedestal count as well as the gain and the pulse shape. Each error is given in percent of the channel's full scale at the corner, ten times the transistors' 1 MIP signal (HG) or 100 MIP signal (LG) above their zero-charge level.
 
-.. list-table:: Model against transistors (schematic), ``signoff sim build/model/pha.toml model --corner tt,slow_cold,fast_hot -j 1``
+The bench's command takes 32 to 35 s a corner with at most two ngspice runs at once (csa.sp takes about 17 s at tt, a chain run up to 24 s), and ``signoff sim`` takes 76 to 77 s a corner in all.
+
+.. list-table:: Model against transistors (extracted HG core, other blocks schematic), ``make model-params`` for tt and ``signoff sim signoff/pha.toml model --corner slow_cold`` (and ``fast_hot``) for the other corners, at commit 0ac5481
    :header-rows: 1
 
    * - figure
@@ -68,95 +117,132 @@ RIN_H (73 Ohm, the impedance bench's figure at tt), RIN_H_CLAMP (5 Ohm), RIN_L (
      - slow_cold
      - fast_hot
    * - err_1mip_pct_fs (model_1mip)
-     - within 1 % FS
-     - -0.0056
-     - -0.0080
-     - 0.0005
+     - -1 to +1 % FS
+     - -0.046
+     - +0.033
+     - -0.108
    * - err_100mip_pct_fs (model_100mip)
-     - within 1 % FS
-     - -0.0056
-     - -0.0057
-     - -0.0068
-   * - GAIN
+     - -1 to +1 % FS
+     - -0.026
+     - +0.144
+     - -0.131
+   * - err_base_hg_mv / err_base_lg_mv (zero charge)
      -
-     - 3.893
-     - 3.895
-     - 3.889
-   * - CF_H, pF
+     - +0.044 / +0.002
+     - +0.064 / +0.002
+     - +0.028 / -0.004
+   * - HG / LG full scale, V
      -
-     - 5.96
-     - 6.24
-     - 5.82
-   * - CF_L, pF
+     - 0.908 / 0.928
+     - 0.784 / 0.798
+     - 0.811 / 0.829
+   * - R_H, kOhm / R_L, kOhm
      -
-     - 1.532
-     - 1.597
-     - 1.505
-   * - rhigh scale of the time constants
+     - 4.173 / 417.3
+     - 6.069 / 606.9
+     - 2.735 / 273.5
+   * - C_MH / C_ML, pF
      -
-     - 1.016
-     - 1.543
-     - 0.639
-   * - R_HOLD x C_HOLD, us
+     - 67.6 / 0.665
+     - 74.3 / 0.731
+     - 60.9 / 0.599
+   * - RIN_H / RIN_H_CLAMP, Ohm
      -
-     - 0.73
-     - 0.87
-     - 0.60
+     - 44.9 / 0.20
+     - 44.7 / 0.20
+     - 47.8 / 0.25
+   * - RIN_L, kOhm
+     -
+     - 3.79
+     - 3.82
+     - 3.54
+   * - CF_H, pF / RF_H, kOhm
+     -
+     - 6.290 / 220.1
+     - 6.879 / 320.2
+     - 5.728 / 144.3
+   * - CF_L, pF / RF_L, kOhm
+     -
+     - 1.583 / 881.1
+     - 1.728 / 1281
+     - 1.440 / 577.5
+   * - TAU_L, ns
+     -
+     - 32.4
+     - 36.5
+     - 27.2
    * - X_CLAMP, V
      -
-     - 0.311
-     - 0.284
-     - 0.331
-   * - XG_MAX, V
+     - 0.298
+     - 0.277
+     - 0.312
+   * - GAIN / TAU_GAIN, ns / XG_MAX, V
      -
-     - 1.146
-     - 1.043
-     - 1.211
+     - 3.894 / 40.9 / 1.881
+     - 3.896 / 57.8 / 1.561
+     - 3.891 / 29.3 / 2.208
+   * - TAU_HOLD, us
+     -
+     - 0.557
+     - 0.667
+     - 0.457
+   * - PED_H / PED_L, mV
+     -
+     - 0.095 / 0.088
+     - 0.142 / 0.139
+     - 0.032 / 0.016
    * - VH0 / VL0, V
      -
-     - 1.4064 / 1.3971
-     - 1.4300 / 1.4235
-     - 1.3651 / 1.3490
+     - 1.4065 / 1.3969
+     - 1.4296 / 1.4235
+     - 1.3664 / 1.3485
 
-Both checks read charges that the fit does not use, so they measure the model's linearity and pulse shape against the transistors' and not the fit itself.
+The leg currents of the split run add up to the pad current within 0.04 % at every corner (split_closure), which checks R_H and R_L against the feedback resistors.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+tests/faults/model_lg_rf.patch, the fault model_lg_rf of signoff/pha.toml, makes the model's LG charge amplifier discharge through RF_H instead of RF_L. Applied to a copy of the tree and run with ``signoff sim signoff/pha.toml model --corner tt``, it reads err_100mip_pct_fs = -7.17 % FS and misses model_100mip, while err_1mip_pct_fs stays at -0.046 %. The other corners were not run by hand; signoff reruns the row at every corner for the fault.
+
+The circuit fault tests/faults/csa_lg_two_cf.patch (Cf_L doubled) does not move the model rows, because the model now measures CF_L on the faulty block itself. On a copy of the tree at tt it read cf_l_pf = 3.134 pF (1.583 pF without it), lg_fs_v = 0.652 V (0.928 V), err_100mip_pct_fs = +0.095 % FS and err_1mip_pct_fs = -0.046 % FS, so both rows still pass. Its fails entry names lg_ratio_error of the linearity bench, which was not rerun here.
 
 Long records
 ------------
 
-The records use the parameters of a model bench run at tt, saved as build/model/params_tt.json by ``make model-params`` (here from ``signoff sim build/model/pha.toml model --corner tt --out build/signoff/model``). Every record runs the product's recovery count of 2400 clk periods, with 80 us between acquisitions. Each reading is made as the microcontroller makes it: the two baselines and a 1 MIP calibration in manual mode, then the reading (aout - baseline) / gain_1MIP in high gain and (aout - baseline) x ratio / gain_1MIP in low gain, with the range ratio of benches/range_ratio.json (98.014). Every figure in this section comes from the model.
+The records use the parameters of the model bench at tt, saved as build/model/params_tt.json by ``make model-params`` (``signoff sim signoff/pha.toml model --corner tt --out build/signoff/model``, the tt run of the table above). Every record runs the product's recovery count, which model/records.py reads from rtl/pha_seq.sv (1920 clk periods), with 80 us between acquisitions. Each reading is made as the microcontroller makes it: the two baselines and a 1 MIP calibration in manual mode, then the reading (aout - baseline) / gain_1MIP in high gain and (aout - baseline) x ratio / gain_1MIP in low gain, with the range ratio of benches/range_ratio.json (97.922). Every figure in this section comes from the model. ``make model-transfer`` takes 20 s, ``make model-threshold`` 43 s and ``make model-rate`` 61 s.
 
 Transfer
 ~~~~~~~~
 
-``make model-transfer``, automatic range. Baselines 1.4064 V (HG) and 1.3971 V (LG), 1 MIP gain 89.64 mV. The last column is the error over the allowed 3 % or 0.1 MIP.
+``make model-transfer``, automatic range. Baselines 1.4066 V (HG) and 1.3970 V (LG), 1 MIP gain 90.38 mV. The last column is the error over the allowed 3 % or 0.1 MIP.
 
 ============  =====  ========  =============  =========  ==========
 charge (MIP)  range  aout (V)  reading (MIP)  error (%)  of allowed
 ============  =====  ========  =============  =========  ==========
-0.1           HG     1.4154    0.1            -0.00      0.00
-0.2           HG     1.4243    0.2            -0.00      0.00
-0.5           HG     1.4512    0.5            -0.00      0.00
-1             HG     1.4960    1              +0.00      0.00
-2             HG     1.5857    2              +0.00      0.00
-5             HG     1.8546    5              +0.00      0.00
-7             HG     2.0339    7              +0.00      0.00
-8             LG     1.4044    8.065          +0.82      0.27
-9             LG     1.4054    9.073          +0.82      0.27
-10            LG     1.4063    10.08          +0.82      0.27
-12            LG     1.4081    12.1           +0.82      0.27
-20            LG     1.4154    20.1           +0.49      0.16
-50            LG     1.4429    50.16          +0.32      0.11
-100           LG     1.4888    100.3          +0.27      0.09
-200           LG     1.5804    200.5          +0.24      0.08
-500           LG     1.8554    501.1          +0.23      0.08
-700           LG     2.0387    701.6          +0.23      0.08
-900           LG     2.2220    902            +0.22      0.07
-1000          LG     2.3137    1002           +0.22      0.07
+0.1           HG     1.4156    0.1            +0.00      0.00
+0.2           HG     1.4246    0.2            +0.00      0.00
+0.5           HG     1.4518    0.5            +0.00      0.00
+1             HG     1.4970    1              +0.00      0.00
+2             HG     1.5873    2              -0.00      0.00
+5             HG     1.8585    5              -0.00      0.00
+7             HG     2.0392    7              -0.00      0.00
+8             LG     1.4044    8.047          +0.59      0.20
+9             LG     1.4054    9.053          +0.59      0.20
+10            LG     1.4063    10.06          +0.59      0.20
+12            LG     1.4082    12.07          +0.59      0.20
+20            LG     1.4155    20.08          +0.38      0.13
+50            LG     1.4433    50.13          +0.26      0.09
+100           LG     1.4895    100.2          +0.23      0.08
+200           LG     1.5820    200.4          +0.21      0.07
+500           LG     1.8594    501            +0.20      0.07
+700           LG     2.0444    701.4          +0.20      0.07
+900           LG     2.2293    901.8          +0.20      0.07
+1000          LG     2.3218    1002           +0.20      0.07
 ============  =====  ========  =============  =========  ==========
 
-The worst reading uses 0.27 of its allowance. Unclamped low-gain pulses (8 to 12 MIP) read 0.82 % high because the clamp lowers the HG input resistance, so the split of a clamped pulse, on which the range ratio is defined, gives the low-gain channel less charge than that of an unclamped one. The linearity bench on the transistors at tt (``signoff sim build/model/pha.toml linearity --corner tt``, hold 2.72 us after the charge) shows the same shape:
+The worst reading uses 0.20 of its allowance. Unclamped low-gain pulses (8 to 12 MIP) read 0.59 % high because the clamp lowers the HG input resistance from 44.9 to 0.2 Ohm, so the split of a clamped pulse, on which the range ratio is defined, gives the low-gain channel less charge than that of an unclamped one. The linearity bench on the transistors at tt showed the same shape in an earlier run (``signoff sim build/model/pha.toml linearity --corner tt``, hold 2.72 us after the charge), which was not repeated here:
 
-.. list-table:: Low-gain reading errors, model and schematic, tt
+.. list-table:: Low-gain reading errors, model and transistors, tt
    :header-rows: 1
 
    * - charge (MIP)
@@ -166,39 +252,37 @@ The worst reading uses 0.27 of its allowance. Unclamped low-gain pulses (8 to 12
      - 100
      - 1000
    * - model, %
-     - +0.82
-     - +0.49
-     - +0.32
-     - +0.27
-     - +0.22
-   * - transistors (lg_error_*_pct), %
+     - +0.59
+     - +0.38
+     - +0.26
+     - +0.23
+     - +0.20
+   * - transistors, earlier run (lg_error_*_pct), %
      - +0.51
      - +0.44
      - +0.28
      - +0.29
      - +0.14
 
-The default RIN_H_CLAMP therefore overstates the step of the split at the clamp onset by about 0.3 % of the reading.
-
 Range threshold
 ~~~~~~~~~~~~~~~
 
-``make model-threshold``: each charge is taken three times, in automatic range and in both manual ranges. The comparator switches to low gain between 7.75 and 8.0 MIP (vth 2.12 V), and both ranges read within 0.82 % on either side.
+``make model-threshold``: each charge is taken three times, in automatic range and in both manual ranges. The comparator switches to low gain between 7.75 and 8.0 MIP (vth 2.12 V), and both ranges read within 0.59 % on either side.
 
 ============  ===========  =====  ==========  ==========  ============  ============  ============
 charge (MIP)  held HG (V)  range  HG reading  LG reading  HG error (%)  LG error (%)  auto reading
 ============  ===========  =====  ==========  ==========  ============  ============  ============
-6.0           1.9442       HG     6           6.049       +0.00         +0.82         6
-6.5           1.9891       HG     6.5         6.553       +0.00         +0.82         6.5
-7.0           2.0339       HG     7           7.057       +0.00         +0.82         7
-7.5           2.0787       HG     7.5         7.561       +0.00         +0.82         7.5
-7.75          2.1011       HG     7.75        7.813       +0.00         +0.82         7.75
-8.0           2.1235       LG     8           8.065       +0.00         +0.82         8.065
-8.25          2.1459       LG     8.25        8.317       +0.00         +0.82         8.317
-8.5           2.1683       LG     8.5         8.569       +0.00         +0.82         8.569
-9.0           2.2132       LG     9           9.073       +0.00         +0.82         9.073
-9.5           2.2580       LG     9.5         9.578       +0.00         +0.82         9.578
-10.0          2.3028       LG     10          10.08       +0.00         +0.82         10.08
+6.0           1.9488       HG     6           6.035       -0.00         +0.59         6
+6.5           1.9940       HG     6.5         6.538       -0.00         +0.59         6.5
+7.0           2.0392       HG     7           7.041       -0.00         +0.59         7
+7.5           2.0844       HG     7.5         7.544       -0.00         +0.59         7.5
+7.75          2.1070       HG     7.75        7.796       -0.00         +0.59         7.75
+8.0           2.1296       LG     8           8.047       -0.00         +0.59         8.047
+8.25          2.1522       LG     8.25        8.299       -0.00         +0.59         8.299
+8.5           2.1748       LG     8.5         8.55        -0.00         +0.59         8.55
+9.0           2.2200       LG     9           9.053       -0.00         +0.59         9.053
+9.5           2.2652       LG     9.5         9.556       -0.00         +0.59         9.556
+10.0          2.3103       LG     10          10.06       -0.00         +0.59         10.06
 ============  ===========  =====  ==========  ==========  ============  ============  ============
 
 .. image:: model_threshold.png
@@ -206,19 +290,20 @@ charge (MIP)  held HG (V)  range  HG reading  LG reading  HG error (%)  LG error
 Pulse rate
 ~~~~~~~~~~
 
-``make model-rate``: 1000 MIP, then 1 MIP after the interval given (between the two charges). With the product's count the second trig is ignored until 2400 clk periods have passed since the first trig fell, which is 79.5 us after the first charge here. The second run builds the sequencer with a count of 16 to show the model's own recovery, which is the pad's tail alone.
+``make model-rate``: 1000 MIP, then 1 MIP after the interval given (between the two charges). With the product's count the second trig is ignored until 1920 clk periods have passed since the first trig fell, which is 64.5 us after the first charge here. The second run builds the sequencer with a count of 16 to show the model's own recovery, which is the pad's tail alone.
 
 =============  =========================  ===========  =======================  ===========
-interval (us)  reading, count 2400 (MIP)  error (MIP)  reading, count 16 (MIP)  error (MIP)
+interval (us)  reading, count 1920 (MIP)  error (MIP)  reading, count 16 (MIP)  error (MIP)
 =============  =========================  ===========  =======================  ===========
-6              ignored                                 270.0338                 +269.0338
-8              ignored                                 141.6709                 +140.6709
-10             ignored                                 73.3774                  +72.3774
-15             ignored                                 14.4301                  +13.4301
-20             ignored                                 3.3543                   +2.3543
-40             ignored                                 1.0030                   +0.0030
+6              ignored                                 242.8057                 +241.8057
+8              ignored                                 125.4941                 +124.4941
+10             ignored                                 64.0781                  +63.0781
+15             ignored                                 12.2757                  +11.2757
+20             ignored                                 2.9322                   +1.9322
+40             ignored                                 1.0021                   +0.0021
 60             ignored                                 1.0000                   +0.0000
-79             ignored                                 1.0000                   +0.0000
+64             ignored                                 1.0000                   +0.0000
+65             1.0000                     +0.0000      1.0000                   +0.0000
 80             1.0000                     +0.0000      1.0000                   +0.0000
 120            1.0000                     +0.0000      1.0000                   +0.0000
 =============  =========================  ===========  =======================  ===========
