@@ -129,7 +129,8 @@ MODEL_PARAMS := build/model/params_tt.json
 
 model-params: $(MODEL_PARAMS)
 
-$(MODEL_PARAMS): model/bench.py model/pha_top_model.sv rtl/pha_seq.sv $(CORE_NETLIST)
+$(MODEL_PARAMS): model/bench.py $(wildcard model/blocks/*.sp) model/pha_top_model.sv rtl/pha_seq.sv \
+		$(wildcard spice/*.spice) benches/core.inc benches/analog.inc $(CORE_NETLIST)
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out $(MODEL_RUN)
 	mkdir -p build/model
 	cp $(MODEL_RUN)/spec/model/tt/model_params.json $@
