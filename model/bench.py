@@ -219,10 +219,8 @@ BLOCK_DECKS = ["csa", "gain", "hold"]
 F_LOW = 1e4       # charge amplifiers, input resistance, gain
 F_HOLD = 1e5      # hold pole
 F_LAG = 1e6       # lg buffer and gain-stage lags
-SPLIT_CURRENT = 0.5e-6
-CLAMP_CURRENT = 20e-6
-CLAMP_STEP = 0.5e-6
 MIDDLE_UNITS_H = 8
+SIGNED = {"PED_H", "PED_L"}
 
 
 def write_block_deck(workdir, name):
@@ -307,9 +305,10 @@ def block_params(workdir):
     vcm, outh_q, outl_q = float(vcm[0]), float(outh_q[0]), float(outl_q[0])
 
     # drops across the legs and the feedback for the small pad current
-    _, (pad, vgh, outh, vgl, corel) = read_columns(workdir / "csa_split.txt", 5)
+    current, (pad, vgh, outh, vgl, corel) = read_columns(workdir / "csa_split.txt", 5)
     if len(pad) != 2:
         raise BenchError("csa_split.txt needs two points")
+    split_current = float(np.diff(current)[0])
     d_leg_h = -np.diff(pad - vgh)[0]
     d_rf_h = np.diff(outh - vgh)[0]
     d_leg_l = -np.diff(pad - vgl)[0]
@@ -328,14 +327,14 @@ def block_params(workdir):
     params["RF_L"], params["CF_L"], params["RIN_L"], params["R_L"] = charge_amplifier(
         point(pad), point(vgl), point(corel), DEFAULTS["R_L"], w_low, d_leg_l, d_rf_l)
     params["TAU_L"] = lag(at_frequency(scale, outl / corel, F_LAG), w_lag)
-    figures["split_closure"] = (d_rf_h / params["RF_H"] + d_rf_l / params["RF_L"]) / SPLIT_CURRENT
+    figures["split_closure"] = (d_rf_h / params["RF_H"] + d_rf_l / params["RF_L"]) / split_current
 
     # clamp
-    _, (vgh, outh) = read_columns(workdir / "csa_clamp.txt", 2)
+    current, (vgh, outh) = read_columns(workdir / "csa_clamp.txt", 2)
     if len(vgh) != 2:
         raise BenchError("csa_clamp.txt needs two points")
     params["X_CLAMP"] = float(outh[0]) - outh_q
-    params["RIN_H_CLAMP"] = float(vgh[0] - vgh[1]) / CLAMP_STEP
+    params["RIN_H_CLAMP"] = float(vgh[0] - vgh[1]) / float(np.diff(current)[0])
 
     # gain stage, its input where the hg amplifier leaves outh
     offset, (vin, outg, vcm_gain) = read_columns(workdir / "gain_dc.txt", 3)
@@ -357,6 +356,11 @@ def block_params(workdir):
     params["VL0"] = outl_q + line_through(in_level, offset, outl_q - vcm)
     params["PED_H"] = line_through(in_level, pedestal, outg_q - vcm)
     params["PED_L"] = line_through(in_level, pedestal, outl_q - vcm)
+
+    # a swapped current or a broken block gives a value of the wrong sign
+    for name, value in params.items():
+        if not np.isfinite(value) or (name not in SIGNED and value <= 0):
+            raise BenchError(f"{name} = {value:g} from the block runs")
     return params, figures
 
 

@@ -94,7 +94,7 @@ def synthetic_runs(path, cf_h=KNOWN["CF_H"]):
     write_wrdata(path / "csa_op.txt", [0.0], *[[x] for x in (vcm, 1.401, 1.4006, 1.397, 1.3995, 1.3970)])
 
     # split: both legs end on the same pad voltage
-    current = bench.SPLIT_CURRENT
+    current = 0.5e-6
     i_h = current * (k["R_L"] + k["RIN_L"]) / (k["R_H"] + k["RIN_H"] + k["R_L"] + k["RIN_L"])
     i_l = current - i_h
     vgh = np.array([1.4006, 1.4006 - i_h * k["RIN_H"]])
@@ -154,6 +154,15 @@ def test_block_params_follow_a_doubled_capacitor(tmp_path):
     params, _ = bench.block_params(tmp_path)
     assert params["CF_H"] == pytest.approx(2 * KNOWN["CF_H"], rel=1e-6)
     assert params["RF_H"] == pytest.approx(KNOWN["RF_H"], rel=1e-6)
+
+
+def test_block_params_fail_on_a_swapped_current(tmp_path):
+    synthetic_runs(tmp_path)
+    data = np.loadtxt(tmp_path / "csa_ac_h.txt")
+    data[:, 7:9] *= -1
+    np.savetxt(tmp_path / "csa_ac_h.txt", data)
+    with pytest.raises(bench.BenchError):
+        bench.block_params(tmp_path)
 
 
 def test_block_params_fail_on_a_missing_run(tmp_path):
