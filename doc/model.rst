@@ -106,9 +106,9 @@ The command bench ``model`` (model/bench.py) runs at each corner. Its parameters
 
 The three chain runs are pha_analog with the sources of benches/analog.inc at 0, 1 and 100 MIP, with hold taken at the instant the model's sequencer takes it (count 86 after trig), and both held outputs read 10 ns after valid. The model is run at 1 MIP in manual high gain and at 100 MIP in manual low gain, and its aout is compared with the transistors' held output of that channel. The absolute levels are compared, so the quiescent levels and the pedestal count as well as the gain and the pulse shape. Each error is given in percent of the channel's full scale at the corner, ten times the transistors' 1 MIP signal (HG) or 100 MIP signal (LG) above their zero-charge level.
 
-The bench's command takes 32 to 35 s a corner with at most two ngspice runs at once (csa.sp takes about 17 s at tt, a chain run up to 24 s), and ``signoff sim`` takes 76 to 77 s a corner in all.
+The bench's command takes 29 to 35 s a corner with at most two ngspice runs at once (csa.sp takes about 17 s at tt, a chain run up to 24 s), and ``signoff sim`` takes 70 to 80 s a corner in all on this machine beside other work.
 
-.. list-table:: Model against transistors (extracted HG core, other blocks schematic), ``make model-params`` for tt and ``signoff sim signoff/pha.toml model --corner slow_cold`` (and ``fast_hot``) for the other corners, at commit 0ac5481
+.. list-table:: Model against transistors (extracted HG core, other blocks schematic), ``make model-params`` for tt and ``signoff sim signoff/pha.toml model --corner slow_cold`` (and ``fast_hot``) for the other corners, at commit 60eafba
    :header-rows: 1
 
    * - figure
@@ -202,7 +202,7 @@ The leg currents of the split run add up to the pad current within 0.04 % at eve
 Planted faults
 ~~~~~~~~~~~~~~
 
-tests/faults/model_lg_rf.patch, the fault model_lg_rf of signoff/pha.toml, makes the model's LG charge amplifier discharge through RF_H instead of RF_L. Applied to a copy of the tree and run with ``signoff sim signoff/pha.toml model --corner tt``, it reads err_100mip_pct_fs = -7.17 % FS and misses model_100mip, while err_1mip_pct_fs stays at -0.046 %. The other corners were not run by hand; signoff reruns the row at every corner for the fault.
+tests/faults/model_lg_rf.patch, the fault model_lg_rf of signoff/pha.toml, makes the model's LG charge amplifier discharge through RF_H instead of RF_L. Applied to a copy of the tree and run with ``signoff sim signoff/pha.toml model --corner tt``, it reads err_100mip_pct_fs = -7.17 % FS and misses model_100mip, while err_1mip_pct_fs stays at -0.046 %. The same copy read -6.08 % FS at slow_cold and -7.88 % FS at fast_hot (``--corner slow_cold``, ``--corner fast_hot``).
 
 The circuit fault tests/faults/csa_lg_two_cf.patch (Cf_L doubled) does not move the model rows, because the model now measures CF_L on the faulty block itself. On a copy of the tree at tt it read cf_l_pf = 3.134 pF (1.583 pF without it), lg_fs_v = 0.652 V (0.928 V), err_100mip_pct_fs = +0.095 % FS and err_1mip_pct_fs = -0.046 % FS, so both rows still pass. Its fails entry names lg_ratio_error of the linearity bench, which was not rerun here.
 
