@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -52,7 +53,7 @@ def test_product_count_ignores_early_trig(tmp_path):
 
 def test_records_use_the_sequencer_count():
     text = (bench.ROOT / "rtl" / "pha_seq.sv").read_text()
-    assert f"parameter int RECOVERY  = {records.RECOVERY}" in text
+    assert re.search(rf"parameter int RECOVERY\s*=\s*{records.RECOVERY}\b", text)
     gate = records.GATE_US
     assert any(x < gate for x in records.RATE_INTERVALS_US)
     assert any(x > gate for x in records.RATE_INTERVALS_US)
