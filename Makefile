@@ -152,7 +152,8 @@ MODEL_PARAMS := build/model/params_tt.json
 
 model-params: $(MODEL_PARAMS)
 
-$(MODEL_PARAMS): model/bench.py model/pha_top_model.sv rtl/pha_seq.sv $(NETLISTS)
+$(MODEL_PARAMS): model/bench.py $(wildcard model/blocks/*.sp) model/pha_top_model.sv rtl/pha_seq.sv \
+		$(wildcard spice/*.spice) benches/core.inc benches/analog.inc $(NETLISTS)
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out $(MODEL_RUN)
 	mkdir -p build/model
 	cp $(MODEL_RUN)/spec/model/tt/model_params.json $@
