@@ -5,7 +5,8 @@ chain: error_ratio, range_errors, each pulse's reading in MIP and the mean
 vgh excursion at 50 and 900 MIP. range_ratio: the high-gain over low-gain
 gain at one corner, optionally written to a JSON file. recovery and
 recovery_sweep: the error of the 1 MIP reading that follows 1000 MIP; the
-recovery deck writes its high-gain baseline, read in track mode, to track.txt.
+recovery deck writes its high-gain baseline, read in track mode, to track.txt,
+and the valid rises after each trig that must be ignored to ignored.txt.
 """
 
 import argparse
@@ -164,6 +165,40 @@ def load_track(path):
     return value
 
 
+def ignored_figures(path, schedule):
+    """Valid rises after each ignored trig, and their sum as early_valid_rises.
+
+    The deck writes one 'index valid_rises' line for each ignored acquisition,
+    numbered as in the whole schedule, and -1 where it could not read valid.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ReadingError(f"no file {path}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != ["index", "valid_rises"]:
+        raise ReadingError(f"{path}: header is not 'index valid_rises'")
+    rises = {}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        try:
+            index, count = (int(field) for field in fields)
+        except ValueError:
+            raise ReadingError(f"{path}:{number}: not two integers in '{line}'") from None
+        if index in rises:
+            raise ReadingError(f"{path}:{number}: acquisition {index} twice")
+        if count < 0:
+            raise ReadingError(f"{path}:{number}: valid was not read after acquisition {index}")
+        rises[index] = count
+    wanted = {index: plan["name"] for index, plan in enumerate(schedule, 1) if plan.get("ignored")}
+    if not wanted:
+        raise ReadingError("the schedule has no ignored trig")
+    if sorted(rises) != sorted(wanted):
+        raise ReadingError(f"{path}: acquisitions {sorted(rises)}, expected the ignored {sorted(wanted)}")
+    figures = {f"valid_rises_{wanted[index]}": rises[index] for index in sorted(wanted)}
+    figures["early_valid_rises"] = sum(rises.values())
+    return figures
+
+
 def load_ratio(path):
     data = json.loads(Path(path).read_text())
     ratio = float(data["range_ratio"])
@@ -182,15 +217,16 @@ def main(argv=None):
     try:
         if not args.dir:
             raise ReadingError("no run folder: give --dir or set SIGNOFF_DIR")
-        schedule = json.loads((HERE / f"{args.bench}_schedule.json").read_text())["acquisitions"]
+        whole = json.loads((HERE / f"{args.bench}_schedule.json").read_text())["acquisitions"]
         # an ignored trig has no reading of its own
-        schedule = [plan for plan in schedule if not plan.get("ignored")]
+        schedule = [plan for plan in whole if not plan.get("ignored")]
         readings = load_readings(Path(args.dir) / "readings.txt", len(schedule))
         acquisitions = combine(schedule, readings)
         if args.bench == "chain":
             figures = chain_figures(acquisitions, load_ratio(args.ratio))
         elif args.bench == "recovery":
             figures = recovery_figures(acquisitions, load_track(Path(args.dir) / "track.txt"))
+            figures.update(ignored_figures(Path(args.dir) / "ignored.txt", whole))
         elif args.bench == "recovery_sweep":
             figures = recovery_figures(acquisitions)
         else:

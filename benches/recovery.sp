@@ -1,4 +1,4 @@
-recovery count after 1000 MIP, an ignored early trig, then 1 MIP, product count
+recovery count after 1000 MIP, two ignored trigs, then 1 MIP, product count
 .include recovery_stim.inc
 .include fixture.inc
 .model pha_seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pha_seq.vvp"]
@@ -19,37 +19,42 @@ let t_to = t_charge_1 - 20n
 meas tran aout_track avg v(aout) from=$&t_from to=$&t_to
 echo "aout_track_v = $&aout_track" > track.txt
 
-* the early trig (acquisition 3) must raise valid no time before the 1 MIP one
-let early_valid_rises = -1
-let t_rise = -1
-let t_from = t_charge_3
-let t_to = t_charge_4
-meas tran t_rise when v(valid)=0.6 rise=1 from=$&t_from to=$&t_to
-if t_rise > 0
-  let early_valid_rises = 1
-  let t_rise_2 = -1
-  meas tran t_rise_2 when v(valid)=0.6 rise=2 from=$&t_from to=$&t_to
-  if t_rise_2 > 0
-    let early_valid_rises = 2
-  end
-else
-  let valid_low = -1
-  meas tran valid_low max v(valid) from=$&t_from to=$&t_to
-  if valid_low > -1
-    if valid_low < 0.3
-      let early_valid_rises = 0
+* valid rises from each ignored trig (acquisitions 3 and 4) to the next
+* charge; -1 where valid was not read
+echo "index valid_rises" > ignored.txt
+foreach k 3 4
+  let next = $k + 1
+  let t_from = t_charge_$k
+  let t_to = t_charge_$&next
+  let rises = 0
+  foreach n 1 2 3
+    let t_rise = -1
+    let before = $n - 1
+    if rises = before
+      meas tran t_rise when v(valid)=0.6 rise=$n from=$&t_from to=$&t_to
+      if t_rise > 0
+        let rises = $n
+      end
     end
   end
-end
-if early_valid_rises > -1
-  echo "early_valid_rises = $&early_valid_rises"
+  if rises = 0
+    let valid_max = -1
+    meas tran valid_max max v(valid) from=$&t_from to=$&t_to
+    if valid_max < -0.5
+      let rises = -1
+    end
+    if valid_max > 0.3
+      let rises = -1
+    end
+  end
+  echo "$k $&rises" >> ignored.txt
 end
 
 * the accepted acquisitions, in the chain bench's format: the adc 1 us after
 * valid rises within each one's own window
 echo "index t_valid v_adc v_range vgh_excursion_mv vdd_dig" > readings.txt
 let row = 1
-foreach k 1 2 4
+foreach k 1 2 5
   let t_valid = -1
   let v_adc = -99
   let v_range = -99
@@ -57,7 +62,7 @@ foreach k 1 2 4
   let vgh_after = -99
   let t_from = t_charge_$k
   let t_to = t_stop
-  if $k < 4
+  if $k < 5
     let next = $k + 1
     let t_to = t_charge_$&next
   end

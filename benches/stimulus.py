@@ -61,12 +61,18 @@ SCHEDULES = {
     ],
 }
 
-# the product's count: clk runs from reset to the end, each acquisition's trig
-# comes RECOVERY + RECOVERY_MARGIN periods after the last trig edge, and the
-# early trig, 3 us after the 1000 MIP one fell, while the channel is still in
-# overload, is held for 1 us only, so the 1 MIP charge follows the ignored
-# 1000 MIP charge by little more than the count; an earlier early trig also
-# shortens the run, which holds the clk through every period
+# the product's count, with clk running from reset to the end
+#
+# Each row is name, charge in MIP, manual, man_range, expected range, clk
+# phase in eighths and placement. An accepted trig ("count") comes RECOVERY +
+# RECOVERY_MARGIN periods after the last trig edge. The early trig
+# ("overload") comes EARLY_AFTER after the 1000 MIP trig fell, while the
+# channel is still in overload, and is held for EARLY_LENGTH, longer than an
+# acquisition takes to reach valid. The next trig ("restarted") comes RECOVERY
+# + RECOVERY_MARGIN periods after the fall of the last accepted trig, so it is
+# past the count from the 1000 MIP trig but inside the count that the early
+# trig restarted. Both must be ignored. The 1 MIP reading then follows the
+# count from the last trig edge.
 #
 # The high-gain baseline is not an acquisition of its own, which would cost a
 # whole count of clk: the deck reads aout in track mode, with sel on high gain
@@ -74,14 +80,15 @@ SCHEDULES = {
 # hold pedestal, which the readings then carry in their 1 MIP gain, a scale
 # error of the pedestal over about 90 mV.
 RECOVERY_SCHEDULE = [
-    ("cal_1", 1.0, 1, 0, 0),
-    ("p1000", 1000.0, 0, 0, 1),
-    ("early", 1000.0, 0, 0, 1),
-    ("p1", 1.0, 0, 0, 0),
+    ("cal_1", 1.0, 1, 0, 0, 0, "count"),
+    ("p1000", 1000.0, 0, 0, 1, 3, "count"),
+    ("early", 1000.0, 0, 0, 1, 6, "overload"),
+    ("between", 1.0, 0, 0, 0, 4, "restarted"),
+    ("p1", 1.0, 0, 0, 0, 1, "count"),
 ]
 SWEEP_BASE = 10e-6
 EARLY_AFTER = 3e-6
-EARLY_LENGTH = 1e-6
+EARLY_LENGTH = 5e-6
 CLOCK_EDGE = CLK_PERIOD / 2 - EDGE
 
 # clk edges of the chain bench: 14.6 ns edges cost the solver fewer time
@@ -223,7 +230,7 @@ def build_recovery():
 
     clk edges are 14.6 ns rather than 1 ns, because ngspice restarts at a
     tenth of its step at every corner of a source and the run holds about
-    6,400 periods; 1 ns edges cost about 33 time points a period and these
+    8,400 periods; 1 ns edges cost about 33 time points a period and these
     about 23 (doc/recovery.rst). The sequencer sees the same periods.
     """
     rst, trig = Pwl(0), Pwl(0)
@@ -233,18 +240,28 @@ def build_recovery():
     first = (int(RESET_RELEASE / CLK_PERIOD) + 1) * CLK_PERIOD
     clk = Clock(first)
 
+    count = (RECOVERY + RECOVERY_MARGIN) * CLK_PERIOD
     rows = []
-    last_edge = RESET_RELEASE
-    for index, (name, mip, man, mrange, expect) in enumerate(RECOVERY_SCHEDULE):
-        if name == "early":
+    last_edge = last_accepted = RESET_RELEASE
+    for name, mip, man, mrange, expect, eighths, placement in RECOVERY_SCHEDULE:
+        if placement == "overload":
             earliest = last_edge + EARLY_AFTER
+        elif placement == "restarted":
+            earliest = last_accepted + count
         else:
-            earliest = last_edge + (RECOVERY + RECOVERY_MARGIN) * CLK_PERIOD
-        phase = ((3 * index) % 8) / 8.0
-        t_charge = (int((earliest - TRIG_DELAY) / CLK_PERIOD) + 1 + phase) * CLK_PERIOD
+            earliest = last_edge + count
+        t_charge = (int((earliest - TRIG_DELAY) / CLK_PERIOD) + 1 + eighths / 8.0) * CLK_PERIOD
         t_trig = t_charge + TRIG_DELAY
         t_valid = t_trig + (VALID_COUNT + 2) * CLK_PERIOD
-        t_release = t_trig + EARLY_LENGTH if name == "early" else t_valid + 1.2e-6
+        ignored = placement != "count"
+        t_release = t_trig + EARLY_LENGTH if ignored else t_valid + 1.2e-6
+
+        # an ignored trig must be long enough to reach valid if taken, and the
+        # restarted one must rise inside the count from the early trig's fall
+        if ignored and t_release < t_valid + RECOVERY_MARGIN * CLK_PERIOD:
+            raise ValueError(f"{name}: trig falls before valid would rise")
+        if placement == "restarted" and t_trig > last_edge + (RECOVERY - RECOVERY_MARGIN) * CLK_PERIOD:
+            raise ValueError(f"{name}: trig is not inside the count from the last trig edge")
 
         manual.step(t_charge - 0.5e-6, man)
         man_range.step(t_charge - 0.5e-6, mrange)
@@ -253,8 +270,10 @@ def build_recovery():
         trig.step(t_release, 0)
         rows.append({"name": name, "mip": mip, "manual": man, "man_range": mrange,
                      "expected_range": expect, "t_charge": t_charge,
-                     "ignored": name == "early"})
+                     "ignored": ignored})
         last_edge = t_release
+        if not ignored:
+            last_accepted = t_release
 
     stop = rows[-1]["t_charge"] + (VALID_COUNT + 2) * CLK_PERIOD + 1.6e-6
     return {"clk": clk, "rst": rst, "trig": trig, "manual": manual,

@@ -17,6 +17,16 @@ def accepted(bench):
     return [row for row in schedule if not row.get("ignored")]
 
 
+def ignored_indices(bench):
+    schedule = json.loads((Path(readings.HERE) / f"{bench}_schedule.json").read_text())["acquisitions"]
+    return [index for index, row in enumerate(schedule, 1) if row.get("ignored")]
+
+
+def write_ignored(folder, rises):
+    lines = ["index valid_rises"] + [f"{index} {count}" for index, count in rises.items()]
+    (folder / "ignored.txt").write_text("\n".join(lines) + "\n")
+
+
 def write_readings(folder, bench, late_mip=1.0, late_range=0, drop=None, track=BASE_HG):
     lines = [" ".join(readings.COLUMNS)]
     for index, row in enumerate(accepted(bench), 1):
@@ -32,6 +42,8 @@ def write_readings(folder, bench, late_mip=1.0, late_range=0, drop=None, track=B
     (folder / "readings.txt").write_text("\n".join(lines) + "\n")
     if track is not None:
         (folder / "track.txt").write_text(f"aout_track_v = {track}\n")
+    if bench == "recovery":
+        write_ignored(folder, {index: 0 for index in ignored_indices(bench)})
 
 
 def figures(folder, capsys, bench):
@@ -59,8 +71,46 @@ def test_error_is_the_size_of_either_sign(tmp_path, capsys, late):
     assert values["recovery_error_mip"] == pytest.approx(0.25, rel=1e-6)
 
 
-def test_the_ignored_trig_has_no_row(tmp_path):
+def test_the_ignored_trigs_have_no_row(tmp_path):
     assert [row["name"] for row in accepted("recovery")] == ["cal_1", "p1000", "p1"]
+    assert ignored_indices("recovery") == [3, 4]
+
+
+def test_no_valid_after_the_ignored_trigs(tmp_path, capsys):
+    write_readings(tmp_path, "recovery")
+    code, values = figures(tmp_path, capsys, "recovery")
+    assert code == 0
+    assert values["early_valid_rises"] == 0
+    assert values["valid_rises_early"] == 0
+    assert values["valid_rises_between"] == 0
+
+
+@pytest.mark.parametrize("rises, total", [({3: 1, 4: 1}, 2), ({3: 0, 4: 1}, 1), ({3: 2, 4: 0}, 2)])
+def test_valid_rises_of_every_ignored_trig_are_summed(tmp_path, capsys, rises, total):
+    write_readings(tmp_path, "recovery")
+    write_ignored(tmp_path, rises)
+    code, values = figures(tmp_path, capsys, "recovery")
+    assert code == 0
+    assert values["early_valid_rises"] == total
+
+
+@pytest.mark.parametrize("rises", [{3: 0}, {4: 0}, {3: 0, 4: -1}, {3: 0, 4: 0, 5: 0}])
+def test_unread_or_missing_ignored_trig_fails(tmp_path, capsys, rises):
+    write_readings(tmp_path, "recovery")
+    write_ignored(tmp_path, rises)
+    assert figures(tmp_path, capsys, "recovery")[0] == 1
+
+
+def test_missing_ignored_file_fails(tmp_path, capsys):
+    write_readings(tmp_path, "recovery")
+    (tmp_path / "ignored.txt").unlink()
+    assert figures(tmp_path, capsys, "recovery")[0] == 1
+
+
+def test_garbled_ignored_line_fails(tmp_path, capsys):
+    write_readings(tmp_path, "recovery")
+    (tmp_path / "ignored.txt").write_text("index valid_rises\n3 0\n4 none\n")
+    assert figures(tmp_path, capsys, "recovery")[0] == 1
 
 
 def test_missing_track_baseline_fails(tmp_path, capsys):
