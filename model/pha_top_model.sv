@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module pha_top_model #(
-    parameter int  RECOVERY   = 1920,       // recovery count in clk periods, for pha_seq
+    parameter int  RECOVERY   = 0,          // pha_seq's recovery count; 0 keeps its own
     parameter real DT         = 1.0e-9,     // integration step, s
 
     // pad and split array
@@ -59,21 +59,12 @@ module pha_top_model #(
 
   logic hold, strobe, sel, cmp;
 
-  pha_seq #(
-      .RECOVERY(RECOVERY)
-  ) sequencer (
-      .clk(clk),
-      .rst_n(rst_n),
-      .trig(trig),
-      .manual(manual),
-      .man_range(man_range),
-      .cmp(cmp),
-      .hold(hold),
-      .strobe(strobe),
-      .sel(sel),
-      .range(range),
-      .valid(valid)
-  );
+  // a bench that cannot run clk through the product's count asks for another
+  if (RECOVERY > 0) begin : seq
+    pha_seq #(.RECOVERY(RECOVERY)) sequencer (.*);
+  end else begin : seq
+    pha_seq sequencer (.*);
+  end
 
   function automatic real clip(input real x, input real hi);
     return (x > hi) ? hi : x;

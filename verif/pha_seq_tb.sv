@@ -2,7 +2,7 @@
 
 // hold and strobe are not pins of pha_top, so they are read inside the model
 `ifndef SEQ
-`define SEQ dut.sequencer
+`define SEQ dut.seq.sequencer
 `endif
 
 module pha_seq_tb;
@@ -18,6 +18,7 @@ module pha_seq_tb;
   localparam int STROBE_AT = 94;
   localparam int RANGE_AT = 95;
   localparam int VALID_AT = 127;
+  localparam int RECOVERY = 1920;
 
   real i_pad, vth, aout;
   logic clk, rst_n, trig, manual, man_range;
@@ -25,7 +26,6 @@ module pha_seq_tb;
 
   pha_top_model dut (.*);
 
-  int recovery;
   int failures;
   string scenario;
   longint posedges, trig_sample;
@@ -88,7 +88,7 @@ module pha_seq_tb;
       if (trig !== trig_before) begin
         if (trig) begin
           if (taking) bench_error("trig rose again before its acquisition had cleared");
-          else if (posedges - last_trig_edge >= recovery) begin
+          else if (posedges - last_trig_edge >= RECOVERY) begin
             taking = 1'b1;
             start  = posedges;
             fall   = NEVER;
@@ -275,8 +275,9 @@ module pha_seq_tb;
   initial begin
     failures = 0;
     scenario = "start";
-    recovery = `SEQ.RECOVERY;
-    if (recovery < 400) bench_error($sformatf("recovery count %0d too short for these scenarios", recovery));
+    // the product's count, against the design's own
+    if (`SEQ.RECOVERY != RECOVERY)
+      fail($sformatf("the sequencer's recovery count is %0d, not %0d", `SEQ.RECOVERY, RECOVERY));
     {trig, manual, man_range} = '0;
     i_pad = 0.0;
     vth = 2.12;
@@ -290,25 +291,25 @@ module pha_seq_tb;
     released = posedges + 1;
 
     scenario = "trig inside the count loaded by reset";
-    raise_trig(released + recovery - 3, 0, 50.0);
+    raise_trig(released + RECOVERY - 3, 0, 50.0);
     drop_trig(300);
     wait_posedges(4);
     check_ignored();
 
     scenario = "auto range, 50 MIP, early hold";
-    acquire(trig_sample + 300 + recovery, 1, 50.0, 1'b1);
+    acquire(trig_sample + 300 + RECOVERY, 1, 50.0, 1'b1);
 
     scenario = "auto range, 1 MIP";
-    acquire(trig_sample + 160 + recovery, 0, 1.0, 1'b0);
+    acquire(trig_sample + 160 + RECOVERY, 0, 1.0, 1'b0);
 
     scenario = "manual high range, 1 MIP";
     manual = 1'b1;
     man_range = 1'b1;
-    acquire(trig_sample + 160 + recovery, 0, 1.0, 1'b1);
+    acquire(trig_sample + 160 + RECOVERY, 0, 1.0, 1'b1);
 
     scenario = "manual low range, 50 MIP, man_range moved after the latch";
     man_range = 1'b0;
-    raise_trig(trig_sample + 160 + recovery, 1, 50.0);
+    raise_trig(trig_sample + 160 + RECOVERY, 1, 50.0);
     to_posedge(trig_sample + 100);
     man_range = 1'b1;
     to_posedge(trig_sample + 140);
@@ -319,27 +320,27 @@ module pha_seq_tb;
     manual = 1'b0;
 
     scenario = "trig low before the hold";
-    raise_trig(trig_sample + 160 + recovery, 0, 50.0);
+    raise_trig(trig_sample + 160 + RECOVERY, 0, 50.0);
     drop_trig(60);
     wait_posedges(4);
     check_ignored();
 
     scenario = "trig low between hold and strobe";
-    raise_trig(trig_sample + 60 + recovery, 1, 50.0);
+    raise_trig(trig_sample + 60 + RECOVERY, 1, 50.0);
     drop_trig(90);
     wait_posedges(4);
     check(hold_count == HOLD_AT - 0.5 && strobe_count < 0 && range_count < 0 && valid_count < 0,
           "hold only, until trig is seen low");
 
     scenario = "trig low between range and valid";
-    raise_trig(trig_sample + 90 + recovery, 0, 50.0);
+    raise_trig(trig_sample + 90 + RECOVERY, 0, 50.0);
     drop_trig(100);
     wait_posedges(4);
     check(hold_count == HOLD_AT && strobe_count == STROBE_AT && range_count == RANGE_AT && valid_count < 0,
           "hold, strobe and range, and no valid");
 
     scenario = "trig low two counts before valid";
-    raise_trig(trig_sample + 100 + recovery, 0, 1.0);
+    raise_trig(trig_sample + 100 + RECOVERY, 0, 1.0);
     drop_trig(VALID_AT - 2);
     wait_posedges(4);
     check(range_count == RANGE_AT && valid_count < 0, "range and no valid");
@@ -347,28 +348,28 @@ module pha_seq_tb;
     // an ignored trig carries charge, so its edges restart the count
     scenario = "trig ignored half way through the count";
     next = trig_sample + VALID_AT - 2;
-    raise_trig(next + recovery / 2, 0, 1000.0);
+    raise_trig(next + RECOVERY / 2, 0, 1000.0);
     drop_trig(100);
     wait_posedges(4);
     check_ignored();
 
     scenario = "trig past the count from the acquisition, inside it from the ignored trig";
-    raise_trig(next + recovery + 50, 0, 1.0);
+    raise_trig(next + RECOVERY + 50, 0, 1.0);
     drop_trig(200);
     wait_posedges(4);
     check_ignored();
 
     scenario = "trig one clk period inside the count, held past it";
-    raise_trig(trig_sample + 200 + recovery - 1, 1, 1.0);
-    drop_trig(recovery + 100);
+    raise_trig(trig_sample + 200 + RECOVERY - 1, 1, 1.0);
+    drop_trig(RECOVERY + 100);
     wait_posedges(4);
     check_ignored();
 
     scenario = "trig exactly at the end of the count";
-    acquire(trig_sample + recovery + 100 + recovery, 0, 50.0, 1'b1);
+    acquire(trig_sample + RECOVERY + 100 + RECOVERY, 0, 50.0, 1'b1);
 
     scenario = "reset after range";
-    raise_trig(trig_sample + 160 + recovery, 1, 50.0);
+    raise_trig(trig_sample + 160 + RECOVERY, 1, 50.0);
     to_posedge(trig_sample + 100);
     reset_pulse(5);
     wait_posedges(100);
@@ -378,10 +379,10 @@ module pha_seq_tb;
     check(valid_count < 0, "valid after reset");
 
     scenario = "acquisition after reset and trig";
-    acquire(next + recovery, 0, 50.0, 1'b1);
+    acquire(next + RECOVERY, 0, 50.0, 1'b1);
 
     scenario = "reset while valid";
-    raise_trig(trig_sample + 160 + recovery, 0, 50.0);
+    raise_trig(trig_sample + 160 + RECOVERY, 0, 50.0);
     to_posedge(trig_sample + 140);
     reset_pulse(3);
     released = posedges + 1;
@@ -390,19 +391,19 @@ module pha_seq_tb;
     check(valid === 1'b0 && range === 1'b0, "valid and range cleared");
 
     scenario = "trig inside the count loaded by reset, after valid";
-    raise_trig(released + recovery - 3, 0, 50.0);
+    raise_trig(released + RECOVERY - 3, 0, 50.0);
     drop_trig(20);
     wait_posedges(4);
     check_ignored();
 
     scenario = "reset in idle, trig at the end of the loaded count";
-    wait_posedges(recovery);
+    wait_posedges(RECOVERY);
     reset_pulse(2);
     released = posedges + 1;
-    acquire(released + recovery - 2, 0, 50.0, 1'b1);
+    acquire(released + RECOVERY - 2, 0, 50.0, 1'b1);
 
     scenario = "clk stopped low in idle, trig while stopped";
-    wait_posedges(recovery + 10);
+    wait_posedges(RECOVERY + 10);
     @(negedge clk) clk_on = 1'b0;
     #10000;
     forget_counts();
@@ -415,7 +416,7 @@ module pha_seq_tb;
     check_acquisition(HOLD_AT, 1'b0);
 
     scenario = "clk stopped high in idle, trig while stopped";
-    wait_posedges(recovery + 10);
+    wait_posedges(RECOVERY + 10);
     @(posedge clk) clk_on = 1'b0;
     #10000;
     forget_counts();
@@ -428,7 +429,7 @@ module pha_seq_tb;
     check_acquisition(HOLD_AT - 0.5, 1'b1);
 
     scenario = "clk stopped during the count and while valid";
-    raise_trig(trig_sample + 160 + recovery, 0, 1.0);
+    raise_trig(trig_sample + 160 + RECOVERY, 0, 1.0);
     to_posedge(trig_sample + 60);
     @(posedge clk) clk_on = 1'b0;
     #5000 clk_on = 1'b1;
@@ -450,9 +451,7 @@ module pha_seq_tb;
 
   // a bound on simulated time, so that a stuck wait ends the run
   initial begin
-    #(PERIOD * 64'd100000);
-    wait (recovery > 0);
-    #(PERIOD * 20 * recovery);
+    #(PERIOD * (64'd100000 + 20 * RECOVERY));
     bench_error("did not finish");
   end
 
