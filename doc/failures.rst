@@ -211,10 +211,16 @@ Clock edges set the run time of acquisition benches
    An idle clk burst with 1 ns edges took about 31 time points a period (0.127 s at tt), because ngspice cuts its step at every corner of a PWL source. The chain's bursts took about 150 of its 180 s. Edges of 14.6 ns with 1 ns flats bring a chain run to 141 s at tt. The recovery bench still needs about 9,000 clocked periods and takes 776 s at tt.
 
 Recovery count measured from the trig
-   An ignored trig may be short, so the count cannot lean on an accepted trig's 5.2 us length. It is set from the large charge itself, and the recovery bench's early trig is held only 1 us.
+   An ignored trig may be short, so the count cannot lean on an accepted trig's 5.2 us length. It is set from the large charge itself. The recovery bench's early trig was then held only 1 us, which left its row unable to fail (below).
 
 A failed measure voided a passing recovery run
    The early trig has by design no valid rise, so the rise measure failed and voided the run. Those measures are listed in the bench's may_fail, and the deck falls back to the largest valid voltage in the window.
+
+Recovery row that could not fail
+   The early trig lasted 1 us, but a taken trig raises valid only 129 periods (4.03 us) after it rises, so a sequencer with no recovery gating gave no valid rise and recovery_ignored passed. The early trig is now held for 5 us, and a 1 MIP trig placed past the count from the 1000 MIP trig's fall but inside the count from the early trig's fall catches a count that an ignored trig does not restart. With the gating removed the bench now counts 2 rises at tt, and with seq_recovery_restart 1 (doc/recovery.rst).
+
+Logic bench took its count from the design
+   The self-checking bench read RECOVERY from the sequencer it tested, and the model passed its own default of 1920 into pha_seq, so a count of 400 passed with no failure and a wrong default in the RTL would not have reached the bench. The bench now holds 1920, counts a different design count as a failure, and places its scenarios with its own count. The model passes a count only when a bench asks for one. A count of 400 now gives 18 failures.
 
 Logic bench one edge late
    A wait on the clk edge read the bench's edge counter in the same time step as the process that increments it, whose order is not defined, so every trig landed one period late (hold seen at 87). The bench reads the counter 1 ns after the edge.
@@ -224,6 +230,9 @@ Logic bench charge a billion times too small
 
 Benches
 -------
+
+Recovery stimulus never regenerated
+   The recovery stimulus follows the count in rtl/pha_seq.sv, but it was committed and nothing compared it with the generator, so a changed count would have left the bench running the old schedule. tests/test_stimulus.py regenerates every stimulus file and fails on a difference.
 
 Clock edges lost to rounding
    The stimulus wrote PWL times with six digits, which is 1 ns at 100 us, so the 1 ns clock edges collapsed and ngspice reported non-increasing time points. Times are now written with eleven digits.
