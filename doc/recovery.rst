@@ -174,7 +174,7 @@ in the folder named below, two runs at once on a machine shared with other work,
 
 In the product run the high-gain gain read 91.01 mV per MIP, the track level 1.40521 V, and p1 1.49621 V against 1.49622 V for cal_1. seq_recovery_nogate.patch removes the recovery gating, so every rising trig in idle is taken. seq_recovery_restart.patch, the fault of the logic bench, restarts the count only on trig edges seen during an acquisition, so the ignored early trig leaves the count from the 1000 MIP trig's fall running and the 1 MIP trig between the counts is taken.
 
-The product RTL was also run once at slow_cold with ``signoff sim signoff/pha.toml recovery --corner slow_cold --out build/sim/recovery_slow_cold``, beside the restart case: no valid rise after either ignored trig (recovery_ignored met, 0), a high-gain gain of 79.25 mV per MIP, p1 read 0.99975 MIP (recovery_error 0.00025 MIP, met), 204,209 time points and 1028 s of analysis time. fast_hot was not run with this schedule.
+The product RTL was also run once at slow_cold with ``signoff sim signoff/pha.toml recovery --corner slow_cold --out build/sim/recovery_slow_cold``, beside the restart case: no valid rise after either ignored trig (recovery_ignored met, 0), a high-gain gain of 79.25 mV per MIP, p1 read 0.99975 MIP (recovery_error 0.00025 MIP, met), 204,209 time points and 1028 s of analysis time. At fast_hot, run afterwards as the only recovery run with ``--corner fast_hot --out build/sim/recovery_fast_hot``, there was again no valid rise after either ignored trig, the high-gain gain read 80.13 mV per MIP and p1 1.0016 MIP (recovery_error 0.0016 MIP, met), with 204,205 time points and 1008 s of analysis time.
 
 The version before this schedule held the early trig for 1 us, less than the 4 us a taken trig needs to raise valid, so recovery_ignored could not fail: a sequencer with no recovery gating gave no valid rise. It had no trig between the counts, ran to 201.4 us, and took 156,150 time points and 722 s of analysis time at tt alone on the machine. In the clean-clone CI run of commit 59696e9 its runs took 702 to 714 s. This schedule holds 1.30 times the simulated time and 1.31 times the time points, so a CI run of the recovery bench should take about 920 to 940 s, estimated from those runs and not measured in CI.
 
