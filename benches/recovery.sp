@@ -1,4 +1,4 @@
-recovery count after 1000 MIP, two ignored trigs, then 1 MIP, product count
+recovery count after 1000 MIP, three ignored trigs, then 1 MIP, product count
 .include recovery_stim.inc
 .include fixture.inc
 .model pha_seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pha_seq.vvp"]
@@ -19,10 +19,10 @@ let t_to = t_charge_1 - 20n
 meas tran aout_track avg v(aout) from=$&t_from to=$&t_to
 echo "aout_track_v = $&aout_track" > track.txt
 
-* valid rises from each ignored trig (acquisitions 3 and 4) to the next
+* valid rises from each ignored trig (acquisitions 3 to 5) to the next
 * charge; -1 where valid was not read
 echo "index valid_rises" > ignored.txt
-foreach k 3 4
+foreach k 3 4 5
   let next = $k + 1
   let t_from = t_charge_$k
   let t_to = t_charge_$&next
@@ -54,7 +54,7 @@ end
 * valid rises within each one's own window
 echo "index t_valid v_adc v_range vgh_excursion_mv vdd_dig" > readings.txt
 let row = 1
-foreach k 1 2 5
+foreach k 1 2 6
   let t_valid = -1
   let v_adc = -99
   let v_range = -99
@@ -62,7 +62,7 @@ foreach k 1 2 5
   let vgh_after = -99
   let t_from = t_charge_$k
   let t_to = t_stop
-  if $k < 5
+  if $k < 6
     let next = $k + 1
     let t_to = t_charge_$&next
   end

@@ -71,8 +71,10 @@ SCHEDULES = {
 # acquisition takes to reach valid. The next trig ("restarted") comes RECOVERY
 # + RECOVERY_MARGIN periods after the fall of the last accepted trig, so it is
 # past the count from the 1000 MIP trig but inside the count that the early
-# trig restarted. Both must be ignored. The 1 MIP reading then follows the
-# count from the last trig edge.
+# trig restarted. A second early trig with 1000 MIP follows it as the first
+# followed the accepted one, so that the 1 MIP reading, one count after the
+# last trig edge, still comes one count after a 1000 MIP charge. The three
+# must be ignored.
 #
 # The high-gain baseline is not an acquisition of its own, which would cost a
 # whole count of clk: the deck reads aout in track mode, with sel on high gain
@@ -84,6 +86,7 @@ RECOVERY_SCHEDULE = [
     ("p1000", 1000.0, 0, 0, 1, 3, "count"),
     ("early", 1000.0, 0, 0, 1, 6, "overload"),
     ("between", 1.0, 0, 0, 0, 4, "restarted"),
+    ("late", 1000.0, 0, 0, 1, 7, "overload"),
     ("p1", 1.0, 0, 0, 0, 1, "count"),
 ]
 SWEEP_BASE = 10e-6
@@ -230,7 +233,7 @@ def build_recovery():
 
     clk edges are 14.6 ns rather than 1 ns, because ngspice restarts at a
     tenth of its step at every corner of a source and the run holds about
-    8,400 periods; 1 ns edges cost about 33 time points a period and these
+    8,650 periods; 1 ns edges cost about 33 time points a period and these
     about 23 (doc/recovery.rst). The sequencer sees the same periods.
     """
     rst, trig = Pwl(0), Pwl(0)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. A second reading of the plan added S1 to S3, and simulation of the first cut added C1 to C3. A review of the first cut and of the revised plan added R11 to R32, the work on the corners added R33 to R35, the run time of CI added R36, and a review of the built design, its layout and its extraction added T1 to T10. Each case is kept here with its severity, the fix or the reason for none, and the test or run that covers it.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. A second reading of the plan added S1 to S3, and simulation of the first cut added C1 to C3. A review of the first cut and of the revised plan added R11 to R32, the work on the corners added R33 to R35, the run time of CI added R36, and a review of the built design, its layout and its extraction added T1 to T10, and a review of the project's own checks and the second drawn block added T11 to T15. Each case is kept here with its severity, the fix or the reason for none, and the test or run that covers it.
 
 Figures in R1 to C3 are on the schematic from the sign-off run of the first cut (commit c04a12f), and some were superseded by the redesign that R11 to R32 record. Figures in R11 to R35 are on the schematic from ``signoff run signoff/pha.toml`` of this revision, and on the extracted core from ``signoff run signoff/pha_hgcore.toml``, unless another run is named. They are not rerun here: the figures of this revision's design are in the README, and those in T1 to T10 are on the extracted core from the clean-clone CI run of commit 398a540 unless another run is named.
 
@@ -274,6 +274,31 @@ Figures in R1 to C3 are on the schematic from the sign-off run of the first cut 
      - minor
      - Each input pair has its own ring, and both gates use metal2 drops to metal3 bars of equal mean length, with both taps side by side on metal5.
      - layout picture (doc/pha_hgcore_layout.png); LVS in pha_hgcore.toml.
+   * - T11
+     - The model rows could not fail for most model errors. The signed figure was listed as printed, so -1.75 % FS passed a 1 % row; the gain was fitted at 5 and 300 MIP to the held outputs it was compared with, which fixed the 1 MIP comparison; model time constants 40 times too slow left both figures unchanged, and the planted Cf_L fault read -0.004 % FS.
+     - serious
+     - The model's parameters come from block runs at the corner (model/blocks: split array and both charge amplifiers, gain stage, hold), and it is compared with pha_analog at 0, 1 and 100 MIP, charges that no block run uses. The figures are signed and judged on -1 to +1 % FS. The Cf_L circuit fault now moves the model's own Cf_L (1.58 to 3.13 pF at tt), so the model follows it and lg_ratio_error catches it; the model rows catch errors of the model itself.
+     - model rows at every corner; fault model_lg_rf (tests/faults/model_lg_rf.patch, LG amplifier discharging through RF_H), which read -7.17, -6.08 and -7.88 % FS at tt, slow_cold and fast_hot on a copy (doc/model.rst); the Cf_L fault csa_lg_two_cf on lg_ratio_error.
+   * - T12
+     - recovery_ignored could not fail. The early trig lasted 1 us, but valid needs about 4 us of trig, so a sequencer with no recovery gating gave no valid rise.
+     - serious
+     - The early trig is held for 5 us. A 1 MIP trig follows the count from the 1000 MIP trig's fall but lies inside the count that the early trig restarted, and a second early trig with 1000 MIP follows it, so the 1 MIP reading still comes one count after 1000 MIP. The row sums the valid rises after the three ignored trigs.
+     - recovery bench at every corner; recorded runs at tt on copies of the project (doc/recovery.rst): with the gating removed (tests/faults/seq_recovery_nogate.patch) the row read 2 rises, and with the count restarted only during acquisitions (seq_recovery_restart.patch) 1 rise, both on the schedule before the second early trig was added.
+   * - T13
+     - The logic bench read RECOVERY from the design under test, and a count of 400 passed with no failure. The model passed its own count of 1920 into the sequencer, and the recovery stimulus was never regenerated against the RTL.
+     - serious
+     - verif/pha_seq_tb.sv holds the product's count of 1920, places its scenarios with it and fails when the sequencer's count differs. The model passes a count to pha_seq only when a bench asks for one. tests/test_stimulus.py regenerates every stimulus file into a temporary folder and compares it with the committed one.
+     - fault seq_recovery_count (tests/faults/seq_recovery_count.patch, 400 periods) on logic_bench, which printed 18 failures on a copy; tests/test_stimulus.py, which named the stale recovery files on a copy with the count at 400.
+   * - T14
+     - The model's records used a product count of 2400, while the RTL has 1920.
+     - moderate
+     - model/records.py reads the count from rtl/pha_seq.sv, and the transfer, threshold and rate records were run again with 1920.
+     - make model-transfer, model-threshold and model-rate (doc/model.rst).
+   * - T15
+     - The datasheet and the error budget quoted accuracy 0.33 of allowed where the named run gave 0.35.
+     - minor
+     - Both quote the worst accuracy of the run that they name.
+     - read against the report of that run (ACCURACY_RUN).
 
 Error budget of the worst low-gain reading
 ------------------------------------------

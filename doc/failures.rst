@@ -238,7 +238,7 @@ A failed measure voided a passing recovery run
    The early trig has by design no valid rise, so the rise measure failed and voided the run. Those measures are listed in the bench's may_fail, and the deck falls back to the largest valid voltage in the window.
 
 Recovery row that could not fail
-   The early trig lasted 1 us, but a taken trig raises valid only 129 periods (4.03 us) after it rises, so a sequencer with no recovery gating gave no valid rise and recovery_ignored passed. The early trig is now held for 5 us, and a 1 MIP trig placed past the count from the 1000 MIP trig's fall but inside the count from the early trig's fall catches a count that an ignored trig does not restart. With the gating removed the bench now counts 2 rises at tt, and with seq_recovery_restart 1 (doc/recovery.rst).
+   The early trig lasted 1 us, but a taken trig raises valid only 129 periods (4.03 us) after it rises, so a sequencer with no recovery gating gave no valid rise and recovery_ignored passed. The early trig is now held for 5 us, and a 1 MIP trig placed past the count from the 1000 MIP trig's fall but inside the count from the early trig's fall catches a count that an ignored trig does not restart. With the gating removed the bench now counts 2 rises at tt, and with seq_recovery_restart 1 (doc/recovery.rst). That left the 1 MIP reading two counts after the last 1000 MIP charge, so a second early trig with 1000 MIP now follows the one between the counts, and the reading again comes one count after 1000 MIP.
 
 Logic bench took its count from the design
    The self-checking bench read RECOVERY from the sequencer it tested, and the model passed its own default of 1920 into pha_seq, so a count of 400 passed with no failure and a wrong default in the RTL would not have reached the bench. The bench now holds 1920, counts a different design count as a failure, and places its scenarios with its own count. The model passes a count only when a bench asks for one. A count of 400 now gives 18 failures.
@@ -260,6 +260,9 @@ Clock edges lost to rounding
 
 Chain run time
    ngspice lowers trtol to 1 when XSPICE devices are present. With reltol of 1e-4 as well, three acquisitions took 177 s on one thread. xtrtol=7 and the default reltol give the same readings to five digits in 43 s. Reading the logic pins directly, instead of through standard-cell input buffers switching on every clock edge, halves that again.
+
+Clock made inside the co-simulation
+   A build of rtl/pha_seq_cosim.sv that made clk itself, at the instants where the pin's clock crosses half of vdd_dig, with the clk pin held low, cut 10 us of idle clock from 7,353 time points and 36 s to 540 points and 6.6 s at tt (decks run by hand with ngspice, not committed), and valid rose exactly on the clock edge. A chain run at tt then printed 'time reversal in Icarus Shim VPI' seven times around the 50 MIP pulse, where ngspice rejected steps after Icarus had already run its own clock past them, and signoff voids a run on an ngspice error. The build was dropped, and the chain and recovery benches keep clk on the pin.
 
 Noise contributions
    The kit's compact models report a device line in the integrated noise that disagrees with the device's own mechanisms (an rhigh gate resistor showed 20 times the total). The mechanisms add up to onoise_total exactly, so each device's share is summed from them.

@@ -73,7 +73,7 @@ def test_error_is_the_size_of_either_sign(tmp_path, capsys, late):
 
 def test_the_ignored_trigs_have_no_row(tmp_path):
     assert [row["name"] for row in accepted("recovery")] == ["cal_1", "p1000", "p1"]
-    assert ignored_indices("recovery") == [3, 4]
+    assert ignored_indices("recovery") == [3, 4, 5]
 
 
 def test_no_valid_after_the_ignored_trigs(tmp_path, capsys):
@@ -83,9 +83,10 @@ def test_no_valid_after_the_ignored_trigs(tmp_path, capsys):
     assert values["early_valid_rises"] == 0
     assert values["valid_rises_early"] == 0
     assert values["valid_rises_between"] == 0
+    assert values["valid_rises_late"] == 0
 
 
-@pytest.mark.parametrize("rises, total", [({3: 1, 4: 1}, 2), ({3: 0, 4: 1}, 1), ({3: 2, 4: 0}, 2)])
+@pytest.mark.parametrize("rises, total", [({3: 1, 4: 1, 5: 0}, 2), ({3: 0, 4: 1, 5: 0}, 1), ({3: 2, 4: 0, 5: 1}, 3)])
 def test_valid_rises_of_every_ignored_trig_are_summed(tmp_path, capsys, rises, total):
     write_readings(tmp_path, "recovery")
     write_ignored(tmp_path, rises)
@@ -94,7 +95,7 @@ def test_valid_rises_of_every_ignored_trig_are_summed(tmp_path, capsys, rises, t
     assert values["early_valid_rises"] == total
 
 
-@pytest.mark.parametrize("rises", [{3: 0}, {4: 0}, {3: 0, 4: -1}, {3: 0, 4: 0, 5: 0}])
+@pytest.mark.parametrize("rises", [{3: 0, 4: 0}, {4: 0, 5: 0}, {3: 0, 4: 0, 5: -1}, {3: 0, 4: 0, 5: 0, 6: 0}])
 def test_unread_or_missing_ignored_trig_fails(tmp_path, capsys, rises):
     write_readings(tmp_path, "recovery")
     write_ignored(tmp_path, rises)
@@ -109,7 +110,7 @@ def test_missing_ignored_file_fails(tmp_path, capsys):
 
 def test_garbled_ignored_line_fails(tmp_path, capsys):
     write_readings(tmp_path, "recovery")
-    (tmp_path / "ignored.txt").write_text("index valid_rises\n3 0\n4 none\n")
+    (tmp_path / "ignored.txt").write_text("index valid_rises\n3 0\n4 none\n5 0\n")
     assert figures(tmp_path, capsys, "recovery")[0] == 1
 
 

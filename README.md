@@ -134,7 +134,7 @@ After a large charge the pad and the clamp take tens of microseconds to recover,
 | impedance | AC at vgh with the bias, reference, LG amplifier and gain stage, less the current in R_H | zin_*_ohm |
 | clamp | 9, 50, 900 and 1000 MIP into the HG core | vgh_peak_mv_1000, vgh_settled_mv_1000, vgh_mean_mv, iclamp_9mip_na |
 | mismatch | gain of each block of both channels at the hold instant | hg_*, lg_*, ratio |
-| recovery | pha_top with the product's count: 1000 MIP, an early trig with 1000 MIP and a 1 MIP trig inside the count it restarted, both to be ignored, then 1 MIP just after the count | early_valid_rises, recovery_error_mip |
+| recovery | pha_top with the product's count: 1000 MIP, an early trig with 1000 MIP, a 1 MIP trig inside the count it restarted and a second early trig with 1000 MIP, all three to be ignored, then 1 MIP just after the count | early_valid_rises, recovery_error_mip |
 | model | command (model/bench.py): block runs at the corner (split array and both charge amplifiers, gain stage, hold) give the real-number model its parameters; the model in Icarus is then compared with three runs of pha_analog at 0, 1 and 100 MIP | err_1mip_pct_fs, err_100mip_pct_fs and the model's parameters |
 | logic | command (verif/logic.sh): the sequencer's reset test and its self-checking bench around the model, in Icarus | reset_unknowns, failures |
 | flow | command (flow/run.sh): pha_seq through the kit's stock OpenROAD flow at 32 MHz, then OpenSTA at the slow and fast corners with a 5 % derate | route_violations, setup_*_ns, hold_*_ns |
