@@ -88,6 +88,7 @@ test: rtl
 
 signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/pha_recovery.toml
 	$(SIGNOFF) run signoff/pha_hgcore.toml
 	$(SIGNOFF) run signoff/pha_csa_lg.toml
 

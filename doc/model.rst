@@ -43,7 +43,7 @@ Each state is a deviation from its quiescent level. The pad node vp sits on C_PA
 Model bench
 -----------
 
-The command bench ``model`` (model/bench.py) runs at each corner. Its parameters come from three block decks in model/blocks/, and it is then compared with three runs of the whole analog chain at charges that no block run uses. Every deck is written into the run folder on $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the HG core is its extracted netlist and the other blocks are their schematics, and every deck checks its operating point with benches/oppoint.inc or benches/oppoint_tran.inc and stops with exit 1 when vcm or the master bias is outside its window.
+The command bench ``model`` (model/bench.py) runs at each corner. Its parameters come from three block decks in model/blocks/, and it is then compared with three runs of the whole analog chain at charges that no block run uses. Every deck is written into the run folder on $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the HG core and the LG amplifier are their merged extractions and the other blocks are their schematics, and every deck checks its operating point with benches/oppoint.inc or benches/oppoint_tran.inc and stops with exit 1 when vcm or the master bias is outside its window.
 
 .. list-table:: Block decks
    :header-rows: 1
@@ -209,7 +209,7 @@ The circuit fault tests/faults/csa_lg_two_cf.patch (Cf_L doubled) does not move 
 Long records
 ------------
 
-The records use the parameters of the model bench at tt, saved as build/model/params_tt.json by ``make model-params`` (``signoff sim signoff/pha.toml model --corner tt --out build/signoff/model``, the tt run of the table above). Every record runs the product's recovery count, which model/records.py reads from rtl/pha_seq.sv (1920 clk periods), with 80 us between acquisitions. Each reading is made as the microcontroller makes it: the two baselines and a 1 MIP calibration in manual mode, then the reading (aout - baseline) / gain_1MIP in high gain and (aout - baseline) x ratio / gain_1MIP in low gain, with the range ratio of benches/range_ratio.json (97.922). Every figure in this section comes from the model. ``make model-transfer`` takes 20 s, ``make model-threshold`` 43 s and ``make model-rate`` 61 s.
+The records use the parameters of the model bench at tt, saved as build/model/params_tt.json by ``make model-params`` (``signoff sim signoff/pha.toml model --corner tt --out build/signoff/model``, the tt run of the table above). Every record runs the product's recovery count, which model/records.py reads from rtl/pha_seq.sv (1920 clk periods), with 80 us between acquisitions. Each reading is made as the microcontroller makes it: the two baselines and a 1 MIP calibration in manual mode, then the reading (aout - baseline) / gain_1MIP in high gain and (aout - baseline) x ratio / gain_1MIP in low gain, with the range ratio that benches/range_ratio.json held when they were run (97.922, before the low-gain amplifier was drawn; it now holds 97.89). Every figure in this section comes from the model. ``make model-transfer`` takes 20 s, ``make model-threshold`` 43 s and ``make model-rate`` 61 s.
 
 Transfer
 ~~~~~~~~
