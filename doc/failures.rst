@@ -295,4 +295,4 @@ CI over its 30 minutes
    The clean-clone CI run of commit 0ddbdeb took 32.6 minutes. Each recovery run took 815 to 836 s with clk through about 9,000 periods. Those runs started last, about 760 s in, and pha_hgcore.toml ran only after pha.toml. The recovery rows now come first in pha.toml. The recovery bench reads its high-gain baseline in track mode instead of spending a count of clk on a baseline acquisition, and its early trig comes 3 us after the 1000 MIP one. The core's configuration starts once the recovery runs have. The run of commit 59696e9 took 27.6 minutes (review R36, doc/recovery.rst).
 
 Recovery runs still started last
-   In the clean-clone CI run of commit 398a540 the recovery runs started 804 to 836 s in and ended the spec phase at 1,704 s, while the other runs had ended at 1,142 s. signoff starts the runs of the locked rows first, whatever the order of the project's rows or of its included files: listing the recovery rows in a file included ahead of the locked limits moved them first in a test configuration without a lock but not in pha.toml. The recovery rows now have a configuration of their own, signoff/pha_recovery.toml, with the same cells and netlists, which CI starts beside pha.toml. tests/test_configs.py compares its corners with the locked ones and its cells with pha.toml's.
+   In the clean-clone CI run of commit 398a540 the recovery runs started 804 to 836 s in and ended the spec phase at 1,704 s, while the other runs had ended at 1,142 s. Listing the recovery rows in a file that pha.toml included ahead of the locked limits did not move them: a test configuration without a lock had started an included file's rows in the order of its includes, but a CI run of pha.toml started the linearity, noise, peaking and chain runs first, in the order of the locked rows, as before. The recovery rows now have a configuration of their own, signoff/pha_recovery.toml, with the same cells and netlists, which CI starts beside pha.toml. tests/test_configs.py compares its corners with the locked ones and its cells with pha.toml's.
