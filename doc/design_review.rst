@@ -222,7 +222,7 @@ Figures in R1 to C3 are on the schematic from the sign-off run of the first cut 
    * - R36
      - The clean-clone CI run took 32.6 minutes against 30: each recovery run took 815 to 836 s with clk through about 9,000 periods, started last, and the two sign-off configurations ran one after the other.
      - moderate
-     - The recovery rows come first in pha.toml, so their runs start as soon as the limits' runs have; the early trig comes 3 us after the 1000 MIP trig fell instead of 20 us; the high-gain baseline is read in track mode instead of by an acquisition of its own, a whole count of clk (doc/recovery.rst); pha_hgcore.toml starts once the recovery runs have. Other clock waveforms did not cut the cost of a period (doc/recovery.rst).
+     - The recovery rows have a configuration of their own, signoff/pha_recovery.toml, which CI starts beside pha.toml (listed first in pha.toml, they still started after the locked rows' runs, doc/failures.rst); the early trig comes 3 us after the 1000 MIP trig fell instead of 20 us; the high-gain baseline is read in track mode instead of by an acquisition of its own, a whole count of clk (doc/recovery.rst); pha_hgcore.toml starts once the recovery runs have. Other clock waveforms did not cut the cost of a period (doc/recovery.rst).
      - recovery run at tt: 156,150 time points against 207,000; clean-clone CI run time in the README.
    * - T1
      - The high-gain tail's bias (xmb1, xmb2) was the largest noise share, 24.7 % at fast_hot (5.81 fC): the tail's gate noise moves the pair's sources and reaches vcm, behind 10 Mohm, through the gate capacitance of the vcm-side devices.

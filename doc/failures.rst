@@ -296,3 +296,9 @@ CI over its 30 minutes
 
 Recovery runs still started last
    In the clean-clone CI run of commit 398a540 the recovery runs started 804 to 836 s in and ended the spec phase at 1,704 s, while the other runs had ended at 1,142 s. Listing the recovery rows in a file that pha.toml included ahead of the locked limits did not move them: a test configuration without a lock had started an included file's rows in the order of its includes, but a CI run of pha.toml started the linearity, noise, peaking and chain runs first, in the order of the locked rows, as before. The recovery rows now have a configuration of their own, signoff/pha_recovery.toml, with the same cells and netlists, which CI starts beside pha.toml. tests/test_configs.py compares its corners with the locked ones and its cells with pha.toml's.
+
+Excursion rows held at tt only
+   vgh_mean_50 and vgh_mean_900 were given 8 mismatch samples so that the chain needs no nominal run at the extreme corners. A row with samples and no corners runs at the typical corner alone, so the clean-clone CI run of commit 74cb0ed judged them at tt only. They now list the three corners, as the accuracy row does.
+
+Buffer fault voided by the drawn low-gain amplifier
+   The planted fault buf_miller_cap shrinks the Miller capacitor in spice/pha_buf.spice. Once pha_csa_lg was simulated from its extraction, which holds its own copy of the buffer, signoff found the extraction no longer matching the patched schematic and every stability run of the fault gave no value, so the clean-clone CI run of commit 74cb0ed failed on it. The patch now draws the same capacitor in layout/pha_csa_lg.tcl and the fault rebuilds that block; at tt on a patched copy pm_buf read 45.3 deg.
