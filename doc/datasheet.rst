@@ -102,21 +102,21 @@ clk must run at 32 MHz from the first trig until valid and through the recovery 
 Calibration and arithmetic
 --------------------------
 
-Every reading is a difference from the zero-charge baseline of its range. In manual mode (manual high) the sequencer takes the range from man_range, so an acquisition with no charge gives the HG baseline with man_range low and the LG baseline with man_range high. The baselines move with temperature and supply (1.364 to 1.427 V for HG over the three corners), so they are taken at the operating point, for example between spills or every few seconds.
+Every reading is a difference from the zero-charge baseline of its range. In manual mode (manual high) the sequencer takes the range from man_range, so an acquisition with no charge gives the HG baseline with man_range low and the LG baseline with man_range high. The baselines move with temperature and supply (1.364 to 1.424 V for HG over the three corners), so they are taken at the operating point, for example between spills or every few seconds.
 
-The HG gain per MIP, G_HG in V per MIP, is taken at the operating point from a known charge, in the field from the MIP peak of the tile's spectrum read in HG. The range ratio R is a design constant, the HG gain over the LG gain, measured at typical and committed in benches/range_ratio.json: R = 97.92. It holds within 0.24 % over the corners. With b_HG and b_LG the baselines, a reading v in range r gives
+The HG gain per MIP, G_HG in V per MIP, is taken at the operating point from a known charge, in the field from the MIP peak of the tile's spectrum read in HG. The range ratio R is a design constant, the HG gain over the LG gain, measured at typical and committed in benches/range_ratio.json: R = 97.89. It holds within 0.40 % over the corners. With b_HG and b_LG the baselines, a reading v in range r gives
 
 ::
 
     charge in MIP = (v - b_HG) / G_HG             when range = 0
     charge in MIP = (v - b_LG) * R / G_HG         when range = 1
 
-Within the specification's accuracy these two lines are all the arithmetic: the whole circuit's readings of 0.1, 1, 5, 50 and 900 MIP, scaled this way, lie within 0.33 of their allowed error (3 % or 0.1 MIP, whichever is larger) at every corner and mismatch sample.
+Within the specification's accuracy these two lines are all the arithmetic: the whole circuit's readings of 0.1, 1, 5, 50 and 900 MIP, scaled this way, lie within 0.39 of their allowed error (3 % or 0.1 MIP, whichever is larger) at every corner and mismatch sample in the clean-clone CI run of commit 2b373ec.
 
 Electrical characteristics
 --------------------------
 
-Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Each figure names its bench in the clean-clone CI run of commit 398a540 (signoff/pha.toml unless another configuration is named) and whether it comes from the schematic, the extracted core or the model.
+Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Each figure names its bench in the clean-clone CI run of commit 2b373ec (signoff/pha.toml unless another configuration is named) and whether it comes from the model or the circuit. Extracted blocks means the merged extractions of the drawn HG core and LG amplifier, with the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -146,157 +146,157 @@ Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), 
    * - supply current from vdd
      - over one 1 MIP acquisition
      -
-     - 1.397
+     - 1.404
      - 1.5 (limit)
      - mA
-     - supply, extracted core, tt only
+     - supply, extracted blocks, tt only
    * - quiescent current of every block
      - each on its own meter
      -
-     - 1393
+     - 1398
      -
      - uA
-     - supply_blocks, extracted core, tt only
+     - supply_blocks, extracted blocks, tt only
    * - charge drawn from vdd by a 1000 MIP event
      -
      -
-     - 907
+     - 915
      -
      - pC
-     - supply, extracted core, tt only
+     - supply, extracted blocks, tt only
    * - HG gain at aout
      - 1 MIP, manual HG
-     - 78.2
-     - 89.8
-     - 89.8
+     - 78.98
+     - 90.93
+     - 90.93
      - mV/MIP
-     - range_ratio, extracted core
+     - range_ratio, extracted blocks
    * - LG gain at aout
      - 100 MIP, manual LG
-     - 0.795
-     - 0.917
-     - 0.917
+     - 0.804
+     - 0.929
+     - 0.929
      - mV/MIP
-     - range_ratio, extracted core
-   * - range ratio against the typical 97.92
+     - range_ratio, extracted blocks
+   * - range ratio against the typical 97.89
      -
      - 0
      - 0
-     - 0.24
+     - 0.40
      - %
-     - range_ratio, extracted core
+     - range_ratio, extracted blocks
    * - range ratio mismatch, sigma over mean
      - 8 samples at tt
      -
-     - 0.136
+     - 0.184
      -
      - %
-     - mismatch, extracted core
+     - mismatch, extracted blocks
    * - HG baseline at aout
      - no charge
      - 1.364
-     - 1.404
-     - 1.427
+     - 1.403
+     - 1.424
      - V
-     - chain, extracted core
+     - range_ratio, extracted blocks
    * - LG baseline at aout
      - no charge
-     - 1.345
-     - 1.391
-     - 1.415
+     - 1.318
+     - 1.350
+     - 1.354
      - V
-     - chain, extracted core
+     - range_ratio, extracted blocks
    * - HG INL
      - 0.1 to 10 MIP
-     - 0.012
-     - 0.050
-     - 0.094
+     - 0.015
+     - 0.031
+     - 0.068
      - % FS
-     - linearity, extracted core
+     - linearity, extracted blocks
    * - LG INL
      - 10 to 1000 MIP
      - 0.019
      - 0.019
-     - 0.029
+     - 0.130
      - % FS
-     - linearity, extracted core
+     - linearity, extracted blocks
    * - worst LG reading against the typical ratio
      - 12 to 1000 MIP
-     - 0.15
-     - 0.50
-     - 1.29
+     - 0.46
+     - 0.46
+     - 1.25
      - %
-     - linearity, extracted core
+     - linearity, extracted blocks
    * - reading error of 0.1, 1, 5, 50 and 900 MIP
      - 8 mismatch samples, of max(3 %, 0.1 MIP)
-     - 0.17
-     - 0.23
-     - 0.35
+     - 0.21
+     - 0.21
+     - 0.39
      - of allowed
-     - chain, extracted core with the sequencer RTL
+     - chain, extracted blocks with the sequencer RTL
    * - HG input noise
      - .noise estimate, referred to the held value
-     - 4.34
-     - 4.51
-     - 5.81
+     - 4.39
+     - 4.47
+     - 5.73
      - fC rms
-     - noise, extracted core
+     - noise, extracted blocks
    * - peaking time at the HG hold capacitor
      - 5 MIP
-     - 1.96
-     - 2.88
-     - 4.09
+     - 1.89
+     - 2.79
+     - 4.02
      - us
-     - peaking, extracted core (pha_hgcore.toml)
+     - peaking, extracted blocks (also pha_hgcore.toml)
    * - input resistance at vgh
      - 10 Hz to 100 kHz
-     - 66.1
-     - 73.5
-     - 82.1
+     - 68.3
+     - 74.6
+     - 82.7
      - ohm
-     - impedance, extracted core
+     - impedance, extracted blocks
    * - vgh peak on a 1000 MIP edge
      - limit 10 mV
-     - 7.7
-     - 10.2
-     - 16.9
+     - 4.27
+     - 5.94
+     - 8.57
      - mV
-     - clamp, extracted core
+     - clamp, extracted blocks
    * - vgh 3 us after a 1000 MIP charge
      -
-     - 0.002
-     - 0.028
+     - 0.005
+     - 0.025
      - 0.076
      - mV
-     - clamp, extracted core
+     - clamp, extracted blocks
    * - clamp current at the 9 MIP peak
      -
      - 0.000002
      - 0.003
      - 0.63
      - nA
-     - clamp, extracted core
+     - clamp, extracted blocks
    * - hold droop over 20 us
      - 85 C, ADC load
      - 0.006
      - 0.010
-     - 0.019
+     - 0.018
      - mV
-     - droop, extracted core
+     - droop, extracted blocks
    * - start-up, every bias within 5 % and vcm settled
      - supply ramps of 1 us and 1 ms
-     - 26.9
-     - 26.9
-     - 41.4
+     - 40.0
+     - 57.2
+     - 76.5
      - us
-     - startup, extracted core
+     - startup, extracted blocks
    * - phase margin, least of every loop
      - clamp off / clamp at the 1000 MIP currents
-     - 67.2 / 54.2
-     -
+     - 67.2 / 49.6
+     - 75.3 / 52.5
      -
      - deg
-     - stability, schematic; HG loop on the extracted core 114.9 to 115.4
+     - stability, extracted blocks; HG loop 111.2 to 111.8, LG loop 85.8 to 86.0
    * - recovery count
      - RTL parameter RECOVERY
      -
@@ -306,18 +306,18 @@ Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), 
      - rtl/pha_seq.sv, doc/recovery.rst
    * - 1 MIP after 1000 MIP at the end of the count
      - readings resolve 0.0001 MIP
-     - 0.0000
-     - 0.0000
-     - 0.0028
+     - 0.0001
+     - 0.0003
+     - 0.0019
      - MIP error
-     - recovery, extracted core with the sequencer RTL
+     - recovery (pha_recovery.toml), extracted blocks with the sequencer RTL
    * - model against transistors
-     - 1 MIP (HG FS) / 100 MIP (LG FS)
-     -
-     - 0.006 / 0.006
-     - 0.008 / 0.007
+     - 1 MIP (HG FS) / 100 MIP (LG FS), signed
+     - -0.094 / -0.140
+     - -0.025 / -0.029
+     - 0.068 / 0.147
      - % FS
-     - model, model against the extracted core
+     - model, model against the extracted blocks
    * - sequencer slack at 32 MHz, 5 % derate
      - setup / hold, slow and fast corners
      - 8.51 / 0.134

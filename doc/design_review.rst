@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan. A second reading of the plan added S1 to S3, and simulation of the first cut added C1 to C3. A review of the first cut and of the revised plan added R11 to R32, the work on the corners added R33 to R35, the run time of CI added R36, and a review of the built design, its layout and its extraction added T1 to T10, and a review of the project's own checks and the second drawn block added T11 to T15. Each case is kept here with its severity, the fix or the reason for none, and the test or run that covers it.
 
-Figures in R1 to C3 are on the schematic from the sign-off run of the first cut (commit c04a12f), and some were superseded by the redesign that R11 to R32 record. Figures in R11 to R35 are on the schematic from ``signoff run signoff/pha.toml`` of this revision, and on the extracted core from ``signoff run signoff/pha_hgcore.toml``, unless another run is named. They are not rerun here: the figures of this revision's design are in the README, and those in T1 to T10 are on the extracted core from the clean-clone CI run of commit 398a540 unless another run is named.
+Figures in R1 to C3 are on the schematic from the sign-off run of the first cut (commit c04a12f), and some were superseded by the redesign that R11 to R32 record. Figures in R11 to R35 are on the schematic from ``signoff run signoff/pha.toml`` of this revision, and on the extracted core from ``signoff run signoff/pha_hgcore.toml``, unless another run is named. They are not rerun here: the figures of this revision's design are in the README, those in T1 to T10 are on the extracted core from the clean-clone CI run of commit 398a540, and those in T11 to T15 from the runs they name, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -298,7 +298,7 @@ Figures in R1 to C3 are on the schematic from the sign-off run of the first cut 
      - The datasheet and the error budget quoted accuracy 0.33 of allowed where the named run gave 0.35.
      - minor
      - Both quote the worst accuracy of the run that they name.
-     - read against the report of that run (ACCURACY_RUN).
+     - read against the values of the clean-clone CI run of commit 2b373ec (build/signoff/pha/spec/values.csv): worst 0.388 of allowed, fast_hot sample 8, as the datasheet and the budget below now quote.
 
 Error budget of the worst low-gain reading
 ------------------------------------------
@@ -330,7 +330,7 @@ Each term is measured on the schematic by the run named beside it. The specifica
      - linearity bench, row lg_ratio_error
    * - whole reading, five pulses
      - 3 % or 0.1 MIP
-     - worst 0.33 of allowed (fast_hot sample 4)
+     - worst 0.39 of allowed (fast_hot sample 8, clean-clone CI run of commit 2b373ec)
      - chain bench, row accuracy
 
 Mismatch breakdown

@@ -31,29 +31,38 @@ Each feedback amplifier brings its feedback return out on a pin of its own (fb, 
 
 ## Results
 
-Figures are from the clean-clone CI run of commit 398a540 (`bash .ci/run`, which runs `signoff run` on signoff/pha.toml and signoff/pha_hgcore.toml); the commits after it change documents only. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Every figure is on the extracted core (the merged netlist of its drawn layout) with the other blocks as schematics. Mismatch rows are the worst of 8 samples. The limit column gives the specification's limit, or the architecture's budget for a row of the project's own.
+Figures are from the clean-clone CI run of commit 2b373ec (`bash .ci/run`, which runs `signoff run` on signoff/pha.toml, signoff/pha_recovery.toml, signoff/pha_hgcore.toml and signoff/pha_csa_lg.toml, each ending in SIGNOFF PASS); the commits after it change documents only. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Every figure is on the merged extractions of the two drawn blocks (the HG core and the LG amplifier) with the other blocks as schematics, except the model rows, which compare the model with them. Mismatch rows are the worst of 8 samples. The limit column gives the specification's limit, or the architecture's budget for a row of the project's own.
 
 | figure | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
-| whole-circuit error, five pulses, nominal (function_typ) | at most 1 of allowed | 0.11 | | | pha.toml, chain |
-| worst error with mismatch, 8 samples (accuracy) | at most 1 | 0.36 | 0.25 | 0.53 | pha.toml, chain |
+| whole-circuit error, five pulses, nominal (function_typ) | at most 1 of allowed | 0.12 | | | pha.toml, chain |
+| worst error with mismatch, 8 samples (accuracy) | at most 1 | 0.21 | 0.28 | 0.39 | pha.toml, chain |
 | pulses in the wrong range, 8 samples (range_select) | 0 | 0 | 0 | 0 | pha.toml, chain |
-| HG INL, 0.1 to 10 MIP | at most 1 % FS | 0.030 | 0.068 | 0.014 | pha.toml, linearity |
-| LG INL, 10 to 1000 MIP | at most 1.5 % FS | 0.019 | 0.131 | 0.022 | pha.toml, linearity |
-| worst LG reading against the typical ratio (lg_ratio_error) | at most 1.8 % | 0.49 | 0.38 | 1.10 | pha.toml, linearity |
-| range ratio against the typical constant (range_ratio_corners) | at most 0.5 % | 0.00 | 0.33 | 0.03 | pha.toml, range_ratio |
-| HG noise, .noise estimate referred to the held value | at most 6.4 fC (stretch 4.0) | 4.47 | 4.38 | 5.73 | pha.toml, noise; stretch missed |
+| HG INL, 0.1 to 10 MIP | at most 1 % FS | 0.031 | 0.068 | 0.015 | pha.toml, linearity |
+| LG INL, 10 to 1000 MIP | at most 1.5 % FS | 0.019 | 0.130 | 0.023 | pha.toml, linearity |
+| worst LG reading against the typical ratio (lg_ratio_error) | at most 1.8 % | 0.46 | 0.46 | 1.25 | pha.toml, linearity |
+| range ratio against the typical constant (range_ratio_corners) | at most 0.5 % | 0.00 | 0.40 | 0.13 | pha.toml, range_ratio |
+| range ratio mismatch, sigma over mean (range_ratio_sigma) | at most 0.35 % | 0.184 | | | pha.toml, mismatch |
+| HG noise, .noise estimate referred to the held value | at most 6.4 fC (stretch 4.0) | 4.47 | 4.39 | 5.73 | pha.toml, noise; stretch missed |
 | peaking time at the HG hold capacitor | 1.8 to 4.2 us | 2.79 | 4.02 | 1.89 | pha.toml and pha_hgcore.toml, peaking |
+| hold droop over 20 us at 85 C, mV | at most 1 mV | 0.010 | 0.006 | 0.018 | pha.toml, droop |
 | supply current over one 1 MIP acquisition | at most 1.5 mA | 1.404 | | | pha.toml, supply |
 | quiescent current of every block (supply_budget) | at most 1440 uA | 1398 | | | pha.toml, supply_blocks |
-| phase margin, HG loop, clamp off | at least 60 deg | 111.8 | 111.6 | 111.2 | pha.toml, stability |
+| phase margin, HG loop, clamp off | at least 60 deg | 111.8 | 111.6 | 111.2 | pha.toml and pha_hgcore.toml, stability |
 | phase margin, clamp loop at the 1000 MIP pad current and edge (pm_hg_clamp) | at least 45 deg | 52.5 | 49.6 | 61.9 | pha.toml, stability |
+| phase margin, LG loop | at least 60 deg | 86.0 | 86.0 | 85.8 | pha.toml and pha_csa_lg.toml, stability |
+| phase margin, gain stage / worst buffer | at least 60 deg | 79.9 / 75.3 | 86.6 / 86.8 | 73.9 / 67.2 | pha.toml, stability |
 | start-up, slowest reference within 5 % | at most 100 us | 57.2 | 76.5 | 40.0 | pha.toml, startup |
 | input resistance at vgh, 10 Hz to 100 kHz | below 86 ohm | 74.6 | 82.7 | 68.3 | pha.toml, impedance |
 | vgh peak on a 1000 MIP edge (vgh_clamp_peak) | within 10 mV | 5.94 | 4.27 | 8.57 | pha.toml, clamp |
 | clamp current at the 9 MIP peak | under 1 nA | 0.003 | 0.000002 | 0.63 | pha.toml, clamp |
-| mean vgh excursion over 3 us, 50 / 900 MIP, nominal | under 0.23 / 3 mV | 0.089 / 0.105 | 0.065 / 0.076 | 0.126 / 0.154 | pha.toml, chain |
-| typical range ratio (HG over LG gain) | | 97.92 | | | make range-ratio |
+| mean vgh excursion over 3 us, 50 / 900 MIP, 8 samples | under 0.23 / 3 mV | 0.096 / 0.111 | 0.071 / 0.082 | 0.134 / 0.161 | pha.toml, chain |
+| model against transistors, 1 MIP / 100 MIP, signed | -1 to +1 % FS | -0.025 / -0.029 | 0.068 / 0.147 | -0.094 / -0.140 | pha.toml, model |
+| valid rises from ignored trigs (recovery_ignored) | 0 | 0 | 0 | 0 | pha_recovery.toml, recovery |
+| 1 MIP one count after 1000 MIP (recovery_error) | at most 0.1 MIP | 0.0003 | 0.0001 | 0.0019 | pha_recovery.toml, recovery |
+| sequencer bench failures / unknown outputs after reset | 0 | 0 / 0 | | | pha.toml, logic |
+| sequencer slack at 32 MHz, setup / hold, slow and fast corners | at least 0 ns | 8.51 / 0.318, 9.01 / 0.134 ns | | | pha.toml, flow |
+| typical range ratio (HG over LG gain) | | 97.89 | | | make range-ratio |
 
 The range ratio is a design constant measured at tt from a clamped 100 MIP pulse in manual low gain against the 1 MIP high-gain gain, both at one clk phase, and committed in benches/range_ratio.json. A tt row compares it with a fresh run, so a stale constant fails CI. Every reading is scaled by its own corner's 1 MIP gain and by that constant. The rows that are unmet stand in signoff/pending with their analysis.
 
@@ -70,7 +79,7 @@ Two commands, from the project's root:
 
 `make chain` runs the chain bench at tt without mismatch: pha_top with the sequencer RTL, two baselines, a 1 MIP calibration and pulses of 0.1, 1, 5, 50 and 900 MIP. It prints each reading in MIP (`read_p5_mip` and so on), `error_ratio` and `range_errors`, and exits 0 when its rows hold. CI runs `bash .ci/run`, which installs pytest, runs `make test` and `make layout`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
-`signoff` is a required tool: it supplies the kit's corner headers and mismatch, runs every bench at the corners of the locked limits and judges each figure, and for the drawn core runs DRC, LVS and extraction. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. While items stay in signoff/pending the verdict is `SIGNOFF OPEN`.
+`signoff` is a required tool: it supplies the kit's corner headers and mismatch, runs every bench at the corners of the locked limits and judges each figure, and for the drawn blocks runs DRC, LVS and extraction. There are four configurations: signoff/pha.toml holds every locked row of the specification, signoff/pha_recovery.toml the recovery bench's rows on the same cells and netlists (so that its long runs start beside pha.toml's), and signoff/pha_hgcore.toml and signoff/pha_csa_lg.toml sign the two drawn blocks off on their own. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. While items stay in signoff/pending the verdict is `SIGNOFF OPEN`.
 
 | target | what it does |
 |---|---|
@@ -141,15 +150,15 @@ After a large charge the pad and the clamp take tens of microseconds to recover,
 
 Charge is fed as a current pulse of 5 ns rise into the 680 pF, the logic pins through 50 Ohm with 1 ns edges (clk 14.6 ns in the chain and recovery benches, where its edges set the run time), vth through 5 kOhm. The ADC load is 10 pF reset to 0 V while valid is low and charged through 1 kOhm when it rises. Every bench checks vcm (1.30 to 1.50 V) and the master bias (6 to 16 uA) before it measures and stops otherwise (benches/oppoint.inc). The benches carry `.options rshunt` (100 Gohm to 10 Tohm) because the comparator's latch tail floats while strobe is low and leaves the operating point singular.
 
-## Run time of the chain bench
+## Run time
 
-R7 of the review asks for one chain run within 150 s on one thread while eight run at once. In the clean-clone CI run of commit 59696e9 each run wrote ngspice's own counts (`rusage`) to usage.txt in its run folder: the 24 mismatch samples and the tt run of the chain bench took 174 to 198 s of analysis time, still over the 150 s aim (open in signoff/pending, with its attempts), and the slow_cold and fast_hot runs, which overlapped the core's sign-off, 250 and 253 s. Each recovery run took 702 to 714 s (156,112 to 156,175 time points). The whole run on a clean clone, both configurations included, took 27.6 minutes on 8 cores, within the 30-minute aim (32.6 minutes before R36 of the review).
+R7 of the review asks for one chain run within 150 s on one thread while eight run at once. In the clean-clone CI run of commit 2b373ec each run wrote ngspice's own counts (`rusage`) to usage.txt in its run folder: the 25 chain runs took 268 to 369 s of analysis time, beside the recovery configuration's runs (up to eleven simulations on 8 cores), and the three recovery runs 1,537 to 1,561 s (210,891 to 211,323 time points). The whole run on a clean clone took 38.5 minutes (2,311 s) on 8 cores: the tests and `make -j2 layout` about 3 minutes, pha.toml's spec 1,493 s and its faults 624 s, the longest of them the doubled Cf_L on the linearity bench (622 s). Both aims are missed and stay open in signoff/pending (chain_run_time, ci_run_time) with their attempts.
 
 ## Layout
 
 pha_hgcore is drawn by layout/pha_hgcore.tcl from the kit's Magic device generators, and `make layout` writes build/layout/pha_hgcore.gds after a short KLayout step (layout/resistor_layers.py) adds the EXTBlock and nSD layers that Magic leaves off rhigh and rppd. The cell is 2022.4 x 458.8 um. A row of transistors sits under a channel of small nets, and the passives above it. vdd and vss run on 12 um TopMetal2 bands with their ports at the middle of the cell, and the currents of the input pairs (sp, sn, d1, d3, nb, fold) on TopMetal1 bands fed by metal3 and metal4 columns. vgh is a star at the middle of the split array's common end, with spokes to each input device, the clamp's drain, the feedback network and the C_in resistors beside it. The input pairs are interdigitated in common centroid (ABBA) with a dummy unit at each end, each in a ring of its own with gate bars of equal mean length. The split array is 50 interleaved rhigh units between two dummies in one ring, Cf_H and Rf_H sit side by side in their own ring, and the clamp with its limit and driver sits next to the output, its small nets run short on metal5. C_in and the vcm capacitor are thick-oxide gate-capacitor arrays, because cmim arrays would pass the kit's recommended 174,800 um2 of MIM per chip.
 
-`make layout` also extracts the GDS with Magic (capacitance only) and merges parallel fingers of equal length and nets into one device each (layout/merge_fingers.py), with a repeated schematic device kept as that many devices, because the kit's MOS model gives each instance its own gate resistance. The 1531 finger devices become 205. Both configurations name that netlist with signoff's extracted key, which checks it against the schematic and Magic's capacitance, so every row of signoff/pha.toml that simulates the core runs on its extraction. signoff/pha_hgcore.toml signs the drawn core off on its own: DRC, LVS, the HG loop's phase margin (pm_hg) and the peaking time (peaking_extracted), and a planted layout fault (tests/faults/layout_split_jumper.patch) that LVS must catch.
+`make layout` also extracts the GDS with Magic (capacitance only) and merges parallel fingers of equal length and nets into one device each (layout/merge_fingers.py), with a repeated schematic device kept as that many devices, because the kit's MOS model gives each instance its own gate resistance. The 1531 finger devices become 205. Every configuration that simulates the core names that netlist with signoff's extracted key, which checks it against the schematic and Magic's capacitance, so every row of signoff/pha.toml that simulates the core runs on its extraction. signoff/pha_hgcore.toml signs the drawn core off on its own: DRC, LVS, the HG loop's phase margin (pm_hg) and the peaking time (peaking_extracted), and a planted layout fault (tests/faults/layout_split_jumper.patch) that LVS must catch.
 
 The sign-off extracts capacitance only, so the wires are sized for their current and their resistance is measured once from an rc extraction (`make layout-rc`, doc/pha_hgcore_rc.rst): the split array's common end to the star 1.78 ohm, sp 1.95 ohm, supply drops of 0.66 mV on vdd and 1.20 mV on vss. The gate paths of the input pairs (6.45 and 5.09 ohm), cin (3.62 ohm) and sn (3.40 ohm) miss the 2 ohm bound of a signal path and are listed in signoff/pending.
 
