@@ -108,6 +108,8 @@ The three chain runs are pha_analog with the sources of benches/analog.inc at 0,
 
 The bench's command takes 29 to 35 s a corner with at most two ngspice runs at once (csa.sp takes about 17 s at tt, a chain run up to 24 s), and ``signoff sim`` takes 70 to 80 s a corner in all on this machine beside other work.
 
+In the clean-clone CI run of commit 2b373ec, with the LG amplifier extracted as well, err_1mip_pct_fs read -0.025, 0.068 and -0.094 % FS and err_100mip_pct_fs -0.029, 0.147 and -0.140 % FS at tt, slow_cold and fast_hot, and the planted model fault model_lg_rf was caught there at every corner. The table below is the earlier run on the schematic LG amplifier.
+
 .. list-table:: Model against transistors (extracted HG core, other blocks schematic), ``make model-params`` for tt and ``signoff sim signoff/pha.toml model --corner slow_cold`` (and ``fast_hot``) for the other corners, at commit 60eafba
    :header-rows: 1
 
