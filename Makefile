@@ -106,30 +106,29 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 layout: layout-hgcore layout-lg
 
+# draw, add the resistor layers, extract and merge one block: $(1) is the
+# cell, $(2) its folders' prefix under build/layout
+define draw_block
+	rm -rf build/layout/$(2)magic build/layout/$(1)_merged.spice
+	mkdir -p build/layout/$(2)magic
+	cd build/layout/$(2)magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$(1).tcl < /dev/null > magic.log 2>&1
+	$(KLAYOUT_PYTHON) layout/resistor_layers.py build/layout/$(2)magic/$(1)_magic.gds build/layout/$(1).gds
+	rm -rf build/layout/$(2)extract
+	mkdir -p build/layout/$(2)extract
+	cd build/layout/$(2)extract && CELL=$(1) magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl < /dev/null > magic.log 2>&1
+	$(PYTHON) layout/merge_fingers.py build/layout/$(2)extract/$(1)_magic.spice spice/$(1).spice build/layout/$(1)_merged.spice
+endef
+
 layout-hgcore:
-	rm -rf build/layout/magic $(CORE_NETLIST)
-	mkdir -p build/layout/magic
-	cd build/layout/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/pha_hgcore.tcl < /dev/null > magic.log 2>&1
-	$(KLAYOUT_PYTHON) layout/resistor_layers.py build/layout/magic/pha_hgcore_magic.gds build/layout/pha_hgcore.gds
-	rm -rf build/layout/extract
-	mkdir -p build/layout/extract
-	cd build/layout/extract && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/pha_hgcore_extract.tcl < /dev/null > magic.log 2>&1
-	$(PYTHON) layout/merge_fingers.py build/layout/extract/pha_hgcore_magic.spice spice/pha_hgcore.spice $(CORE_NETLIST)
+	$(call draw_block,pha_hgcore,)
 
 layout-lg:
-	rm -rf build/layout/lg_magic $(LG_NETLIST)
-	mkdir -p build/layout/lg_magic
-	cd build/layout/lg_magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/pha_csa_lg.tcl < /dev/null > magic.log 2>&1
-	$(KLAYOUT_PYTHON) layout/resistor_layers.py build/layout/lg_magic/pha_csa_lg_magic.gds build/layout/pha_csa_lg.gds
-	rm -rf build/layout/lg_extract
-	mkdir -p build/layout/lg_extract
-	cd build/layout/lg_extract && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/pha_csa_lg_extract.tcl < /dev/null > magic.log 2>&1
-	$(PYTHON) layout/merge_fingers.py build/layout/lg_extract/pha_csa_lg_magic.spice spice/pha_csa_lg.spice $(LG_NETLIST)
+	$(call draw_block,pha_csa_lg,lg_)
 
-$(CORE_NETLIST): layout/pha_hgcore.tcl layout/resistor_layers.py layout/pha_hgcore_extract.tcl layout/merge_fingers.py spice/pha_hgcore.spice
+$(CORE_NETLIST): layout/pha_hgcore.tcl layout/resistor_layers.py layout/extract.tcl layout/merge_fingers.py spice/pha_hgcore.spice
 	$(MAKE) layout-hgcore
 
-$(LG_NETLIST): layout/pha_csa_lg.tcl layout/resistor_layers.py layout/pha_csa_lg_extract.tcl layout/merge_fingers.py spice/pha_csa_lg.spice
+$(LG_NETLIST): layout/pha_csa_lg.tcl layout/resistor_layers.py layout/extract.tcl layout/merge_fingers.py spice/pha_csa_lg.spice
 	$(MAKE) layout-lg
 
 # wire resistance of the drawn core from one rc extraction, for doc/pha_hgcore_rc.rst

@@ -1,9 +1,11 @@
 # capacitance only, as the sign-off extracts; the generator cells keep their
 # instance names, which name the nets that carry no label
 drc off
-gds read ../pha_hgcore.gds
-if {[cellname list exists pha_hgcore] eq 0} { error "pha_hgcore.gds holds no pha_hgcore" }
-load pha_hgcore
+# the cell comes from the environment (CELL), as make passes it
+set cell $env(CELL)
+gds read ../$cell.gds
+if {[cellname list exists $cell] eq 0} { error "$cell.gds holds no $cell" }
+load $cell
 select top cell
 expand
 
@@ -15,5 +17,5 @@ ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
-ext2spice -o pha_hgcore_magic.spice
+ext2spice -o ${cell}_magic.spice
 quit -noprompt
