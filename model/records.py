@@ -8,19 +8,16 @@ then each reading scaled by the HG gain and, in low gain, by the range ratio.
 import argparse
 import json
 import math
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(1, str(Path(__file__).resolve().parent.parent / "benches"))
 import bench  # noqa: E402
+from stimulus import RECOVERY  # noqa: E402  the product's count, read from the RTL
 
 ROOT = bench.ROOT
 SPACING_NS = 80000.0          # past the product's recovery count after trig falls
-
-# the product's count, from the sequencer's own parameter
-RECOVERY = int(re.search(r"parameter int RECOVERY\s*=\s*(\d+)",
-                         (ROOT / "rtl" / "pha_seq.sv").read_text()).group(1))
 TRANSFER_MIP = [0.1, 0.2, 0.5, 1, 2, 5, 7, 8, 9, 10, 12, 20, 50, 100, 200, 500, 700, 900, 1000]
 THRESHOLD_MIP = [6.0, 6.5, 7.0, 7.5, 7.75, 8.0, 8.25, 8.5, 9.0, 9.5, 10.0]
 RATE_FIRST_MIP = 1000.0
