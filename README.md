@@ -31,7 +31,7 @@ Each feedback amplifier brings its feedback return out on a pin of its own (fb, 
 
 ## Results
 
-Figures are from the clean-clone CI run of commit 2b373ec (`bash .ci/run`, which runs `signoff run` on signoff/pha.toml, signoff/pha_recovery.toml, signoff/pha_hgcore.toml and signoff/pha_csa_lg.toml, each ending in SIGNOFF PASS); the commits after it change documents only. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Every figure is on the merged extractions of the two drawn blocks (the HG core and the LG amplifier) with the other blocks as schematics, except the model rows, which compare the model with them. Mismatch rows are the worst of 8 samples. The limit column gives the specification's limit, or the architecture's budget for a row of the project's own.
+Figures are from the clean-clone CI run of commit 8199b80 (`bash .ci/run`, which runs `signoff run` on signoff/pha.toml, signoff/pha_recovery.toml, signoff/pha_hgcore.toml and signoff/pha_csa_lg.toml, each ending in SIGNOFF PASS); the commits after it change documents only. The datasheet quotes the run of commit 2b373ec, on the same netlists: every figure there agrees with this run to four digits except range_ratio_corners at slow_cold, which read 0.401 % there and 0.414 % here (and in the run of commit 74cb0ed). Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Every figure is on the merged extractions of the two drawn blocks (the HG core and the LG amplifier) with the other blocks as schematics, except the model rows, which compare the model with them. Mismatch rows are the worst of 8 samples. The limit column gives the specification's limit, or the architecture's budget for a row of the project's own.
 
 | figure | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
@@ -41,7 +41,7 @@ Figures are from the clean-clone CI run of commit 2b373ec (`bash .ci/run`, which
 | HG INL, 0.1 to 10 MIP | at most 1 % FS | 0.031 | 0.068 | 0.015 | pha.toml, linearity |
 | LG INL, 10 to 1000 MIP | at most 1.5 % FS | 0.019 | 0.130 | 0.023 | pha.toml, linearity |
 | worst LG reading against the typical ratio (lg_ratio_error) | at most 1.8 % | 0.46 | 0.46 | 1.25 | pha.toml, linearity |
-| range ratio against the typical constant (range_ratio_corners) | at most 0.5 % | 0.00 | 0.40 | 0.13 | pha.toml, range_ratio |
+| range ratio against the typical constant (range_ratio_corners) | at most 0.5 % | 0.00 | 0.41 | 0.13 | pha.toml, range_ratio |
 | range ratio mismatch, sigma over mean (range_ratio_sigma) | at most 0.35 % | 0.184 | | | pha.toml, mismatch |
 | HG noise, .noise estimate referred to the held value | at most 6.4 fC (stretch 4.0) | 4.47 | 4.39 | 5.73 | pha.toml, noise; stretch missed |
 | peaking time at the HG hold capacitor | 1.8 to 4.2 us | 2.79 | 4.02 | 1.89 | pha.toml and pha_hgcore.toml, peaking |
@@ -152,7 +152,7 @@ Charge is fed as a current pulse of 5 ns rise into the 680 pF, the logic pins th
 
 ## Run time
 
-R7 of the review asks for one chain run within 150 s on one thread while eight run at once. In the clean-clone CI run of commit 2b373ec each run wrote ngspice's own counts (`rusage`) to usage.txt in its run folder: the 25 chain runs took 268 to 369 s of analysis time, beside the recovery configuration's runs (up to eleven simulations on 8 cores), and the three recovery runs 1,537 to 1,561 s (210,891 to 211,323 time points). The whole run on a clean clone took 38.5 minutes (2,311 s) on 8 cores: the tests and `make -j2 layout` about 3 minutes, pha.toml's spec 1,493 s and its faults 624 s, the longest of them the doubled Cf_L on the linearity bench (622 s). Both aims are missed and stay open in signoff/pending (chain_run_time, ci_run_time) with their attempts.
+R7 of the review asks for one chain run within 150 s on one thread while eight run at once. In the clean-clone CI run of commit 8199b80 each run wrote ngspice's own counts (`rusage`) to usage.txt in its run folder: the 25 chain runs took 272 to 329 s of analysis time, beside the recovery configuration's runs (up to eleven simulations on 8 cores), and the three recovery runs 1,489 to 1,495 s (210,872 to 211,372 time points). The whole run on a clean clone took 35.9 minutes (2,152 s) on 8 cores: the tests and `make -j2 layout` about 3 minutes, pha.toml's spec 1,428 s and its faults 562 s, the longest of them the doubled Cf_L on the linearity bench (561 s). The run of commit 2b373ec, on the same netlists, took 38.5 minutes. Both aims are missed and stay open in signoff/pending (chain_run_time, ci_run_time) with their attempts.
 
 ## Layout
 
