@@ -9,8 +9,8 @@ JOBS ?= 8
 CORE_NETLIST := build/layout/pha_hgcore_merged.spice
 LG_NETLIST := build/layout/pha_csa_lg_merged.spice
 NETLISTS := $(CORE_NETLIST) $(LG_NETLIST)
-CROSSINGS := ss_cold_bcs,ff_hot_low,ff_hot_wcs,ff_hot_wcs_low,ss_bcs,tt_cold,tt_hot
-CROSSING_BENCHES := impedance clamp stability startup peaking droop
+CROSSINGS := ss_cold_bcs,ff_hot_low,ff_hot_wcs,ff_hot_wcs_low,ss_bcs,tt_cold,tt_hot,ff_cold,ff_cold_low,ff_cold_typ,ss_hot
+CROSSING_BENCHES := impedance clamp stability startup peaking droop linearity
 
 .PHONY: all rtl stimulus range-ratio chain chain-plot datasheet-plots mismatch-table crossings test signoff clean
 

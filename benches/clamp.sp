@@ -65,16 +65,30 @@ foreach q 9 50 900 1000
 end
 setplot $opplot
 
-* clamp current with outh held at its 9 MIP peak, from a tight operating point
+* clamp current with outh held at its 9 MIP peak and at 10/9 of it, the
+* 10 MIP full scale, swept up from the operating point with tight
+* tolerances. A fresh operating point at these tolerances failed with the
+* extracted core at fast_hot and fell back to a transient one with outh at
+* vss, so the points are reached by continuation and outh is checked.
 let idcv = $omax_9/rf
-alterparam idc = $&idcv
-reset
+let idc10 = idcv*10/9
+let idcstep = idcv/45
 option reltol=1e-8 vntol=1e-12 abstol=1e-12
-op
-let i9 = 1e9*(v(vdd_hg) - v(xhg.cls))/{$opplot}.rs
-let d9 = v(outh) - v(vgh)
+dc idc 0 $&idc10 $&idcstep
+let last = length(v(outh)) - 1
+let at9 = 45
+let i9 = 1e9*(v(vdd_hg)[at9] - v(xhg.cls)[at9])/{$opplot}.rs
+let d9 = v(outh)[at9] - v(vgh)[at9]
+let i10 = 1e9*(v(vdd_hg)[last] - v(xhg.cls)[last])/{$opplot}.rs
+let d10 = v(outh)[last] - v(vgh)[last]
 echo "outh_9mip_v = $omax_9"
 echo "outh_dc_9mip_v = $&d9"
+echo "outh_dc_10mip_v = $&d10"
+let dmiss = abs(d9 - $omax_9)
+if dmiss > 0.01
+  echo "outh held at $&d9 V against the 9 MIP peak of $omax_9 V: no figures"
+  quit 1
+end
 
 echo "vgh_peak_mv = $peak_900"
 echo "vgh_settled_mv = $settled_900"
@@ -89,5 +103,6 @@ echo "iclamp_max_ua_1000 = $iclmax_1000"
 echo "vgh_mean_mv_50 = $mean_50"
 echo "vgh_peak_mv_50 = $peak_50"
 echo "iclamp_9mip_na = $&i9"
+echo "iclamp_10mip_na = $&i10"
 .endc
 .end

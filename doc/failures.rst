@@ -87,6 +87,12 @@ Clamp leakage at 85 C
 Clamp edge dip
    Five designs of the clamp driver gave a 1000 MIP edge dip of 29, 16.5, 9.3 (rejected, R_in went negative at fast_hot), 11.9 and 14.4 mV at tt, against 10 mV. The dip is set before the clamp conducts: outh needs 1.8 pC on Cf_H to reach the onset, and the 5 ns pad edge is faster than the loop's R_in x C_in of about 23 ns, so the charge lands on C_in first. The clamp then overshoots to about 800 uA. The row stays open (signoff/pending). Later attempts, on the schematic unless named (tt / slow_cold / fast_hot): the T network on the split array, 6.70 / 4.98 / 9.19 mV with the shunt at 488 uA at fast_hot; a shunt limit referred to R_H units, 6.71 / 4.98 / 9.20 mV with the overshoot at fast_hot down from +7.6 to +4.5 mV, the 9.2 mV being the dip at 51 ns; ten middle capacitor units, 8.72 mV at fast_hot, not kept for its cost in peaking. On the extracted core the same circuit read 10.2 and 14.7 mV at tt and fast_hot, most of it from the merged input capacitor's gate resistance (below) and about 2 mV from the wiring on the fold and the driver's nets. A larger derivative capacitor in the driver (4.8 pF) with halved fold cascodes, the merge that keeps the capacitor units apart, and the fold and driver nets run short in the layout give 5.94 / 4.27 / 8.57 mV on the extracted core, and the row is met. A faster or stronger driver only raised the overshoot, because the dip is set by the fold's pole.
 
+Clamp onset inside the high-gain range at ff and -40 C
+   The driver's offset was a bias current (21 uA from ibf) on 14 kOhm of degeneration, half rppd and half rhigh. That current rises with absolute temperature, and the pair's overdrive with it, so the onset rose by about 65 mV from -40 to 85 C and fell to 0.237 V with ff transistors, bcs passives, 3.0 V and -40 C, against a 10 MIP swing of outh of up to 0.256 V. There the clamp took 3.1 to 3.4 % of a 10 MIP charge, and 1.8 % with ss transistors, bcs passives, 3.0 V and -40 C (transients of the schematic core alone, outside the project). The linearity bench at ff, bcs, 3.6 V, -40 C read an HG INL of 2.62 % FS on the extracted core of commit 119ef5f (``signoff sim signoff/pha.toml linearity --corner fast_hot --at temp=-40``, with the operating-point window of benches/oppoint.inc widened to 1.25 to 1.55 V, because vcm is 1.274 V there). The sign-off corners hold no ff at -40 C, so the rows inl_hg_fast_cold and clamp_leak_9mip_fast_cold now run fast_hot's devices and supply at -40 C. Half of the offset is now the Vsg of a PMOS in deep weak inversion over rppd, which falls with heat, and the degeneration is all rppd, so that every term of the onset is a ratio of rppd. The same run then read 0.012 % FS. Attempts, from DC sweeps of the onset on the schematic core alone over tt, ss and ff, 3.0 and 3.6 V, -40, 27 and 85 C and the three passive corners (a deck outside the project, not kept): the whole offset as a Vsg over rhigh held the onset within 15 mV over temperature at tt but spread it from 0.258 to 0.337 V over the passive corners; the whole offset over rppd turned the slope over (0.305 V at -40 C, 0.254 V at 85 C at tt, 0.222 V with ff at 85 C); a generator in strong inversion (20/4 um) gave half the temperature slope for the same process spread. A Vsg carries the threshold's process shift, so the onset now spreads about 25 mV each way with the transistor corner instead of with temperature: 0.274 V (ff, wcs, 3.6 V, 85 C) to 0.349 V (ss, bcs, 3.0 V, -40 C) in that sweep, at least 37 mV above the 10 MIP swing at each crossing, and highest with ss transistors, where the 1000 MIP edge dip is smallest. The new branch draws about 4.4 uA.
+
+Clamp leakage read from a failed operating point
+   With the new driver extracted, the clamp bench's fresh operating point at tight tolerances failed at fast_hot through gmin and source stepping and fell back to a transient one with outh at vss, and the bench printed 0.898 nA at 9 MIP. The leakage points are now reached by a DC sweep from the working operating point, and the run stops when outh at the 9 MIP point lies more than 10 mV from the transient's 9 MIP peak. On the failed point that check stopped the run (outh -1.448 V against 0.229 V, the same run's deck with the check added). The bench now reads 0.628 nA there, as the schematic does.
+
 Tail gate line too slow at start-up
    The tail's new gate line (1.5 Mohm and 17.8 pF, 27 us) held the tail current more than 5 % off for 115 us after a 1 us ramp at slow_cold. A pmos switch joins vbpt to vbp until about 1 nA into 2.4 pF lifts its gate, some milliseconds after power-up, so the filter is kept whole. A smaller resistor was rejected because its noise and the bias's both rise.
 

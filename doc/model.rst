@@ -108,9 +108,7 @@ The three chain runs are pha_analog with the sources of benches/analog.inc at 0,
 
 The bench's command takes 29 to 35 s a corner with at most two ngspice runs at once (csa.sp takes about 17 s at tt, a chain run up to 24 s), and ``signoff sim`` takes 70 to 80 s a corner in all on this machine beside other work.
 
-In the clean-clone CI run of commit 2b373ec, with the LG amplifier extracted as well, err_1mip_pct_fs read -0.025, 0.068 and -0.094 % FS and err_100mip_pct_fs -0.029, 0.147 and -0.140 % FS at tt, slow_cold and fast_hot, and the planted model fault model_lg_rf was caught there at every corner. The table below is the earlier run on the schematic LG amplifier.
-
-.. list-table:: Model against transistors (extracted HG core, other blocks schematic), ``make model-params`` for tt and ``signoff sim signoff/pha.toml model --corner slow_cold`` (and ``fast_hot``) for the other corners, at commit 60eafba
+.. list-table:: Model against transistors (extracted HG core and LG amplifier, other blocks schematic), ``signoff sim signoff/pha.toml model --corner tt,slow_cold,fast_hot`` on the circuit with the onset reference
    :header-rows: 1
 
    * - figure
@@ -120,28 +118,28 @@ In the clean-clone CI run of commit 2b373ec, with the LG amplifier extracted as 
      - fast_hot
    * - err_1mip_pct_fs (model_1mip)
      - -1 to +1 % FS
-     - -0.046
-     - +0.033
-     - -0.108
+     - -0.029
+     - +0.065
+     - -0.092
    * - err_100mip_pct_fs (model_100mip)
      - -1 to +1 % FS
-     - -0.026
-     - +0.144
-     - -0.131
+     - -0.028
+     - +0.146
+     - -0.139
    * - err_base_hg_mv / err_base_lg_mv (zero charge)
      -
-     - +0.044 / +0.002
-     - +0.064 / +0.002
-     - +0.028 / -0.004
+     - +0.234 / +0.002
+     - +0.340 / -0.001
+     - +0.149 / -0.001
    * - HG / LG full scale, V
      -
      - 0.908 / 0.928
-     - 0.784 / 0.798
-     - 0.811 / 0.829
+     - 0.784 / 0.797
+     - 0.810 / 0.831
    * - R_H, kOhm / R_L, kOhm
      -
      - 4.173 / 417.3
-     - 6.069 / 606.9
+     - 6.069 / 606.8
      - 2.735 / 273.5
    * - C_MH / C_ML, pF
      -
@@ -150,38 +148,38 @@ In the clean-clone CI run of commit 2b373ec, with the LG amplifier extracted as 
      - 60.9 / 0.599
    * - RIN_H / RIN_H_CLAMP, Ohm
      -
-     - 44.9 / 0.20
-     - 44.7 / 0.20
-     - 47.8 / 0.25
+     - 48.4 / 0.20
+     - 46.6 / 0.20
+     - 51.7 / 0.26
    * - RIN_L, kOhm
      -
-     - 3.79
-     - 3.82
-     - 3.54
+     - 3.30
+     - 3.07
+     - 3.24
    * - CF_H, pF / RF_H, kOhm
      -
-     - 6.290 / 220.1
-     - 6.879 / 320.2
-     - 5.728 / 144.3
+     - 6.296 / 220.1
+     - 6.881 / 320.2
+     - 5.739 / 144.3
    * - CF_L, pF / RF_L, kOhm
      -
-     - 1.583 / 881.1
-     - 1.728 / 1281
-     - 1.440 / 577.5
+     - 1.588 / 881.1
+     - 1.732 / 1281
+     - 1.446 / 577.5
    * - TAU_L, ns
      -
-     - 32.4
-     - 36.5
-     - 27.2
+     - 32.6
+     - 36.7
+     - 27.3
    * - X_CLAMP, V
      -
-     - 0.298
-     - 0.277
-     - 0.312
+     - 0.325
+     - 0.345
+     - 0.307
    * - GAIN / TAU_GAIN, ns / XG_MAX, V
      -
-     - 3.894 / 40.9 / 1.881
-     - 3.896 / 57.8 / 1.561
+     - 3.894 / 40.9 / 1.880
+     - 3.896 / 57.8 / 1.560
      - 3.891 / 29.3 / 2.208
    * - TAU_HOLD, us
      -
@@ -195,9 +193,9 @@ In the clean-clone CI run of commit 2b373ec, with the LG amplifier extracted as 
      - 0.032 / 0.016
    * - VH0 / VL0, V
      -
-     - 1.4065 / 1.3969
-     - 1.4296 / 1.4235
-     - 1.3664 / 1.3485
+     - 1.4066 / 1.3965
+     - 1.4298 / 1.4229
+     - 1.3665 / 1.3482
 
 The leg currents of the split run add up to the pad current within 0.04 % at every corner (split_closure), which checks R_H and R_L against the feedback resistors.
 
@@ -211,38 +209,38 @@ The circuit fault tests/faults/csa_lg_two_cf.patch (Cf_L doubled) does not move 
 Long records
 ------------
 
-The records use the parameters of the model bench at tt, saved as build/model/params_tt.json by ``make model-params`` (``signoff sim signoff/pha.toml model --corner tt --out build/signoff/model``, the tt run of the table above). Every record runs the product's recovery count, which model/records.py reads from rtl/pha_seq.sv (1920 clk periods), with 80 us between acquisitions. Each reading is made as the microcontroller makes it: the two baselines and a 1 MIP calibration in manual mode, then the reading (aout - baseline) / gain_1MIP in high gain and (aout - baseline) x ratio / gain_1MIP in low gain, with the range ratio that benches/range_ratio.json held when they were run (97.922, before the low-gain amplifier was drawn; it now holds 97.89). Every figure in this section comes from the model. ``make model-transfer`` takes 20 s, ``make model-threshold`` 43 s and ``make model-rate`` 61 s.
+The records use the parameters of the model bench at tt, saved as build/model/params_tt.json by ``make model-params`` (``signoff sim signoff/pha.toml model --corner tt --out build/signoff/model``, which gave the tt column of the table above). Every record runs the product's recovery count, which model/records.py reads from rtl/pha_seq.sv (1920 clk periods), with 80 us between acquisitions. Each reading is made as the microcontroller makes it: the two baselines and a 1 MIP calibration in manual mode, then the reading (aout - baseline) / gain_1MIP in high gain and (aout - baseline) x ratio / gain_1MIP in low gain, with the range ratio of benches/range_ratio.json (97.826). Every figure in this section comes from the model. ``make model-transfer`` takes 20 s, ``make model-threshold`` 43 s and ``make model-rate`` 61 s.
 
 Transfer
 ~~~~~~~~
 
-``make model-transfer``, automatic range. Baselines 1.4066 V (HG) and 1.3970 V (LG), 1 MIP gain 90.38 mV. The last column is the error over the allowed 3 % or 0.1 MIP.
+``make model-transfer``, automatic range. Baselines 1.4067 V (HG) and 1.3966 V (LG), 1 MIP gain 90.30 mV. The last column is the error over the allowed 3 % or 0.1 MIP.
 
 ============  =====  ========  =============  =========  ==========
 charge (MIP)  range  aout (V)  reading (MIP)  error (%)  of allowed
 ============  =====  ========  =============  =========  ==========
-0.1           HG     1.4156    0.1            +0.00      0.00
-0.2           HG     1.4246    0.2            +0.00      0.00
-0.5           HG     1.4518    0.5            +0.00      0.00
+0.1           HG     1.4158    0.1            +0.00      0.00
+0.2           HG     1.4248    0.2            +0.00      0.00
+0.5           HG     1.4519    0.5            -0.00      0.00
 1             HG     1.4970    1              +0.00      0.00
-2             HG     1.5873    2              -0.00      0.00
-5             HG     1.8585    5              -0.00      0.00
-7             HG     2.0392    7              -0.00      0.00
-8             LG     1.4044    8.047          +0.59      0.20
-9             LG     1.4054    9.053          +0.59      0.20
-10            LG     1.4063    10.06          +0.59      0.20
-12            LG     1.4082    12.07          +0.59      0.20
-20            LG     1.4155    20.08          +0.38      0.13
-50            LG     1.4433    50.13          +0.26      0.09
-100           LG     1.4895    100.2          +0.23      0.08
-200           LG     1.5820    200.4          +0.21      0.07
-500           LG     1.8594    501            +0.20      0.07
-700           LG     2.0444    701.4          +0.20      0.07
-900           LG     2.2293    901.8          +0.20      0.07
-1000          LG     2.3218    1002           +0.20      0.07
+2             HG     1.5873    2              +0.00      0.00
+5             HG     1.8582    5              +0.00      0.00
+7             HG     2.0388    7              +0.00      0.00
+8             LG     1.4040    8.049          +0.62      0.21
+9             LG     1.4050    9.056          +0.62      0.21
+10            LG     1.4059    10.06          +0.62      0.21
+12            LG     1.4077    12.07          +0.62      0.21
+20            LG     1.4151    20.08          +0.42      0.14
+50            LG     1.4429    50.14          +0.27      0.09
+100           LG     1.4891    100.2          +0.23      0.08
+200           LG     1.5816    200.4          +0.21      0.07
+500           LG     1.8590    501            +0.20      0.07
+700           LG     2.0440    701.4          +0.20      0.07
+900           LG     2.2290    901.8          +0.20      0.07
+1000          LG     2.3214    1002           +0.20      0.07
 ============  =====  ========  =============  =========  ==========
 
-The worst reading uses 0.20 of its allowance. Unclamped low-gain pulses (8 to 12 MIP) read 0.59 % high because the clamp lowers the HG input resistance from 44.9 to 0.2 Ohm, so the split of a clamped pulse, on which the range ratio is defined, gives the low-gain channel less charge than that of an unclamped one. The linearity bench on the transistors at tt showed the same shape in an earlier run (``signoff sim build/model/pha.toml linearity --corner tt``, hold 2.72 us after the charge), which was not repeated here:
+The worst reading uses 0.21 of its allowance. Unclamped low-gain pulses (8 to 12 MIP) read 0.62 % high because the clamp lowers the HG input resistance from 48.4 to 0.2 Ohm, so the split of a clamped pulse, on which the range ratio is defined, gives the low-gain channel less charge than that of an unclamped one. The linearity bench on the transistors at tt showed the same shape in an earlier run (``signoff sim build/model/pha.toml linearity --corner tt``, hold 2.72 us after the charge), which was not repeated here:
 
 .. list-table:: Low-gain reading errors, model and transistors, tt
    :header-rows: 1
@@ -254,9 +252,9 @@ The worst reading uses 0.20 of its allowance. Unclamped low-gain pulses (8 to 12
      - 100
      - 1000
    * - model, %
-     - +0.59
-     - +0.38
-     - +0.26
+     - +0.62
+     - +0.42
+     - +0.27
      - +0.23
      - +0.20
    * - transistors, earlier run (lg_error_*_pct), %
@@ -269,22 +267,22 @@ The worst reading uses 0.20 of its allowance. Unclamped low-gain pulses (8 to 12
 Range threshold
 ~~~~~~~~~~~~~~~
 
-``make model-threshold``: each charge is taken three times, in automatic range and in both manual ranges. The comparator switches to low gain between 7.75 and 8.0 MIP (vth 2.12 V), and both ranges read within 0.59 % on either side.
+``make model-threshold``: each charge is taken three times, in automatic range and in both manual ranges. The comparator switches to low gain between 7.75 and 8.0 MIP (vth 2.12 V), and both ranges read within 0.62 % on either side.
 
 ============  ===========  =====  ==========  ==========  ============  ============  ============
 charge (MIP)  held HG (V)  range  HG reading  LG reading  HG error (%)  LG error (%)  auto reading
 ============  ===========  =====  ==========  ==========  ============  ============  ============
-6.0           1.9488       HG     6           6.035       -0.00         +0.59         6
-6.5           1.9940       HG     6.5         6.538       -0.00         +0.59         6.5
-7.0           2.0392       HG     7           7.041       -0.00         +0.59         7
-7.5           2.0844       HG     7.5         7.544       -0.00         +0.59         7.5
-7.75          2.1070       HG     7.75        7.796       -0.00         +0.59         7.75
-8.0           2.1296       LG     8           8.047       -0.00         +0.59         8.047
-8.25          2.1522       LG     8.25        8.299       -0.00         +0.59         8.299
-8.5           2.1748       LG     8.5         8.55        -0.00         +0.59         8.55
-9.0           2.2200       LG     9           9.053       -0.00         +0.59         9.053
-9.5           2.2652       LG     9.5         9.556       -0.00         +0.59         9.556
-10.0          2.3103       LG     10          10.06       -0.00         +0.59         10.06
+6.0           1.9485       HG     6           6.037       +0.00         +0.62         6
+6.5           1.9937       HG     6.5         6.54        +0.00         +0.62         6.5
+7.0           2.0388       HG     7           7.043       +0.00         +0.62         7
+7.5           2.0840       HG     7.5         7.546       +0.00         +0.62         7.5
+7.75          2.1065       HG     7.75        7.798       +0.00         +0.62         7.75
+8.0           2.1291       LG     8           8.049       +0.00         +0.62         8.049
+8.25          2.1517       LG     8.25        8.301       +0.00         +0.62         8.301
+8.5           2.1743       LG     8.5         8.553       +0.00         +0.62         8.553
+9.0           2.2194       LG     9           9.056       +0.00         +0.62         9.056
+9.5           2.2646       LG     9.5         9.559       +0.00         +0.62         9.559
+10.0          2.3097       LG     10          10.06       +0.00         +0.62         10.06
 ============  ===========  =====  ==========  ==========  ============  ============  ============
 
 .. image:: model_threshold.png
@@ -297,11 +295,11 @@ Pulse rate
 =============  =========================  ===========  =======================  ===========
 interval (us)  reading, count 1920 (MIP)  error (MIP)  reading, count 16 (MIP)  error (MIP)
 =============  =========================  ===========  =======================  ===========
-6              ignored                                 242.8057                 +241.8057
-8              ignored                                 125.4941                 +124.4941
-10             ignored                                 64.0781                  +63.0781
-15             ignored                                 12.2757                  +11.2757
-20             ignored                                 2.9322                   +1.9322
+6              ignored                                 243.5230                 +242.5230
+8              ignored                                 125.9155                 +124.9155
+10             ignored                                 64.3070                  +63.3070
+15             ignored                                 12.3280                  +11.3280
+20             ignored                                 2.9440                   +1.9440
 40             ignored                                 1.0021                   +0.0021
 60             ignored                                 1.0000                   +0.0000
 64             ignored                                 1.0000                   +0.0000

@@ -9,7 +9,7 @@ The figures below come from ``make layout-rc``, which runs::
 
 The configuration extracts the core with ``parasitics = "rc"`` (15,000 wire resistors, Magic's contact resistance included), and layout/rc_record.py solves the resistance of each net's wires and simulates the operating point of the rc netlist at tt in the high-gain loop of benches/stability_hg.inc (vgh 1.4005 V, sp 1.980 V, sn 0.628 V).
 
-The figures were made by that command on the layout of commit 4c5185b ("Split the nmos tail into eight fingers for five drain columns on sn"), drawn by ``make layout``. Magic's extraction tables give gate poly, diffusion and the rppd heads' poly no sheet resistance, so the figures hold metal, vias and contacts only.
+The figures were made by that command on the layout that draws the clamp driver's onset reference (xoa to xof, 2035.9 x 461.8 um), drawn by ``make layout``. Magic's extraction tables give gate poly, diffusion and the rppd heads' poly no sheet resistance, so the figures hold metal, vias and contacts only.
 
 A path between two groups of terminals is given as the power that one ampere dissipates in the wires when it enters evenly at one group and leaves evenly at the other, which is the series resistance that the path adds. The terminals are where Magic places the devices, so each figure includes the contacts between a device's metal and that point.
 
@@ -28,7 +28,7 @@ A path between two groups of terminals is given as the power that one ampere dis
    * - gate path of the pmos pair (xm1)
      - the star, the 240 gate fingers of xm1 evenly
      - 2 ohm
-     - 6.45 ohm
+     - 6.46 ohm
    * - gate path of the nmos pair (xm3)
      - the star, the 80 gate fingers of xm3 evenly
      - 2 ohm
@@ -36,7 +36,7 @@ A path between two groups of terminals is given as the power that one ampere dis
    * - cin
      - the four rppd ends, the 400 gate fingers of xci
      - 2 ohm
-     - 3.62 ohm
+     - 3.67 ohm
    * - sp
      - the drain fingers of xmpt, the source fingers of xm1 and xm2
      - 2 ohm
@@ -48,13 +48,13 @@ A path between two groups of terminals is given as the power that one ampere dis
    * - drop on vdd
      - the vdd port, the source of each device (largest)
      - 5 mV
-     - 0.66 mV
+     - 0.68 mV
    * - drop on vss
      - the vss port, the source of each device (largest)
      - 5 mV
-     - 1.20 mV
+     - 1.22 mV
 
-The star to a single gate finger is given beside the gate paths for information. It is 47.2 ohm on average and 57.6 ohm at most for xm1, and 30.8 and 36.7 ohm for xm3. It is not the series resistance of the input device, because the fingers share the bars in parallel.
+The star to a single gate finger is given beside the gate paths for information. It is 47.2 ohm on average and 57.7 ohm at most for xm1, and 30.8 and 36.7 ohm for xm3. It is not the series resistance of the input device, because the fingers share the bars in parallel.
 
 The common end, sp and both supplies hold their bounds. The gate paths, cin and sn do not.
 

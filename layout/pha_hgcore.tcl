@@ -5,7 +5,7 @@ snap internal
 # nets that run along the routing channel, bottom track first
 set tracks {ib ibf vbp vbpt t1 t2 vbpc vbnc vbc vbcp top outh fb vcm
             pad vgl mh ml s1 s2 sm pe vbr6 vbr8 fbc
-            ts s1t s2t lc ld la}
+            ts s1t s2t lc ld la og oa oc}
 set ports {vdd vss pad vgh vgl vcm outh fb ib fbc}
 
 # small nets of the class-ab source and the clamp driver stay within their
@@ -726,7 +726,12 @@ group clamp {
     mos pz sg13_hv_pmos 1 5 1 e vbp vdd vdd
     mos dn sg13_hv_nmos 8 0.5 2 e r vss vss
     mos dr1 sg13_hv_nmos 4 0.5 1 r r vss vss
-    mos dof sg13_hv_nmos 16.8 2 2 r ibf vss vss
+    mos dof sg13_hv_nmos 10 2 2 r ibf vss vss
+    mos of sg13_hv_nmos 28 4 2 r oc vss vss
+    mos od sg13_hv_nmos 10 4 1 oc oc vss vss
+    mos ob sg13_hv_pmos 10 1 1 oc oa og vdd
+    mos oa sg13_hv_pmos 200 1 8 oa og vdd vdd
+    mos on sg13_hv_nmos 0.5 2 1 oa ibf vss vss
     mos dna sg13_hv_nmos 14 1 1 da da vss vss
     mos dnb sg13_hv_nmos 14 1 1 r da vss vss
     mos dp1 sg13_hv_pmos 40 1 2 da fbc s1 vdd
@@ -778,9 +783,10 @@ caps cst 40 40 1 1 ts vss
 
 # clamp driver and shunt passives
 resistors dra rppd 1 26.9 {{s1 sm}}
-resistors drb rhigh 1 4.85 {{sm s2}}
+resistors drb rppd 1 26.9 {{sm s2}}
 caps dc 56.6 56.6 1 1 s1 s2
 resistors rpr rppd 1 8 {{vdd pe}}
+resistors ro rppd 1 132.75 {{vdd o1} {o2 o1} {o2 o3} {og o3}}
 
 # limit reference, units of r_h between two shorted dummies, and the shunt's
 # resistor over the limit device

@@ -10,17 +10,17 @@ module pha_top_model #(
     parameter real R_L        = 417e3,
     parameter real C_MH       = 67.6e-12,   // at the middle of r_h
     parameter real C_ML       = 0.665e-12,  // at the middle of r_l
-    parameter real RIN_H      = 44.9,       // HG virtual ground, clamp off
+    parameter real RIN_H      = 48.4,       // HG virtual ground, clamp off
     parameter real RIN_H_CLAMP = 0.20,      // HG virtual ground, clamp carrying
-    parameter real RIN_L      = 3.79e3,
+    parameter real RIN_L      = 3.30e3,
 
     // charge amplifiers
-    parameter real CF_H       = 6.29e-12,
+    parameter real CF_H       = 6.30e-12,
     parameter real RF_H       = 220e3,
-    parameter real CF_L       = 1.58e-12,
+    parameter real CF_L       = 1.59e-12,
     parameter real RF_L       = 881e3,
-    parameter real X_CLAMP    = 0.298,      // outh above its quiescent level where the clamp takes over, V
-    parameter real TAU_L      = 32e-9,      // LG output buffer
+    parameter real X_CLAMP    = 0.325,      // outh above its quiescent level where the clamp takes over, V
+    parameter real TAU_L      = 33e-9,      // LG output buffer
 
     // gain stage
     parameter real GAIN       = 3.894,
@@ -29,12 +29,12 @@ module pha_top_model #(
 
     // hold
     parameter real TAU_HOLD   = 0.557e-6,
-    parameter real PED_H      = 0.10e-3,    // step of the held level when hold closes, V
-    parameter real PED_L      = 0.09e-3,
+    parameter real PED_H      = 0.095e-3,   // step of the held level when hold closes, V
+    parameter real PED_L      = 0.088e-3,
 
     // quiescent held levels in track mode and comparator
-    parameter real VH0        = 1.4065,
-    parameter real VL0        = 1.3969,
+    parameter real VH0        = 1.4066,
+    parameter real VL0        = 1.3965,
     parameter real CMP_OFFSET = 0.0
 ) (
     input  real  i_pad,

@@ -232,23 +232,39 @@ XRF3 f3 vgh vss rhigh w=2.5u l=97.8u b=0
 * The driver reads the clamp loop's own return, fbc, which the parent ties to outh
 * like fb, so that the stability bench can break the clamp loop alone.
 * The pmos pair compares fbc with vcm through 14k of degeneration, and xdnb copies
-* the fbc side onto r. xdof takes 21u out of r, so r sits at ground and the shunt
-* carries no current until fbc is about 0.29 v above vcm. Half rppd and half rhigh
-* keep the onset within 0.26 to 0.30 v over the corners.
+* the fbc side onto r. xdof and xof take about 23u out of r, so r sits at ground
+* and the shunt carries no current until fbc is about 0.31 v above vcm.
 * xdc adds a derivative term to the clamp loop, a zero near 2.4 mhz, so the shunt
 * starts earlier on a fast edge and the edge dip is smaller.
 XDT1 s1 vbp vdd vdd sg13_hv_pmos w=56u l=1u ng=4 ad=16.8p as=16.8p pd=116.4u ps=116.4u ; 28u
 XDT2 s2 vbp vdd vdd sg13_hv_pmos w=56u l=1u ng=4 ad=16.8p as=16.8p pd=116.4u ps=116.4u ; 28u
-XDRA s1 sm vss rppd w=1u l=26.9u b=0 ; 7k
-XDRB sm s2 vss rhigh w=1u l=4.85u b=0 ; 7k
+XDRA s1 sm vss rppd w=1u l=26.9u b=0 ; 7k, rppd like the bias and onset references
+XDRB sm s2 vss rppd w=1u l=26.9u b=0 ; 7k
 XDC s1 s2 cap_cmim w=56.6u l=56.6u ; 4.8p
 XDP1 da fbc s1 vdd sg13_hv_pmos w=40u l=1u ng=2 ad=12p as=12p pd=82u ps=82u ; body on vdd keeps the well off s1
 XDP2 r vcm s2 vdd sg13_hv_pmos w=40u l=1u ng=2 ad=12p as=12p pd=82u ps=82u
 XDNA da da vss vss sg13_hv_nmos w=14u l=1u ad=4.2p as=4.2p pd=28.6u ps=28.6u
 XDNB r da vss vss sg13_hv_nmos w=14u l=1u ad=4.2p as=4.2p pd=28.6u ps=28.6u
-XDOF r ibf vss vss sg13_hv_nmos w=16.8u l=2u ng=2 ad=5.04p as=5.04p pd=35.6u ps=35.6u ; 21u onset offset
 XDR1 r r vss vss sg13_hv_nmos w=4u l=0.5u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; rectifier diode
 XDN e r vss vss sg13_hv_nmos w=8u l=0.5u ng=2 ad=2.4p as=2.4p pd=17.2u ps=17.2u ; two units of xdr1
+
+* onset offset
+* The pair's overdrive and a bias current's drop on the degeneration both rise
+* with heat, by about 65 mv from -40 to 85 c together. xof adds
+* 2.8 times vsg(xoa) over xro, a current that falls with heat, to the bias
+* current of xdof, so the onset holds within 0.27 to 0.35 v at every crossing
+* of corner, supply and temperature. It is lowest with ff transistors, where
+* outh swings furthest at 10 mip.
+XDOF r ibf vss vss sg13_hv_nmos w=10u l=2u ng=2 ad=3p as=3p pd=21.2u ps=21.2u ; 12.5u
+XON oa ibf vss vss sg13_hv_nmos w=0.5u l=2u ad=0.15p as=0.15p pd=1.6u ps=1.6u ; 0.6u
+XOA oa og vdd vdd sg13_hv_pmos w=200u l=1u ng=8 ad=60p as=60p pd=404.8u ps=404.8u ; deep weak inversion, steepest fall of vsg with heat
+XOB oc oa og vdd sg13_hv_pmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u ; follower holds vsg(xoa) across xro
+XRO0 vdd o1 vss rppd w=1u l=132.75u b=0 ; 34.5k, four in series
+XRO1 o1 o2 vss rppd w=1u l=132.75u b=0
+XRO2 o2 o3 vss rppd w=1u l=132.75u b=0
+XRO3 o3 og vss rppd w=1u l=132.75u b=0
+XOD oc oc vss vss sg13_hv_nmos w=10u l=4u ad=3p as=3p pd=20.6u ps=20.6u ; 3.8u
+XOF r oc vss vss sg13_hv_nmos w=28u l=4u ng=2 ad=8.4p as=8.4p pd=57.2u ps=57.2u ; 2.8 times xod
 
 * shunt clamp from vdd into vgh, eight copies of the replica diode xpr
 XRPR vdd pe vss rppd w=1u l=8u b=0 ; 2.1k, eight times xrs

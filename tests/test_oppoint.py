@@ -22,14 +22,16 @@ def run(tmp_path, vcm, ib):
     return done.returncode, done.stdout
 
 
-def test_right_operating_point_passes(tmp_path):
-    code, out = run(tmp_path, 1.40, "10u")
+@pytest.mark.parametrize("vcm", [1.40, 1.27, 1.49])  # typical, ff at -40 C, ss at 85 C
+def test_right_operating_point_passes(tmp_path, vcm):
+    code, out = run(tmp_path, vcm, "10u")
     assert code == 0
     assert "figure_after_check = 1" in out
 
 
 @pytest.mark.parametrize("vcm, ib", [
     (0.38, "10u"),   # vcm filter left far off by a transient operating point
+    (1.24, "10u"),
     (1.60, "10u"),
     (1.40, "0.5u"),  # reference that never started
     (1.40, "20u"),
