@@ -64,10 +64,11 @@ chain-plot: rtl $(PLOT_PYTHON) $(NETLISTS)
 datasheet-plots: $(PLOT_PYTHON)
 	$(PLOT_PYTHON) doc/plot_datasheet.py build/signoff/pha/spec
 
-# mismatch breakdown of both channels' gains, 8 samples at one corner
+# mismatch breakdown of both channels' gains at one corner
 CORNER ?= tt
+SAMPLES ?= 24
 mismatch-table: $(NETLISTS)
-	$(SIGNOFF) sim $(CONFIG) mismatch --corner $(CORNER) --samples 8 -j 8 --out $(MISMATCH_RUN)
+	$(SIGNOFF) sim $(CONFIG) mismatch --corner $(CORNER) --samples $(SAMPLES) -j 8 --out $(MISMATCH_RUN)
 	$(PYTHON) benches/mismatch_table.py $(MISMATCH_RUN)/spec/mismatch --corner $(CORNER)
 
 # each block's short benches at the crossings, recorded in doc/crossings.rst;

@@ -7,7 +7,7 @@ Each block's short benches were run once, outside sign-off, at the crossings of 
 
     make crossings JOBS=8
 
-which ran ``signoff sim benches/crossings.toml impedance clamp stability startup peaking droop linearity --corner ss_cold_bcs,ff_hot_low,ff_hot_wcs,ff_hot_wcs_low,ss_bcs,tt_cold,tt_hot,ff_cold,ff_cold_low,ff_cold_typ,ss_hot --samples 0`` in 23 minutes with eight runs at once, on the extracted HG core and LG amplifier with the clamp driver's onset reference, the other blocks as schematics. The noise and chain benches were not run at the crossings.
+which ran ``signoff sim benches/crossings.toml impedance clamp stability startup peaking droop linearity --corner ss_cold_bcs,ff_hot_low,ff_hot_wcs,ff_hot_wcs_low,ss_bcs,tt_cold,tt_hot,ff_cold,ff_cold_low,ff_cold_typ,ss_hot --samples 0`` in 22.5 minutes with eight runs at once, on the extracted HG core (with the clamp driver's onset reference) and LG amplifier (with the eight-unit Rf_L), the other blocks as schematics. The noise and chain benches were not run at the crossings.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -252,17 +252,17 @@ Every crossing ran every bench to a figure. vcm and the master bias are the oper
      - 52.0
    * - pm_lg (deg)
      - 60
-     - 84.9
-     - 86.0
-     - 86.9
-     - 87.1
-     - 85.4
-     - 85.4
-     - 86.5
-     - 84.6
-     - 84.8
-     - 85.2
+     - 86.4
      - 87.0
+     - 87.6
+     - 87.8
+     - 86.7
+     - 86.7
+     - 87.4
+     - 86.0
+     - 86.2
+     - 86.5
+     - 87.8
    * - pm_gain (deg)
      - 60
      - 79.4
@@ -294,11 +294,11 @@ Every crossing ran every bench to a figure. vcm and the master bias are the oper
      - 45.7
      - 37.2
      - 66.6
-     - 61.8
+     - 61.9
      - 40.0
      - 67.4
      - 48.6
-     - 54.9
+     - 54.8
      - 51.7
      - 73.3
      - 53.2
@@ -307,25 +307,25 @@ Every crossing ran every bench to a figure. vcm and the master bias are the oper
      - 2.28
      - 1.89
      - 3.28
-     - 3.29
+     - 3.28
      - 2.06
      - 3.11
-     - 2.55
+     - 2.56
      - 2.27
      - 2.28
      - 3.10
      - 3.28
    * - droop_mv, at 85 C
      - 1
+     - 0.007
+     - 0.011
+     - 0.014
      - 0.008
-     - 0.010
-     - 0.015
-     - 0.009
      - 0.010
      - 0.010
      - 0.010
      - 0.018
-     - 0.010
+     - 0.011
      - 0.015
      - 0.006
    * - inl_hg_pct_fs
@@ -343,10 +343,10 @@ Every crossing ran every bench to a figure. vcm and the master bias are the oper
      - 0.029
    * - inl_lg_pct_fs
      - 1.5
-     - 0.023
+     - 0.022
      - 0.015
      - 0.029
-     - 0.039
+     - 0.036
      - 0.011
      - 0.024
      - 0.024
@@ -356,17 +356,17 @@ Every crossing ran every bench to a figure. vcm and the master bias are the oper
      - 0.050
    * - lg_ratio_error_pct
      - 1.8
-     - 1.13
-     - 1.48
-     - 0.84
-     - 0.88
-     - 1.38
-     - 0.34
-     - 0.77
+     - 0.98
+     - 1.08
+     - 0.78
+     - 0.81
+     - 1.07
+     - 0.30
+     - 0.73
+     - 0.58
      - 0.72
-     - 0.87
-     - 0.17
-     - 0.50
+     - 0.30
+     - 0.44
 
 The rows that carry a temperature of their own (inl_hg_fast_cold and clamp_leak_9mip_fast_cold at -40 C, droop at 85 C) ran the clamp, linearity and droop benches at each crossing's transistors, passives and supply at that temperature as well, which adds the crossings at -40 C below.
 
@@ -440,17 +440,17 @@ The rows that carry a temperature of their own (inl_hg_fast_cold and clamp_leak_
      - 0.023
    * - lg_ratio_error_pct
      - 1.8
-     - 1.13
-     - 0.87
-     - 0.78
+     - 0.98
      - 0.72
-     - 1.00
-     - 0.34
-     - 0.34
+     - 0.60
+     - 0.55
+     - 0.85
+     - 0.30
+     - 0.30
+     - 0.58
      - 0.72
-     - 0.87
-     - 0.17
-     - 0.51
+     - 0.30
+     - 0.33
 
 With outh held at its 10 MIP peak, the clamp carries at most 0.65 nA, the shunt's leakage at 85 C, and under 1 pA at 27 C and below, so it carries no current within the high-gain range at any crossing. The HG INL is at most 0.031 % FS.
 

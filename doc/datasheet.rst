@@ -354,8 +354,8 @@ Every plot names its run. The INL and noise plots are drawn by ``make datasheet-
 
 .. figure:: pha_hgcore_layout.png
 
-   The drawn high-gain core (``make layout-plot``), 2035.9 x 461.8 um.
+   The drawn high-gain core (``make layout-plot``), 2035.9 x 461.5 um.
 
 .. figure:: pha_csa_lg_layout.png
 
-   The drawn low-gain charge amplifier (``make layout-lg-plot``), 355.0 x 206.9 um.
+   The drawn low-gain charge amplifier (``make layout-lg-plot``), 365.4 x 213.4 um.

@@ -327,7 +327,7 @@ Each term is measured on the schematic by the run named beside it. The specifica
      - chain bench, rows vgh_mean_50 and vgh_mean_900
    * - mismatch of the range ratio, 3.5 sigma
      - 1.2 %
-     - sigma/mean 0.136 % at tt, 0.48 % at 3.5 sigma
+     - sigma/mean 0.233 % at tt over 24 samples, 0.82 % at 3.5 sigma
      - mismatch bench, row range_ratio_sigma
    * - unclamped split just above the range threshold
      - not budgeted
@@ -341,7 +341,7 @@ Each term is measured on the schematic by the run named beside it. The specifica
 Mismatch breakdown
 ------------------
 
-Spread of each block's gain over 8 mismatch samples at tt, on the schematic, from ``make mismatch-table`` (the mismatch bench, read by benches/mismatch_table.py). Every block's term is under the 0.15 % that R16 asks for. The gain stage's term rose from 0.052 % when its input lag was added; the lag's narrow rhigh and small cmim are the likely source, which was not separated.
+Spread of each block's gain over 24 mismatch samples at tt, on the extracted HG core and LG amplifier, from ``make mismatch-table`` (the mismatch bench, read by benches/mismatch_table.py). The range ratio's sigma row is judged on 8 samples, whose figure moves with each draw (0.17 to 0.28 % over the three groups of 8 here). The low-gain step is the largest term, Rf_L most of it (doc/failures.rst), and at 0.170 % it is over the 0.15 % that R16 asks of each term. The gain stage's term rose when its input lag was added; the lag's narrow rhigh and small cmim are the likely source, which was not separated.
 
 .. list-table::
    :header-rows: 1
@@ -351,25 +351,25 @@ Spread of each block's gain over 8 mismatch samples at tt, on the schematic, fro
      - sigma over mean
    * - pha_hgcore, HG charge gain at 1 MIP (split, Cf_H, Rf_H)
      - hg_core_v_per_mip
-     - 0.106 %
+     - 0.091 %
    * - pha_gain
      - hg_gain_ratio
-     - 0.109 %
+     - 0.073 %
    * - pha_th, high gain
      - hg_th_ratio
-     - 0.040 %
+     - 0.029 %
    * - high-gain channel at 1 MIP
      - hg_total_v_per_mip
-     - 0.156 %
+     - 0.130 %
    * - split and pha_csa_lg at 100 MIP
      - lg_csa_v_per_mip
-     - 0.126 %
+     - 0.170 %
    * - pha_th, low gain
      - lg_th_ratio
      - 0.032 %
    * - low-gain channel at 100 MIP
      - lg_total_v_per_mip
-     - 0.120 %
+     - 0.161 %
    * - range ratio
      - ratio
-     - 0.136 %
+     - 0.233 %

@@ -123,19 +123,19 @@ The bench's command takes 29 to 35 s a corner with at most two ngspice runs at o
      - -0.092
    * - err_100mip_pct_fs (model_100mip)
      - -1 to +1 % FS
-     - -0.028
+     - -0.033
      - +0.146
-     - -0.139
+     - -0.145
    * - err_base_hg_mv / err_base_lg_mv (zero charge)
      -
      - +0.234 / +0.002
-     - +0.340 / -0.001
-     - +0.149 / -0.001
+     - +0.340 / -0.000
+     - +0.149 / -0.002
    * - HG / LG full scale, V
      -
-     - 0.908 / 0.928
-     - 0.784 / 0.797
-     - 0.810 / 0.831
+     - 0.908 / 0.933
+     - 0.784 / 0.803
+     - 0.810 / 0.832
    * - R_H, kOhm / R_L, kOhm
      -
      - 4.173 / 417.3
@@ -153,8 +153,8 @@ The bench's command takes 29 to 35 s a corner with at most two ngspice runs at o
      - 51.7 / 0.26
    * - RIN_L, kOhm
      -
-     - 3.30
-     - 3.07
+     - 3.31
+     - 3.10
      - 3.24
    * - CF_H, pF / RF_H, kOhm
      -
@@ -163,9 +163,9 @@ The bench's command takes 29 to 35 s a corner with at most two ngspice runs at o
      - 5.739 / 144.3
    * - CF_L, pF / RF_L, kOhm
      -
-     - 1.588 / 881.1
-     - 1.732 / 1281
-     - 1.446 / 577.5
+     - 1.569 / 881.4
+     - 1.712 / 1282
+     - 1.427 / 577.7
    * - TAU_L, ns
      -
      - 32.6
@@ -209,7 +209,7 @@ The circuit fault tests/faults/csa_lg_two_cf.patch (Cf_L doubled) does not move 
 Long records
 ------------
 
-The records use the parameters of the model bench at tt, saved as build/model/params_tt.json by ``make model-params`` (``signoff sim signoff/pha.toml model --corner tt --out build/signoff/model``, which gave the tt column of the table above). Every record runs the product's recovery count, which model/records.py reads from rtl/pha_seq.sv (1920 clk periods), with 80 us between acquisitions. Each reading is made as the microcontroller makes it: the two baselines and a 1 MIP calibration in manual mode, then the reading (aout - baseline) / gain_1MIP in high gain and (aout - baseline) x ratio / gain_1MIP in low gain, with the range ratio of benches/range_ratio.json (97.826). Every figure in this section comes from the model. ``make model-transfer`` takes 20 s, ``make model-threshold`` 43 s and ``make model-rate`` 61 s.
+The records use the parameters of the model bench at tt, saved as build/model/params_tt.json by ``make model-params`` (``signoff sim signoff/pha.toml model --corner tt --out build/signoff/model``, which gave the tt column of the table above). Every record runs the product's recovery count, which model/records.py reads from rtl/pha_seq.sv (1920 clk periods), with 80 us between acquisitions. Each reading is made as the microcontroller makes it: the two baselines and a 1 MIP calibration in manual mode, then the reading (aout - baseline) / gain_1MIP in high gain and (aout - baseline) x ratio / gain_1MIP in low gain, with the range ratio of benches/range_ratio.json (97.344). Every figure in this section comes from the model. ``make model-transfer`` takes 20 s, ``make model-threshold`` 43 s and ``make model-rate`` 61 s.
 
 Transfer
 ~~~~~~~~
@@ -221,26 +221,26 @@ charge (MIP)  range  aout (V)  reading (MIP)  error (%)  of allowed
 ============  =====  ========  =============  =========  ==========
 0.1           HG     1.4158    0.1            +0.00      0.00
 0.2           HG     1.4248    0.2            +0.00      0.00
-0.5           HG     1.4519    0.5            -0.00      0.00
+0.5           HG     1.4519    0.5            +0.00      0.00
 1             HG     1.4970    1              +0.00      0.00
 2             HG     1.5873    2              +0.00      0.00
 5             HG     1.8582    5              +0.00      0.00
 7             HG     2.0388    7              +0.00      0.00
-8             LG     1.4040    8.049          +0.62      0.21
-9             LG     1.4050    9.056          +0.62      0.21
-10            LG     1.4059    10.06          +0.62      0.21
-12            LG     1.4077    12.07          +0.62      0.21
-20            LG     1.4151    20.08          +0.42      0.14
-50            LG     1.4429    50.14          +0.27      0.09
-100           LG     1.4891    100.2          +0.23      0.08
-200           LG     1.5816    200.4          +0.21      0.07
-500           LG     1.8590    501            +0.20      0.07
-700           LG     2.0440    701.4          +0.20      0.07
-900           LG     2.2290    901.8          +0.20      0.07
-1000          LG     2.3214    1002           +0.20      0.07
+8             LG     1.4041    8.046          +0.58      0.19
+9             LG     1.4050    9.052          +0.58      0.19
+10            LG     1.4059    10.06          +0.58      0.19
+12            LG     1.4078    12.07          +0.58      0.19
+20            LG     1.4152    20.08          +0.38      0.13
+50            LG     1.4431    50.12          +0.23      0.08
+100           LG     1.4895    100.2          +0.19      0.06
+200           LG     1.5824    200.3          +0.17      0.06
+500           LG     1.8611    500.8          +0.16      0.05
+700           LG     2.0469    701.1          +0.16      0.05
+900           LG     2.2328    901.4          +0.16      0.05
+1000          LG     2.3257    1002           +0.16      0.05
 ============  =====  ========  =============  =========  ==========
 
-The worst reading uses 0.21 of its allowance. Unclamped low-gain pulses (8 to 12 MIP) read 0.62 % high because the clamp lowers the HG input resistance from 48.4 to 0.2 Ohm, so the split of a clamped pulse, on which the range ratio is defined, gives the low-gain channel less charge than that of an unclamped one. The linearity bench on the transistors at tt showed the same shape in an earlier run (``signoff sim build/model/pha.toml linearity --corner tt``, hold 2.72 us after the charge), which was not repeated here:
+The worst reading uses 0.19 of its allowance. Unclamped low-gain pulses (8 to 12 MIP) read 0.58 % high because the clamp lowers the HG input resistance from 48.4 to 0.2 Ohm, so the split of a clamped pulse, on which the range ratio is defined, gives the low-gain channel less charge than that of an unclamped one. The linearity bench on the transistors at tt showed the same shape in an earlier run (``signoff sim build/model/pha.toml linearity --corner tt``, hold 2.72 us after the charge), which was not repeated here:
 
 .. list-table:: Low-gain reading errors, model and transistors, tt
    :header-rows: 1
@@ -252,11 +252,11 @@ The worst reading uses 0.21 of its allowance. Unclamped low-gain pulses (8 to 12
      - 100
      - 1000
    * - model, %
-     - +0.62
-     - +0.42
-     - +0.27
+     - +0.58
+     - +0.38
      - +0.23
-     - +0.20
+     - +0.19
+     - +0.16
    * - transistors, earlier run (lg_error_*_pct), %
      - +0.51
      - +0.44
@@ -267,22 +267,22 @@ The worst reading uses 0.21 of its allowance. Unclamped low-gain pulses (8 to 12
 Range threshold
 ~~~~~~~~~~~~~~~
 
-``make model-threshold``: each charge is taken three times, in automatic range and in both manual ranges. The comparator switches to low gain between 7.75 and 8.0 MIP (vth 2.12 V), and both ranges read within 0.62 % on either side.
+``make model-threshold``: each charge is taken three times, in automatic range and in both manual ranges. The comparator switches to low gain between 7.75 and 8.0 MIP (vth 2.12 V), and both ranges read within 0.58 % on either side.
 
 ============  ===========  =====  ==========  ==========  ============  ============  ============
 charge (MIP)  held HG (V)  range  HG reading  LG reading  HG error (%)  LG error (%)  auto reading
 ============  ===========  =====  ==========  ==========  ============  ============  ============
-6.0           1.9485       HG     6           6.037       +0.00         +0.62         6
-6.5           1.9937       HG     6.5         6.54        +0.00         +0.62         6.5
-7.0           2.0388       HG     7           7.043       +0.00         +0.62         7
-7.5           2.0840       HG     7.5         7.546       +0.00         +0.62         7.5
-7.75          2.1065       HG     7.75        7.798       +0.00         +0.62         7.75
-8.0           2.1291       LG     8           8.049       +0.00         +0.62         8.049
-8.25          2.1517       LG     8.25        8.301       +0.00         +0.62         8.301
-8.5           2.1743       LG     8.5         8.553       +0.00         +0.62         8.553
-9.0           2.2194       LG     9           9.056       +0.00         +0.62         9.056
-9.5           2.2646       LG     9.5         9.559       +0.00         +0.62         9.559
-10.0          2.3097       LG     10          10.06       +0.00         +0.62         10.06
+6.0           1.9485       HG     6           6.035       +0.00         +0.58         6
+6.5           1.9937       HG     6.5         6.538       +0.00         +0.58         6.5
+7.0           2.0388       HG     7           7.041       +0.00         +0.58         7
+7.5           2.0840       HG     7.5         7.544       +0.00         +0.58         7.5
+7.75          2.1065       HG     7.75        7.795       +0.00         +0.58         7.75
+8.0           2.1291       LG     8           8.046       +0.00         +0.58         8.046
+8.25          2.1517       LG     8.25        8.298       +0.00         +0.58         8.298
+8.5           2.1743       LG     8.5         8.549       +0.00         +0.58         8.549
+9.0           2.2194       LG     9           9.052       +0.00         +0.58         9.052
+9.5           2.2646       LG     9.5         9.555       +0.00         +0.58         9.555
+10.0          2.3097       LG     10          10.06       +0.00         +0.58         10.06
 ============  ===========  =====  ==========  ==========  ============  ============  ============
 
 .. image:: model_threshold.png
@@ -295,10 +295,10 @@ Pulse rate
 =============  =========================  ===========  =======================  ===========
 interval (us)  reading, count 1920 (MIP)  error (MIP)  reading, count 16 (MIP)  error (MIP)
 =============  =========================  ===========  =======================  ===========
-6              ignored                                 243.5230                 +242.5230
-8              ignored                                 125.9155                 +124.9155
-10             ignored                                 64.3070                  +63.3070
-15             ignored                                 12.3280                  +11.3280
+6              ignored                                 240.6105                 +239.6105
+8              ignored                                 124.2107                 +123.2107
+10             ignored                                 63.3810                  +62.3810
+15             ignored                                 12.1514                  +11.1514
 20             ignored                                 2.9440                   +1.9440
 40             ignored                                 1.0021                   +0.0021
 60             ignored                                 1.0000                   +0.0000

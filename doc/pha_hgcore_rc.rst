@@ -9,7 +9,7 @@ The figures below come from ``make layout-rc``, which runs::
 
 The configuration extracts the core with ``parasitics = "rc"`` (15,000 wire resistors, Magic's contact resistance included), and layout/rc_record.py solves the resistance of each net's wires and simulates the operating point of the rc netlist at tt in the high-gain loop of benches/stability_hg.inc (vgh 1.4005 V, sp 1.980 V, sn 0.628 V).
 
-The figures were made by that command on the layout that draws the clamp driver's onset reference (xoa to xof, 2035.9 x 461.8 um), drawn by ``make layout``. Magic's extraction tables give gate poly, diffusion and the rppd heads' poly no sheet resistance, so the figures hold metal, vias and contacts only.
+The figures were made by that command on the layout that draws the clamp driver's onset reference (xoa to xof, 2035.9 x 461.5 um), drawn by ``make layout``. Magic's extraction tables give gate poly, diffusion and the rppd heads' poly no sheet resistance, so the figures hold metal, vias and contacts only.
 
 A path between two groups of terminals is given as the power that one ampere dissipates in the wires when it enters evenly at one group and leaves evenly at the other, which is the series resistance that the path adds. The terminals are where Magic places the devices, so each figure includes the contacts between a device's metal and that point.
 

@@ -533,7 +533,7 @@ group buffer {
 # input capacitor, feedback capacitor and the rf_l units beside it
 caps ci 75 75 1 1 vgl vss
 caps cf 32.1 32.1 1 1 fb vgl
-resistors rf rhigh 0.7 100.3 {{fb f1} {f2 f1} {f2 f3} {vgl f3}}
+resistors rf rhigh 1.4 106.8 {{fb f1} {f2 f1} {f2 f3} {f4 f3} {f4 f5} {f6 f5} {f6 f7} {vgl f7}}
 
 # reference filter
 set chain {}

@@ -72,17 +72,21 @@ XCV vss vref vss vss sg13_hv_nmos w=200u l=10u ng=10 ad=60p as=60p pd=412u ps=41
 * input capacitance, keeps the feedback factor low
 XCI vgl vss cap_cmim w=75u l=75u ; 8.4p
 
-* feedback, one cap unit and four rf units
-* Rf_L is four narrow units rather than sixteen Rf_H units. The substrate
-* capacitance along a wide string is 0.3 of cf_l and gave the charge gain a
-* corner term of 1.4 %; narrow units leave about 0.03 and still follow rf_h
-* over the corners within 0.05 %.
+* feedback, one cap unit and eight rf units
+* Rf_L is eight 1.4 um units rather than sixteen Rf_H units. The substrate
+* capacitance along a 2.5 um string is 0.3 of cf_l and gave the charge gain a
+* corner term of 1.4 %, while 0.7 um units left rf_l's mismatch as most of the
+* range ratio's spread.
 * returned from fb, which the parent ties to core
 XCF fb vgl cap_cmim w=32.1u l=32.1u ; 1.55p, cf_l
-XRF0 fb f1 vss rhigh w=0.7u l=100.3u b=0 ; 220k, four make rf_l = 4 rf_h
-XRF1 f1 f2 vss rhigh w=0.7u l=100.3u b=0
-XRF2 f2 f3 vss rhigh w=0.7u l=100.3u b=0
-XRF3 f3 vgl vss rhigh w=0.7u l=100.3u b=0
+XRF0 fb f1 vss rhigh w=1.4u l=106.8u b=0 ; 110k, eight make rf_l = 4 rf_h
+XRF1 f1 f2 vss rhigh w=1.4u l=106.8u b=0
+XRF2 f2 f3 vss rhigh w=1.4u l=106.8u b=0
+XRF3 f3 f4 vss rhigh w=1.4u l=106.8u b=0
+XRF4 f4 f5 vss rhigh w=1.4u l=106.8u b=0
+XRF5 f5 f6 vss rhigh w=1.4u l=106.8u b=0
+XRF6 f6 f7 vss rhigh w=1.4u l=106.8u b=0
+XRF7 f7 vgl vss rhigh w=1.4u l=106.8u b=0
 
 * output buffer, outside the loop, because the hold pole resistor loads outl
 * with 68 kohm in the signal band and cut the open-loop gain to 40 db, which

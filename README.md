@@ -17,7 +17,7 @@ The design uses only sg13_hv MOS, rhigh, rppd and cap_cmim. Every block is a han
 | pha_bias | constant-gm reference on rppd, with start-up, for the HG core (ib_hg, 10 uA); threshold-referenced reference on rhigh, with start-up, for the six other 10 uA outputs |
 | pha_vref | VCM = 1.40 V from its own weak-inversion PTAT core on rppd and a diode with an rhigh divider, filtered by 2 MOhm and 26 pF, then 10 MOhm and 34 pF, with an NMOS switch across the filters for the first 3 to 4 ms; pha_buf copy as VCMG |
 | pha_hgcore | split array of 50 units of 43 kOhm and two dummies (R_H as 20 pairs with their middles on 67 pF, R_L as 10 in series with its middle on 0.67 pF), complementary current-reuse folded-cascode CSA with a class-AB source on outh, its tail on a gate line of its own filtered by 1.5 MOhm and 17.8 pF, 342 pF of gate-capacitor C_in behind 46 ohm of rppd, Cf_H = 6.2 pF, Rf_H = 4 x 54 kOhm, rectifying clamp driver whose onset offset is half a bias current and half a Vsg over rppd, and PMOS shunt with a current limit referred to R_H units; drawn (layout/pha_hgcore.tcl) |
-| pha_csa_lg | PMOS-input folded-cascode CSA, Cf_L = 1.55 pF, Rf_L = 4 narrow 220 kOhm units, reference filtered from VCM by 10 MOhm (34 rhigh units) and 8.6 pF, pha_buf output stage; drawn (layout/pha_csa_lg.tcl) |
+| pha_csa_lg | PMOS-input folded-cascode CSA, Cf_L = 1.55 pF, Rf_L = 8 units of 110 kOhm, 1.4 um wide, reference filtered from VCM by 10 MOhm (34 rhigh units) and 8.6 pF, pha_buf output stage; drawn (layout/pha_csa_lg.tcl) |
 | pha_gain | two-stage Miller non-inverting stage, gain 3.9 from 12/18 um rhigh units, R1 returned to VCMG, 112 kOhm and 0.25 pF lag at its input to match the LG channel's delay |
 | pha_buf | two-stage Miller unity buffer, NMOS input |
 | pha_hold, pha_th | 54 kOhm rppd pole (0.55 us), transmission gate with dummies, 10.1 pF cmim; pha_th adds pha_buf |
@@ -156,7 +156,7 @@ R7 of the review asks for one chain run within 150 s on one thread while eight r
 
 ## Layout
 
-pha_hgcore is drawn by layout/pha_hgcore.tcl from the kit's Magic device generators, and `make layout` writes build/layout/pha_hgcore.gds after a short KLayout step (layout/resistor_layers.py) adds the EXTBlock and nSD layers that Magic leaves off rhigh and rppd. The cell is 2035.9 x 461.8 um. A row of transistors sits under a channel of small nets, and the passives above it. vdd and vss run on 12 um TopMetal2 bands with their ports at the middle of the cell, and the currents of the input pairs (sp, sn, d1, d3, nb, fold) on TopMetal1 bands fed by metal3 and metal4 columns. vgh is a star at the middle of the split array's common end, with spokes to each input device, the clamp's drain, the feedback network and the C_in resistors beside it. The input pairs are interdigitated in common centroid (ABBA) with a dummy unit at each end, each in a ring of its own with gate bars of equal mean length. The split array is 50 interleaved rhigh units between two dummies in one ring, Cf_H and Rf_H sit side by side in their own ring, and the clamp with its limit and driver sits next to the output, its small nets run short on metal5. C_in and the vcm capacitor are thick-oxide gate-capacitor arrays, because cmim arrays would pass the kit's recommended 174,800 um2 of MIM per chip.
+pha_hgcore is drawn by layout/pha_hgcore.tcl from the kit's Magic device generators, and `make layout` writes build/layout/pha_hgcore.gds after a short KLayout step (layout/resistor_layers.py) adds the EXTBlock and nSD layers that Magic leaves off rhigh and rppd. The cell is 2035.9 x 461.5 um. A row of transistors sits under a channel of small nets, and the passives above it. vdd and vss run on 12 um TopMetal2 bands with their ports at the middle of the cell, and the currents of the input pairs (sp, sn, d1, d3, nb, fold) on TopMetal1 bands fed by metal3 and metal4 columns. vgh is a star at the middle of the split array's common end, with spokes to each input device, the clamp's drain, the feedback network and the C_in resistors beside it. The input pairs are interdigitated in common centroid (ABBA) with a dummy unit at each end, each in a ring of its own with gate bars of equal mean length. The split array is 50 interleaved rhigh units between two dummies in one ring, Cf_H and Rf_H sit side by side in their own ring, and the clamp with its limit and driver sits next to the output, its small nets run short on metal5. C_in and the vcm capacitor are thick-oxide gate-capacitor arrays, because cmim arrays would pass the kit's recommended 174,800 um2 of MIM per chip.
 
 `make layout` also extracts the GDS with Magic (capacitance only) and merges parallel fingers of equal length and nets into one device each (layout/merge_fingers.py), with a repeated schematic device kept as that many devices, because the kit's MOS model gives each instance its own gate resistance. The 1548 finger devices become 214. Every configuration that simulates the core names that netlist with signoff's extracted key, which checks it against the schematic and Magic's capacitance, so every row of signoff/pha.toml that simulates the core runs on its extraction. signoff/pha_hgcore.toml signs the drawn core off on its own: DRC, LVS, the HG loop's phase margin (pm_hg) and the peaking time (peaking_extracted), and a planted layout fault (tests/faults/layout_split_jumper.patch) that LVS must catch.
 
@@ -166,7 +166,7 @@ The sign-off extracts capacitance only, so the wires are sized for their current
 
 The picture is of the drawn layout (`make layout-plot`).
 
-pha_csa_lg is drawn the same way by layout/pha_csa_lg.tcl, on a cell of 355.0 x 206.9 um (73,447 um2). Its row holds the input pair, interdigitated in common centroid (ABBA) with a dummy unit at each end and a substrate ring of its own, then the tail and folded cascode, the bias mirrors and the output buffer, each group in its ring. Above the channel sit C_in, Cf_L beside the four Rf_L units, which share one ring, the reference filter (34 rhigh units of 99.32 um in one ring, which make the 10 MOhm that one 3380 um strip would, and its 8.6 pF gate capacitor), and the buffer's compensation. Every bias current in the block is under 100 uA, so its signals run on 0.4 um metal4 tracks and only vdd and vss have 8 um TopMetal2 bands, with their ports at the middle of the bands. The merged extraction (build/layout/pha_csa_lg_merged.spice) holds 71 devices, from 130 fingers. Its wiring puts 100 fF on vgl, 52 fF on core and 55 fF on outl (every wiring capacitor of the net summed), so the schematic's estimates of 50, 20 and 50 fF are dropped. The wire between the two cells from the split array to vgl is in neither extraction. 5.8 fF of the wiring lies between fb and vgl, across Cf_L, and adds 0.4 % to it. signoff/pha_csa_lg.toml signs the drawn amplifier off on its own: DRC, LVS and the LG loop's phase margin (pm_lg, benches/stability_lg.sp, with the low-gain track-and-hold as load), and a planted layout fault (tests/faults/layout_lg_pair_gate.patch) that LVS must catch. In `signoff run signoff/pha_csa_lg.toml` on commit 275cbb7, on the extracted amplifier, pm_lg read 86.0 degrees at tt (unity gain at 4.29 MHz), 86.0 at slow_cold (3.96 MHz) and 85.8 at fast_hot (4.97 MHz).
+pha_csa_lg is drawn the same way by layout/pha_csa_lg.tcl, on a cell of 365.4 x 213.4 um (77,957 um2). Its row holds the input pair, interdigitated in common centroid (ABBA) with a dummy unit at each end and a substrate ring of its own, then the tail and folded cascode, the bias mirrors and the output buffer, each group in its ring. Above the channel sit C_in, Cf_L beside the eight Rf_L units, which share one ring, the reference filter (34 rhigh units of 99.32 um in one ring, which make the 10 MOhm that one 3380 um strip would, and its 8.6 pF gate capacitor), and the buffer's compensation. Every bias current in the block is under 100 uA, so its signals run on 0.4 um metal4 tracks and only vdd and vss have 8 um TopMetal2 bands, with their ports at the middle of the bands. The merged extraction (build/layout/pha_csa_lg_merged.spice) holds 75 devices, from 134 fingers. Its wiring puts 101 fF on vgl, 52 fF on core and 56 fF on outl (every wiring capacitor of the net summed), so the schematic's estimates of 50, 20 and 50 fF are dropped. The wire between the two cells from the split array to vgl is in neither extraction. 3.7 fF of the wiring lies between fb and vgl, across Cf_L, and adds 0.2 % to it. signoff/pha_csa_lg.toml signs the drawn amplifier off on its own: DRC, LVS and the LG loop's phase margin (pm_lg, benches/stability_lg.sp, with the low-gain track-and-hold as load), and a planted layout fault (tests/faults/layout_lg_pair_gate.patch) that LVS must catch. In `signoff run signoff/pha_csa_lg.toml` with the eight-unit Rf_L, on the extracted amplifier, pm_lg read 87.1 degrees at tt (unity gain at 4.12 MHz), 87.2 at slow_cold (3.83 MHz) and 86.8 at fast_hot (4.74 MHz).
 
 ![drawn pha_csa_lg](doc/pha_csa_lg_layout.png)
 
