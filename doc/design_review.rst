@@ -127,8 +127,8 @@ Figures in R1 to C3 are on the schematic from the sign-off run of the first cut 
    * - R17
      - LG pulses read up to 2.3 % high at fast_hot at nominal.
      - serious
-     - Rf_L from four narrow units that follow 4 Rf_H within 0.05 % and carry a tenth of the substrate capacitance of sixteen wide ones, the LG amplifier's reference filtered apart from vcm, and a lag at the gain stage's input that matches the two channels' delay; the linearity bench prints each LG reading's error against the typical ratio (row lg_ratio_error).
-     - linearity bench, row lg_ratio_error (1.8 %): 0.50, 0.15 and 1.29 %.
+     - Rf_L from eight 1.4 um units, with under a third of the substrate capacitance of sixteen 2.5 um ones, the LG amplifier's reference filtered apart from vcm, and a lag at the gain stage's input that matches the two channels' delay; the linearity bench prints each LG reading's error against the typical ratio (row lg_ratio_error).
+     - linearity bench, row lg_ratio_error (1.8 %): 0.47, 0.33 and 0.87 % (clean-clone CI run of commit e2603ac).
    * - R18
      - The committed range ratio was stale and its two charges sat at different clk phases.
      - moderate
@@ -308,7 +308,7 @@ Figures in R1 to C3 are on the schematic from the sign-off run of the first cut 
 Error budget of the worst low-gain reading
 ------------------------------------------
 
-Each term is measured on the schematic by the run named beside it. The specification allows 3 %.
+Each term is from the clean-clone CI run of commit e2603ac, on the extracted HG core and LG amplifier, except the mismatch term, which is from ``make mismatch-table``. The specification allows 3 %.
 
 .. list-table::
    :header-rows: 1
@@ -319,11 +319,11 @@ Each term is measured on the schematic by the run named beside it. The specifica
      - run
    * - range ratio over the corners, nominal
      - 0.5 %
-     - 0.24 % (slow_cold), 0.07 % (fast_hot)
+     - 0.25 % (slow_cold), 0.24 % (fast_hot)
      - range_ratio bench, row range_ratio_corners
    * - mean vgh excursion, 50 and 900 MIP
      - 0.3 %
-     - 0.05 to 0.12 mV, under 0.16 %
+     - 0.08 to 0.17 mV, under 0.23 %
      - chain bench, rows vgh_mean_50 and vgh_mean_900
    * - mismatch of the range ratio, 3.5 sigma
      - 1.2 %
@@ -331,11 +331,11 @@ Each term is measured on the schematic by the run named beside it. The specifica
      - mismatch bench, row range_ratio_sigma
    * - unclamped split just above the range threshold
      - not budgeted
-     - every LG reading from 12 to 1000 MIP within 1.29 % of the typical ratio, corner terms included
+     - every LG reading from 12 to 1000 MIP within 0.87 % of the typical ratio, corner terms included
      - linearity bench, row lg_ratio_error
    * - whole reading, five pulses
      - 3 % or 0.1 MIP
-     - worst 0.39 of allowed (fast_hot sample 8, clean-clone CI run of commit 2b373ec)
+     - worst 0.31 of allowed (fast_hot sample 7)
      - chain bench, row accuracy
 
 Mismatch breakdown

@@ -311,3 +311,6 @@ Excursion rows held at tt only
 
 Buffer fault voided by the drawn low-gain amplifier
    The planted fault buf_miller_cap shrinks the Miller capacitor in spice/pha_buf.spice. Once pha_csa_lg was simulated from its extraction, which holds its own copy of the buffer, signoff found the extraction no longer matching the patched schematic and every stability run of the fault gave no value, so the clean-clone CI run of commit 74cb0ed failed on it. The patch now draws the same capacitor in layout/pha_csa_lg.tcl and the fault rebuilds that block; at tt on a patched copy pm_buf read 45.3 deg.
+
+Recovery runs past their time-out
+   The clean-clone CI run of commit f48afbd failed: all three recovery runs were still running at the bench's 30-minute time-out. Their time points had not changed (a chain run at tt, one sample: 37,787 time points against 37,823 on the netlists before the onset reference), each point took about 6 % longer with the added devices (291 against 274 s), and the machine took about 1.6 times as long a point as in the run that doc/recovery.rst records: the recovery run of the earlier netlists took 1,712 s at tt beside three other simulations, against 1,046 s there, and the present one had not ended within 30 minutes. The bench's time-out is now 45 minutes, and .ci/run runs pha.toml at nice 10 so that the three recovery runs keep a core each. In the clean-clone CI run of commit e2603ac they took 1,308 to 1,345 s of analysis time.

@@ -45,7 +45,7 @@ def plot_inl(spec, out):
         axis.set_ylabel("INL (% FS)")
         axis.grid(alpha=0.3)
         axis.legend(fontsize=7)
-    fig.suptitle("INL at the held outputs, schematic, linearity bench", fontsize=9)
+    fig.suptitle("INL at the held outputs, extracted HG core and LG amplifier, linearity bench", fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=80)
 
@@ -68,7 +68,7 @@ def plot_noise(spec, out):
     axis.axhline(6.4, color="red", label="limit 6.4 fC")
     axis.axhline(4.0, color="gray", linestyle="--", label="stretch 4.0 fC")
     axis.set_ylabel("fC rms")
-    axis.set_title(".noise estimate referred to the held value, schematic", fontsize=8)
+    axis.set_title(".noise estimate referred to the held value, extracted HG core", fontsize=8)
     axis.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(out, dpi=80)
