@@ -300,10 +300,10 @@ Figures in R1 to C3 are on the schematic from the sign-off run of the first cut 
      - Both quote the worst accuracy of the run that they name.
      - read against the values of the clean-clone CI run of commit 2b373ec (build/signoff/pha/spec/values.csv): worst 0.388 of allowed, fast_hot sample 8, as the datasheet and the budget below now quote.
    * - T16
-     - ff, bcs, -40 C: clamp onset 0.24 V, inside the 10 MIP swing; HG INL 2.6 % FS.
+     - ff, bcs, -40 C: onset 0.24 V, inside the 10 MIP swing.
      - serious
-     - Half the driver's offset is a Vsg over rppd, which falls with heat.
-     - rows inl_hg_fast_cold, clamp_leak_9mip_fast_cold; make crossings.
+     - Half the offset is Vsg over rppd, falling with heat.
+     - inl_hg_fast_cold: 2.62 % FS before the fix; a clamp-bench check stopped a failed DC point (commit 1146d73).
 
 Error budget of the worst low-gain reading
 ------------------------------------------

@@ -118,7 +118,7 @@ Low-gain ratio over the corners
    Rf_H was widened to 2.5 um units for matching while Rf_L kept 1 um units, so the two Rf x Cf moved apart over the corners and LG readings at 100 MIP moved from +1.4 % (fast_hot) to -1.4 % (slow_cold) against the typical ratio. Rf_L is now sixteen of the Rf_H units in series, and the spread at 100 MIP is -0.9 to 0 %.
 
 Substrate capacitance of the sixteen-unit Rf_L
-   Sixteen 2.5 um units put about 0.44 pF of substrate capacitance along Rf_L, 0.3 of Cf_L, and it acted as a frequency-dependent negative capacitance across Cf_L. It cost 1.75 % of the range ratio at tt and moved it by -0.66 % at slow_cold and +1.40 % at fast_hot. Rf_L is now four 0.7 um units of 220 kOhm, with about 0.03 of Cf_L, which still follow 4 Rf_H within 0.05 % over the corners.
+   Sixteen 2.5 um units put about 0.44 pF of substrate capacitance along Rf_L, 0.3 of Cf_L, and it acted as a frequency-dependent negative capacitance across Cf_L. It cost 1.75 % of the range ratio at tt and moved it by -0.66 % at slow_cold and +1.40 % at fast_hot. Rf_L became four 0.7 um units of 220 kOhm, with about 0.03 of Cf_L, which followed 4 Rf_H within 0.05 % over the corners, and later eight 1.4 um units (next note).
 
 Range ratio mismatch from the narrow Rf_L
    range_ratio_sigma read 0.184 % over its 8 samples before the clamp driver's onset reference and 0.353 % after it, against 0.35 %. The new devices move every later device's draw, and over 24 samples (``signoff sim signoff/pha.toml mismatch --corner tt --samples 24``) the two cores read 0.318 and 0.306 %, so the 8-sample figure had passed on its draw. Sample decks rerun with the mismatch of one group switched off (the kit's mm_ok = 0, outside the project) put the low-gain step's spread at 0.294 % with every device, 0.091 % without the four 0.7 um Rf_L units and 0.316 % without the split array. The kit gives rhigh five times the sheet mismatch of rppd per area, and a 0.7 um unit of 220 kOhm 0.68 % (300 instances, one deck). Rf_L is now eight 1.4 um units of 110 kOhm, with four times the area and twice the substrate capacitance of the four narrow ones: the range ratio's sigma over the same 24 samples is 0.233 % (LG step 0.170 %), the typical range ratio fell from 97.83 to 97.34, and the ratio at slow_cold and fast_hot lies 0.25 and 0.24 % above it.
