@@ -6,6 +6,10 @@ loop gain of every feedback amplifier with its real load
 .param mip=0
 ipmt pad 0 pwl(0 0 1u 0 1.005u {mip*0.64p/20n} 1.02u {mip*0.64p/20n} 1.025u 0)
 
+* steady current out of the pad for the clamp's low-current points
+.param ipad=0
+ipad pad 0 dc {ipad}
+
 * reference units of the clamp source resistor and of r_h, for their values at the corner
 vsref sref 0 1
 xsref sref 0 0 rppd w=4u l=4u b=0
@@ -211,6 +215,46 @@ end
 setplot $keep
 if clamp_ok = 1
   echo "pm_hg_clamp_deg = $&pm_clamp"
+end
+
+* clamp from its onset to the pad current
+* A steady current out of the pad of 1 to 60 % of the 1000 MIP pad current
+* (0.941 V over r_h parallel r_l) sets the shunt current, read across xrs.
+alterparam iclamp = 0
+let ipad_full = (640p/680p)/(rh*100/101)
+let pm_low = 999
+let low_ok = 1
+foreach percent 1 3 10 30 60
+  setplot $keep
+  let inow = $percent/100*ipad_full
+  alterparam ipad = $&inow
+  reset
+  op
+  set opnow = $curplot
+  let ishunt_ua = 1e6*(v(vdd) - v(xhg.cls))/{$keep}.rs
+  set loop = cl
+.include loopgain.inc
+  set acplot = $curplot
+  setplot $keep
+  let ok_here = {$acplot}.pm_ok
+  let i_here = {$opnow}.ishunt_ua
+  echo "iclamp_ua_$percent = $&i_here"
+  if ok_here = 1
+    let pm_here = {$acplot}.pm
+    let f_here = {$acplot}.ugf_mhz
+    echo "pm_hg_clamp_deg_$percent = $&pm_here"
+    echo "ugf_hg_clamp_mhz_$percent = $&f_here"
+    if pm_here < pm_low
+      let pm_low = pm_here
+    end
+  else
+    let low_ok = 0
+    echo "clamp loop at $percent % of the pad current: phase margin cannot be read"
+  end
+end
+setplot $keep
+if low_ok = 1
+  echo "pm_hg_clamp_low_deg = $&pm_low"
 end
 .endc
 .end
