@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. A second reading of the plan added S1 to S3, and simulation of the first cut added C1 to C3. A review of the first cut and of the revised plan added R11 to R32, the work on the corners added R33 to R35, the run time of CI added R36, and a review of the built design, its layout and its extraction added T1 to T10, a review of the project's own checks and the second drawn block added T11 to T15, and ff transistors at -40 C added T16. Each case is kept here with its severity, the fix or the reason for none, and the test or run that covers it.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. A second reading of the plan added S1 to S3, and simulation of the first cut added C1 to C3. A review of the first cut and of the revised plan added R11 to R32, the work on the corners added R33 to R35, the run time of CI added R36, and a review of the built design, its layout and its extraction added T1 to T10, a review of the project's own checks and the second drawn block added T11 to T15, ff transistors at -40 C added T16, and the clamp loop below its full current added T17. Each case is kept here with its severity, the fix or the reason for none, and the test or run that covers it.
 
-Figures in R1 to C3 are on the schematic from the sign-off run of the first cut (commit c04a12f), and some were superseded by the redesign that R11 to R32 record. Figures in R11 to R35 are on the schematic from ``signoff run signoff/pha.toml`` of this revision, and on the extracted core from ``signoff run signoff/pha_hgcore.toml``, unless another run is named. They are not rerun here: the figures of this revision's design are in the README, those in T1 to T10 are on the extracted core from the clean-clone CI run of commit 398a540, and those in T11 to T16 from the runs they name, unless another run is named.
+Figures in R1 to C3 are on the schematic from the sign-off run of the first cut (commit c04a12f), and some were superseded by the redesign that R11 to R32 record. Figures in R11 to R35 are on the schematic from ``signoff run signoff/pha.toml`` of this revision, and on the extracted core from ``signoff run signoff/pha_hgcore.toml``, unless another run is named. They are not rerun here: the figures of this revision's design are in the README, those in T1 to T10 are on the extracted core from the clean-clone CI run of commit 398a540, and those in T11 to T17 from the runs they name, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -238,7 +238,7 @@ Figures in R1 to C3 are on the schematic from the sign-off run of the first cut 
      - The edge drives the clamp well past the 300 uA at which pm_hg_clamp was measured.
      - moderate
      - The stability bench runs the 1000 MIP edge and reads the clamped loop at two points: the corner's 1000 MIP pad current (0.94 V over R_H) and the edge's largest shunt current. Where the edge's current lies past what the limited clamp can regulate, the amplifier's output rails and the loop has no gain, so the second point steps down by 5 % at a time, at most six times, to the largest current the clamp regulates. A fixed 300 uA lies above the limited clamp's reach at tt and slow_cold.
-     - stability bench at every corner on the extracted core, row pm_hg_clamp: 52.5 / 49.6 / 61.9 deg at the pad current (223, 154 and 340 uA), 112.3 / 115.3 / 109.7 deg at 266, 196 and 377 uA against edge peaks of 283, 198 and 424 uA. At tt and fast_hot the first edge point could not be read. A clamp current of 61 uA at slow_cold, below both points, read 11 degrees in one trial run and is not covered by a row.
+     - stability bench at every corner on the extracted core, row pm_hg_clamp: 52.5 / 49.6 / 61.9 deg at the pad current (223, 154 and 340 uA), 112.3 / 115.3 / 109.7 deg at 266, 196 and 377 uA against edge peaks of 283, 198 and 424 uA. At tt and fast_hot the first edge point could not be read. A clamp current of 61 uA at slow_cold, below both points, read 11 degrees in one trial run; T17 covers such currents.
    * - T4
      - Peaking of 4.09 us at slow_cold left 2.6 % of margin to 4.2 us.
      - moderate
@@ -304,6 +304,11 @@ Figures in R1 to C3 are on the schematic from the sign-off run of the first cut 
      - serious
      - Half the offset is Vsg over rppd, falling with heat.
      - inl_hg_fast_cold: 2.62 % FS before the fix; a clamp-bench check stopped a failed DC point (commit 1146d73).
+   * - T17
+     - Clamp loop at 1 to 60 % of the pad current: -37 to 24 degrees, rings at 6 to 23 MHz.
+     - serious
+     - Shunt-sized replica, rectifier keep-alive, 150 kOhm at e, driver cascode.
+     - pm_hg_clamp_low: -36.8 at tt before the fix (70613d2).
 
 Error budget of the worst low-gain reading
 ------------------------------------------

@@ -209,38 +209,38 @@ The circuit fault tests/faults/csa_lg_two_cf.patch (Cf_L doubled) does not move 
 Long records
 ------------
 
-The records use the parameters of the model bench at tt, saved as build/model/params_tt.json by ``make model-params`` (``signoff sim signoff/pha.toml model --corner tt --out build/signoff/model``, which gave the tt column of the table above). Every record runs the product's recovery count, which model/records.py reads from rtl/pha_seq.sv (1920 clk periods), with 80 us between acquisitions. Each reading is made as the microcontroller makes it: the two baselines and a 1 MIP calibration in manual mode, then the reading (aout - baseline) / gain_1MIP in high gain and (aout - baseline) x ratio / gain_1MIP in low gain, with the range ratio of benches/range_ratio.json (97.344). Every figure in this section comes from the model. ``make model-transfer`` takes 20 s, ``make model-threshold`` 43 s and ``make model-rate`` 61 s.
+The records use the parameters of the model bench at tt, saved as build/model/params_tt.json by ``make model-params`` (``signoff sim signoff/pha.toml model --corner tt --out build/signoff/model``, which gave the tt column of the table above). Every record runs the product's recovery count, which model/records.py reads from rtl/pha_seq.sv (1920 clk periods), with 80 us between acquisitions. Each reading is made as the microcontroller makes it: the two baselines and a 1 MIP calibration in manual mode, then the reading (aout - baseline) / gain_1MIP in high gain and (aout - baseline) x ratio / gain_1MIP in low gain, with the range ratio of benches/range_ratio.json (97.237). Every figure in this section comes from the model. ``make model-transfer`` takes 20 s, ``make model-threshold`` 43 s and ``make model-rate`` 61 s.
 
 Transfer
 ~~~~~~~~
 
-``make model-transfer``, automatic range. Baselines 1.4067 V (HG) and 1.3966 V (LG), 1 MIP gain 90.30 mV. The last column is the error over the allowed 3 % or 0.1 MIP.
+``make model-transfer``, automatic range. Baselines 1.4067 V (HG) and 1.3966 V (LG), 1 MIP gain 90.22 mV. The last column is the error over the allowed 3 % or 0.1 MIP.
 
 ============  =====  ========  =============  =========  ==========
 charge (MIP)  range  aout (V)  reading (MIP)  error (%)  of allowed
 ============  =====  ========  =============  =========  ==========
-0.1           HG     1.4158    0.1            +0.00      0.00
-0.2           HG     1.4248    0.2            +0.00      0.00
-0.5           HG     1.4519    0.5            +0.00      0.00
+0.1           HG     1.4158    0.1            -0.00      0.00
+0.2           HG     1.4248    0.2            -0.00      0.00
+0.5           HG     1.4518    0.5            +0.00      0.00
 1             HG     1.4970    1              +0.00      0.00
-2             HG     1.5873    2              +0.00      0.00
-5             HG     1.8582    5              +0.00      0.00
-7             HG     2.0388    7              +0.00      0.00
-8             LG     1.4041    8.046          +0.58      0.19
-9             LG     1.4050    9.052          +0.58      0.19
-10            LG     1.4059    10.06          +0.58      0.19
-12            LG     1.4078    12.07          +0.58      0.19
-20            LG     1.4152    20.08          +0.38      0.13
-50            LG     1.4431    50.12          +0.23      0.08
-100           LG     1.4895    100.2          +0.19      0.06
-200           LG     1.5824    200.3          +0.17      0.06
-500           LG     1.8611    500.8          +0.16      0.05
-700           LG     2.0469    701.1          +0.16      0.05
-900           LG     2.2328    901.4          +0.16      0.05
-1000          LG     2.3257    1002           +0.16      0.05
+2             HG     1.5872    2              +0.00      0.00
+5             HG     1.8578    5              +0.00      0.00
+7             HG     2.0383    7              +0.00      0.00
+8             LG     1.4041    8.047          +0.59      0.20
+9             LG     1.4050    9.053          +0.59      0.20
+10            LG     1.4059    10.06          +0.59      0.20
+12            LG     1.4078    12.07          +0.59      0.20
+20            LG     1.4152    20.08          +0.42      0.14
+50            LG     1.4431    50.12          +0.24      0.08
+100           LG     1.4895    100.2          +0.18      0.06
+200           LG     1.5825    200.3          +0.16      0.05
+500           LG     1.8612    500.7          +0.15      0.05
+700           LG     2.0470    701            +0.14      0.05
+900           LG     2.2328    901.3          +0.14      0.05
+1000          LG     2.3257    1001           +0.14      0.05
 ============  =====  ========  =============  =========  ==========
 
-The worst reading uses 0.19 of its allowance. Unclamped low-gain pulses (8 to 12 MIP) read 0.58 % high because the clamp lowers the HG input resistance from 48.4 to 0.2 Ohm, so the split of a clamped pulse, on which the range ratio is defined, gives the low-gain channel less charge than that of an unclamped one. The linearity bench on the transistors at tt showed the same shape in an earlier run (``signoff sim build/model/pha.toml linearity --corner tt``, hold 2.72 us after the charge), which was not repeated here:
+The worst reading uses 0.20 of its allowance. Unclamped low-gain pulses (8 to 12 MIP) read 0.59 % high because the clamp lowers the HG input resistance from 51.9 to 0.8 Ohm, so the split of a clamped pulse, on which the range ratio is defined, gives the low-gain channel less charge than that of an unclamped one. The linearity bench on the transistors at tt showed the same shape in an earlier run (``signoff sim build/model/pha.toml linearity --corner tt``, hold 2.72 us after the charge), which was not repeated here:
 
 .. list-table:: Low-gain reading errors, model and transistors, tt
    :header-rows: 1
@@ -267,22 +267,22 @@ The worst reading uses 0.19 of its allowance. Unclamped low-gain pulses (8 to 12
 Range threshold
 ~~~~~~~~~~~~~~~
 
-``make model-threshold``: each charge is taken three times, in automatic range and in both manual ranges. The comparator switches to low gain between 7.75 and 8.0 MIP (vth 2.12 V), and both ranges read within 0.58 % on either side.
+``make model-threshold``: each charge is taken three times, in automatic range and in both manual ranges. The comparator switches to low gain between 7.75 and 8.0 MIP (vth 2.12 V), and both ranges read within 0.59 % on either side.
 
 ============  ===========  =====  ==========  ==========  ============  ============  ============
 charge (MIP)  held HG (V)  range  HG reading  LG reading  HG error (%)  LG error (%)  auto reading
 ============  ===========  =====  ==========  ==========  ============  ============  ============
-6.0           1.9485       HG     6           6.035       +0.00         +0.58         6
-6.5           1.9937       HG     6.5         6.538       +0.00         +0.58         6.5
-7.0           2.0388       HG     7           7.041       +0.00         +0.58         7
-7.5           2.0840       HG     7.5         7.544       +0.00         +0.58         7.5
-7.75          2.1065       HG     7.75        7.795       +0.00         +0.58         7.75
-8.0           2.1291       LG     8           8.046       +0.00         +0.58         8.046
-8.25          2.1517       LG     8.25        8.298       +0.00         +0.58         8.298
-8.5           2.1743       LG     8.5         8.549       +0.00         +0.58         8.549
-9.0           2.2194       LG     9           9.052       +0.00         +0.58         9.052
-9.5           2.2646       LG     9.5         9.555       +0.00         +0.58         9.555
-10.0          2.3097       LG     10          10.06       +0.00         +0.58         10.06
+6.0           1.9480       HG     6           6.035       +0.00         +0.59         6
+6.5           1.9931       HG     6.5         6.538       +0.00         +0.59         6.5
+7.0           2.0383       HG     7           7.041       +0.00         +0.59         7
+7.5           2.0834       HG     7.5         7.544       +0.00         +0.59         7.5
+7.75          2.1059       HG     7.75        7.796       +0.00         +0.59         7.75
+8.0           2.1285       LG     8           8.047       +0.00         +0.59         8.047
+8.25          2.1510       LG     8.25        8.299       +0.00         +0.59         8.299
+8.5           2.1736       LG     8.5         8.55        +0.00         +0.59         8.55
+9.0           2.2187       LG     9           9.053       +0.00         +0.59         9.053
+9.5           2.2638       LG     9.5         9.556       +0.00         +0.59         9.556
+10.0          2.3089       LG     10          10.06       +0.00         +0.59         10.06
 ============  ===========  =====  ==========  ==========  ============  ============  ============
 
 .. image:: model_threshold.png
@@ -295,11 +295,11 @@ Pulse rate
 =============  =========================  ===========  =======================  ===========
 interval (us)  reading, count 1920 (MIP)  error (MIP)  reading, count 16 (MIP)  error (MIP)
 =============  =========================  ===========  =======================  ===========
-6              ignored                                 240.6105                 +239.6105
-8              ignored                                 124.2107                 +123.2107
-10             ignored                                 63.3810                  +62.3810
-15             ignored                                 12.1514                  +11.1514
-20             ignored                                 2.9440                   +1.9440
+6              ignored                                 240.6334                 +239.6334
+8              ignored                                 124.2347                 +123.2347
+10             ignored                                 63.3995                  +62.3995
+15             ignored                                 12.1716                  +11.1716
+20             ignored                                 2.9614                   +1.9614
 40             ignored                                 1.0021                   +0.0021
 60             ignored                                 1.0000                   +0.0000
 64             ignored                                 1.0000                   +0.0000

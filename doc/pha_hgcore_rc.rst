@@ -1,15 +1,15 @@
 Wire resistance of the drawn core
 =================================
 
-The drawn core (layout/pha_hgcore.tcl) runs vdd and vss as TopMetal2 bands, with their ports at the middle of the cell, and the currents of the input pairs (sp, sn, d1, d3, nb and fold) as TopMetal1 bands fed by columns of metal3 and metal4 spread along each device. The fold, d1 and d3 bands are 3 um high, and the cascodes xmc1 and xmc3 rise to them on two drain columns and one source column each, because these nets carry at most about 320 uA. VGH is a star at the middle of the split array's common end: the 20 B units meet on a TopMetal1 bus, and from its middle separate spokes run to the pmos gates, the nmos gates, the clamp's drain, the feedback network and the input capacitor's rppd resistors. The clamp current runs from xrs over xml to xmcl on TopMetal1 bands of its own (cls and lim), and the nmos tail xmnt is drawn as eight fingers with its drain bar strapped on metal3 and metal4 under five widened drain columns. The small nets of the class-ab source and the clamp driver (q, pb, vgf, fr, r, da and e) run on metal5 lines just above their own group instead of rising to the routing channel. The sign-off extracts capacitance only, so the wiring's resistance is measured here once, from an rc extraction.
+The drawn core (layout/pha_hgcore.tcl) runs vdd and vss as TopMetal2 bands, with their ports at the middle of the cell, and the currents of the input pairs (sp, sn, d1, d3, nb and fold) as TopMetal1 bands fed by columns of metal3 and metal4 spread along each device. The fold, d1 and d3 bands are 3 um high, and the cascodes xmc1 and xmc3 rise to them on two drain columns and one source column each, because these nets carry at most about 320 uA. VGH is a star at the middle of the split array's common end: the 20 B units meet on a TopMetal1 bus, and from its middle separate spokes run to the pmos gates, the nmos gates, the clamp's drain, the feedback network and the input capacitor's rppd resistors. The clamp current runs from xrs over xml to xmcl on TopMetal1 bands of its own (cls and lim), and the nmos tail xmnt is drawn as eight fingers with its drain bar strapped on metal3 and metal4 under five widened drain columns. The small nets of the class-ab source and the clamp driver (q, pb, vgf, fr, r, da, e and rp) run on metal5 lines just above their own group instead of rising to the routing channel. The sign-off extracts capacitance only, so the wiring's resistance is measured here once, from an rc extraction.
 
 The figures below come from ``make layout-rc``, which runs::
 
     signoff sim layout/pha_hgcore_rc.toml rc --corner tt --out build/layout_rc
 
-The configuration extracts the core with ``parasitics = "rc"`` (15,000 wire resistors, Magic's contact resistance included), and layout/rc_record.py solves the resistance of each net's wires and simulates the operating point of the rc netlist at tt in the high-gain loop of benches/stability_hg.inc (vgh 1.4005 V, sp 1.980 V, sn 0.628 V).
+The configuration extracts the core with ``parasitics = "rc"`` (15,000 wire resistors, Magic's contact resistance included), and layout/rc_record.py solves the resistance of each net's wires and simulates the operating point of the rc netlist at tt in the high-gain loop of benches/stability_hg.inc (vgh 1.4006 V, sp 1.981 V, sn 0.627 V).
 
-The figures were made by that command on the layout that draws the clamp driver's onset reference (xoa to xof, 2035.9 x 461.5 um), drawn by ``make layout``. Magic's extraction tables give gate poly, diffusion and the rppd heads' poly no sheet resistance, so the figures hold metal, vias and contacts only.
+The figures were made by that command on the layout with the clamp driver's keep-alive, output cascode and shunt-sized replica (2032.7 x 461.5 um), drawn by ``make layout``. Magic's extraction tables give gate poly, diffusion and the rppd heads' poly no sheet resistance, so the figures hold metal, vias and contacts only.
 
 A path between two groups of terminals is given as the power that one ampere dissipates in the wires when it enters evenly at one group and leaves evenly at the other, which is the series resistance that the path adds. The terminals are where Magic places the devices, so each figure includes the contacts between a device's metal and that point.
 
@@ -48,7 +48,7 @@ A path between two groups of terminals is given as the power that one ampere dis
    * - drop on vdd
      - the vdd port, the source of each device (largest)
      - 5 mV
-     - 0.68 mV
+     - 0.69 mV
    * - drop on vss
      - the vss port, the source of each device (largest)
      - 5 mV

@@ -10,7 +10,7 @@ set ports {vdd vss pad vgh vgl vcm outh fb ib fbc}
 
 # small nets of the class-ab source and the clamp driver stay within their
 # group, on metal5 lines just above the row: net, level
-set local {q 1 pb 2 vgf 3 fr 4 r 1 da 2 e 3}
+set local {q 1 pb 2 vgf 3 fr 4 r 1 da 2 e 3 rp 4}
 
 # nets that carry the supply, a pair's current or the input run as bands at
 # the foot of the channel, on TopMetal2 (metal7) or TopMetal1 (metal6): net,
@@ -722,12 +722,14 @@ group clamp {
     mos ln sg13_hv_nmos 4 1 1 ld lc la vss
     mos lf sg13_hv_pmos 2 1 1 vss vcm lc lc
     mos ls sg13_hv_pmos 2 1 1 lc vbp vdd vdd
-    mos pr sg13_hv_pmos 10 0.5 1 e e pe vdd
+    mos pr sg13_hv_pmos 80 0.5 8 e e pe vdd 1
     mos pz sg13_hv_pmos 1 5 1 e vbp vdd vdd
-    mos dn sg13_hv_nmos 8 0.5 2 e r vss vss
-    mos dr1 sg13_hv_nmos 4 0.5 1 r r vss vss
-    mos dof sg13_hv_nmos 10 2 2 r ibf vss vss
-    mos of sg13_hv_nmos 28 4 2 r oc vss vss
+    mos ke sg13_hv_pmos 23.4 1 1 e vbp vdd vdd
+    mos dn sg13_hv_nmos 12 1 2 e r vss vss
+    mos dr1 sg13_hv_nmos 4 1 1 r r vss vss
+    mos ka sg13_hv_pmos 8 1 1 r vbp vdd vdd
+    mos dof sg13_hv_nmos 11.4 2 2 r ibf vss vss
+    mos of sg13_hv_nmos 24 4 2 r oc vss vss
     mos od sg13_hv_nmos 10 4 1 oc oc vss vss
     mos ob sg13_hv_pmos 10 1 1 oc oa og vdd
     mos oa sg13_hv_pmos 200 1 8 oa og vdd vdd
@@ -735,9 +737,10 @@ group clamp {
     mos dna sg13_hv_nmos 14 1 1 da da vss vss
     mos dnb sg13_hv_nmos 14 1 1 r da vss vss
     mos dp1 sg13_hv_pmos 40 1 2 da fbc s1 vdd
-    mos dp2 sg13_hv_pmos 40 1 2 r vcm s2 vdd
-    mos dt1 sg13_hv_pmos 56 1 4 s1 vbp vdd vdd
-    mos dt2 sg13_hv_pmos 56 1 4 s2 vbp vdd vdd
+    mos dp2 sg13_hv_pmos 40 1 2 rp vcm s2 vdd
+    mos dpc sg13_hv_pmos 40 0.5 2 r vss rp vdd
+    mos dt1 sg13_hv_pmos 72 1 4 s1 vbp vdd vdd
+    mos dt2 sg13_hv_pmos 72 1 4 s2 vbp vdd vdd
 }
 
 # tail line start-up switch
@@ -784,8 +787,9 @@ caps cst 40 40 1 1 ts vss
 # clamp driver and shunt passives
 resistors dra rppd 1 26.9 {{s1 sm}}
 resistors drb rppd 1 26.9 {{sm s2}}
-caps dc 56.6 56.6 1 1 s1 s2
+caps dc 40 40 1 1 s1 s2
 resistors rpr rppd 1 8 {{vdd pe}}
+resistors re rppd 1 143 {{vdd re1} {re2 re1} {re2 re3} {e re3}}
 resistors ro rppd 1 132.75 {{vdd o1} {o2 o1} {o2 o3} {og o3}}
 
 # limit reference, units of r_h between two shorted dummies, and the shunt's

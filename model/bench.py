@@ -29,8 +29,8 @@ Q_LG_CHECK = 100.0
 
 DEFAULTS = {
     "C_PAD": 680e-12, "R_H": 4.17e3, "R_L": 417e3, "C_MH": 67.6e-12, "C_ML": 0.665e-12,
-    "RIN_H": 48.4, "RIN_H_CLAMP": 0.20, "RIN_L": 3.31e3, "CF_H": 6.30e-12, "RF_H": 220e3,
-    "CF_L": 1.57e-12, "RF_L": 881e3, "X_CLAMP": 0.325, "TAU_L": 33e-9,
+    "RIN_H": 51.9, "RIN_H_CLAMP": 0.81, "RIN_L": 3.31e3, "CF_H": 6.30e-12, "RF_H": 220e3,
+    "CF_L": 1.57e-12, "RF_L": 881e3, "X_CLAMP": 0.373, "TAU_L": 33e-9,
     "GAIN": 3.894, "TAU_GAIN": 41e-9, "XG_MAX": 1.88, "TAU_HOLD": 0.557e-6,
     "PED_H": 0.095e-3, "PED_L": 0.088e-3, "VH0": 1.4066, "VL0": 1.3965,
 }

@@ -10,8 +10,8 @@ module pha_top_model #(
     parameter real R_L        = 417e3,
     parameter real C_MH       = 67.6e-12,   // at the middle of r_h
     parameter real C_ML       = 0.665e-12,  // at the middle of r_l
-    parameter real RIN_H      = 48.4,       // HG virtual ground, clamp off
-    parameter real RIN_H_CLAMP = 0.20,      // HG virtual ground, clamp carrying
+    parameter real RIN_H      = 51.9,       // HG virtual ground, clamp off
+    parameter real RIN_H_CLAMP = 0.81,      // HG virtual ground, clamp carrying
     parameter real RIN_L      = 3.31e3,
 
     // charge amplifiers
@@ -19,7 +19,7 @@ module pha_top_model #(
     parameter real RF_H       = 220e3,
     parameter real CF_L       = 1.57e-12,
     parameter real RF_L       = 881e3,
-    parameter real X_CLAMP    = 0.325,      // outh above its quiescent level where the clamp takes over, V
+    parameter real X_CLAMP    = 0.373,      // outh above its quiescent level where the clamp takes over, V
     parameter real TAU_L      = 33e-9,      // LG output buffer
 
     // gain stage

@@ -234,28 +234,46 @@ XRF3 f3 vgh vss rhigh w=2.5u l=97.8u b=0
 * The pmos pair compares fbc with vcm through 14k of degeneration, and xdnb copies
 * the fbc side onto r. xdof and xof take about 23u out of r, so r sits at ground
 * and the shunt carries no current until fbc is about 0.31 v above vcm.
-* xdc adds a derivative term to the clamp loop, a zero near 2.4 mhz, so the shunt
-* starts earlier on a fast edge and the edge dip is smaller.
-XDT1 s1 vbp vdd vdd sg13_hv_pmos w=56u l=1u ng=4 ad=16.8p as=16.8p pd=116.4u ps=116.4u ; 28u
-XDT2 s2 vbp vdd vdd sg13_hv_pmos w=56u l=1u ng=4 ad=16.8p as=16.8p pd=116.4u ps=116.4u ; 28u
+* xdc adds a derivative term, a zero near 4.7 mhz, so the shunt starts early on a
+* fast edge.
+* The poles at r and e fall with the current through them. xka keeps 4u in the
+* rectifier diode from just below the onset, so r stays fast at small shunt
+* currents, and xke returns 1.25 times its copy in xdn to e, which holds e at vdd
+* until the pair's current passes the onset. r steps by about 0.45 v where xdr1
+* starts to conduct, at the top of the high-gain range at ff. Through the drain
+* of xdp2 the step would reach vcm, which the amplifier carries to outh 56 times,
+* so the cascode xdpc holds that drain. xpr is as wide as the shunt, so e
+* carries as much current as the shunt at small currents and the loop's gain is
+* lowest there; its 2.1k against the shunt's 280 ohm lets the shunt take more than
+* the replica's current as the current grows.
+XDT1 s1 vbp vdd vdd sg13_hv_pmos w=72u l=1u ng=4 ad=21.6p as=21.6p pd=146.4u ps=146.4u ; 36u, r reaches about 30u at the pad current
+XDT2 s2 vbp vdd vdd sg13_hv_pmos w=72u l=1u ng=4 ad=21.6p as=21.6p pd=146.4u ps=146.4u ; 36u
 XDRA s1 sm vss rppd w=1u l=26.9u b=0 ; 7k, rppd like the bias and onset references
 XDRB sm s2 vss rppd w=1u l=26.9u b=0 ; 7k
-XDC s1 s2 cap_cmim w=56.6u l=56.6u ; 4.8p
+XDC s1 s2 cap_cmim w=40u l=40u ; 2.4p
 XDP1 da fbc s1 vdd sg13_hv_pmos w=40u l=1u ng=2 ad=12p as=12p pd=82u ps=82u ; body on vdd keeps the well off s1
-XDP2 r vcm s2 vdd sg13_hv_pmos w=40u l=1u ng=2 ad=12p as=12p pd=82u ps=82u
+XDP2 rp vcm s2 vdd sg13_hv_pmos w=40u l=1u ng=2 ad=12p as=12p pd=82u ps=82u
+XDPC r vss rp vdd sg13_hv_pmos w=40u l=0.5u ng=2 ad=12p as=12p pd=82u ps=82u ; keeps the step at r off the gate of xdp2
 XDNA da da vss vss sg13_hv_nmos w=14u l=1u ad=4.2p as=4.2p pd=28.6u ps=28.6u
 XDNB r da vss vss sg13_hv_nmos w=14u l=1u ad=4.2p as=4.2p pd=28.6u ps=28.6u
-XDR1 r r vss vss sg13_hv_nmos w=4u l=0.5u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; rectifier diode
-XDN e r vss vss sg13_hv_nmos w=8u l=0.5u ng=2 ad=2.4p as=2.4p pd=17.2u ps=17.2u ; two units of xdr1
+XDR1 r r vss vss sg13_hv_nmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; rectifier diode, l=1u so xdn copies it closely from the higher drain voltage at e
+XDN e r vss vss sg13_hv_nmos w=12u l=1u ng=2 ad=3.6p as=3.6p pd=25.2u ps=25.2u ; three times xdr1
+XKA r vbp vdd vdd sg13_hv_pmos w=8u l=1u ad=2.4p as=2.4p pd=17.2u ps=17.2u ; 4u keep-alive
+XKE e vbp vdd vdd sg13_hv_pmos w=23.4u l=1u ad=7p as=7p pd=47.4u ps=47.4u ; 11.7u, with xre's 3.3u at the onset 1.25 times xdn's copy of xka
+XRE0 vdd re1 vss rppd w=1u l=143u b=0 ; 150k in four, a floor under the conductance of e
+XRE1 re1 re2 vss rppd w=1u l=143u b=0
+XRE2 re2 re3 vss rppd w=1u l=143u b=0
+XRE3 re3 e vss rppd w=1u l=143u b=0
 
 * onset offset
 * The pair's overdrive and a bias current's drop on the degeneration both rise
 * with heat, by about 65 mv from -40 to 85 c together. xof adds
-* 2.8 times vsg(xoa) over xro, a current that falls with heat, to the bias
-* current of xdof, so the onset holds within 0.27 to 0.35 v at every crossing
-* of corner, supply and temperature. It is lowest with ff transistors, where
+* 2.4 times vsg(xoa) over xro, a current that falls with heat, to the bias
+* current of xdof, and the share of xre at e falls with heat as well, so the
+* onset holds within 0.27 to 0.35 v at every crossing of corner, supply and
+* temperature. It is lowest with ff transistors, where
 * outh swings furthest at 10 mip.
-XDOF r ibf vss vss sg13_hv_nmos w=10u l=2u ng=2 ad=3p as=3p pd=21.2u ps=21.2u ; 12.5u
+XDOF r ibf vss vss sg13_hv_nmos w=11.4u l=2u ng=2 ad=3.4p as=3.4p pd=24u ps=24u ; 14.2u
 XON oa ibf vss vss sg13_hv_nmos w=0.5u l=2u ad=0.15p as=0.15p pd=1.6u ps=1.6u ; 0.6u
 XOA oa og vdd vdd sg13_hv_pmos w=200u l=1u ng=8 ad=60p as=60p pd=404.8u ps=404.8u ; deep weak inversion, steepest fall of vsg with heat
 XOB oc oa og vdd sg13_hv_pmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u ; follower holds vsg(xoa) across xro
@@ -264,14 +282,14 @@ XRO1 o1 o2 vss rppd w=1u l=132.75u b=0
 XRO2 o2 o3 vss rppd w=1u l=132.75u b=0
 XRO3 o3 og vss rppd w=1u l=132.75u b=0
 XOD oc oc vss vss sg13_hv_nmos w=10u l=4u ad=3p as=3p pd=20.6u ps=20.6u ; 3.8u
-XOF r oc vss vss sg13_hv_nmos w=28u l=4u ng=2 ad=8.4p as=8.4p pd=57.2u ps=57.2u ; 2.8 times xod
+XOF r oc vss vss sg13_hv_nmos w=24u l=4u ng=2 ad=7.2p as=7.2p pd=49.2u ps=49.2u ; 2.4 times xod
 
-* shunt clamp from vdd into vgh, eight copies of the replica diode xpr
-XRPR vdd pe vss rppd w=1u l=8u b=0 ; 2.1k, eight times xrs
+* shunt clamp from vdd into vgh and its replica diode xpr
+XRPR vdd pe vss rppd w=1u l=8u b=0 ; 2.1k
 * xpz holds e at vdd until xdn pulls more than 0.1u, which keeps the leakage of
 * xdn at 85 c out of the shunt
 XPZ e vbp vdd vdd sg13_hv_pmos w=1u l=5u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; 0.1u
-XPR e e pe vdd sg13_hv_pmos w=10u l=0.5u ad=3p as=3p pd=20.6u ps=20.6u
+XPR e e pe vdd sg13_hv_pmos w=80u l=0.5u ng=8 ad=24p as=24p pd=164u ps=164u ; the shunt's size
 XRS vdd cls vss rppd w=4u l=4u b=0 ; 280 ohm, 84 mv at 300 ua
 XMCL vgh e lim vdd sg13_hv_pmos w=80u l=0.5u ng=8 ad=24p as=24p pd=164u ps=164u
 

@@ -16,7 +16,7 @@ The design uses only sg13_hv MOS, rhigh, rppd and cap_cmim. Every block is a han
 |---|---|
 | pha_bias | constant-gm reference on rppd, with start-up, for the HG core (ib_hg, 10 uA); threshold-referenced reference on rhigh, with start-up, for the six other 10 uA outputs |
 | pha_vref | VCM = 1.40 V from its own weak-inversion PTAT core on rppd and a diode with an rhigh divider, filtered by 2 MOhm and 26 pF, then 10 MOhm and 34 pF, with an NMOS switch across the filters for the first 3 to 4 ms; pha_buf copy as VCMG |
-| pha_hgcore | split array of 50 units of 43 kOhm and two dummies (R_H as 20 pairs with their middles on 67 pF, R_L as 10 in series with its middle on 0.67 pF), complementary current-reuse folded-cascode CSA with a class-AB source on outh, its tail on a gate line of its own filtered by 1.5 MOhm and 17.8 pF, 342 pF of gate-capacitor C_in behind 46 ohm of rppd, Cf_H = 6.2 pF, Rf_H = 4 x 54 kOhm, rectifying clamp driver whose onset offset is half a bias current and half a Vsg over rppd, and PMOS shunt with a current limit referred to R_H units; drawn (layout/pha_hgcore.tcl) |
+| pha_hgcore | split array of 50 units of 43 kOhm and two dummies (R_H as 20 pairs with their middles on 67 pF, R_L as 10 in series with its middle on 0.67 pF), complementary current-reuse folded-cascode CSA with a class-AB source on outh, its tail on a gate line of its own filtered by 1.5 MOhm and 17.8 pF, 342 pF of gate-capacitor C_in behind 46 ohm of rppd, Cf_H = 6.2 pF, Rf_H = 4 x 54 kOhm, rectifying clamp driver with a cascoded output, a 4 uA keep-alive in its rectifier and a replica as wide as the shunt, whose onset offset is a bias current and a Vsg over rppd, and PMOS shunt with a current limit referred to R_H units; drawn (layout/pha_hgcore.tcl) |
 | pha_csa_lg | PMOS-input folded-cascode CSA, Cf_L = 1.55 pF, Rf_L = 8 units of 110 kOhm, 1.4 um wide, reference filtered from VCM by 10 MOhm (34 rhigh units) and 8.6 pF, pha_buf output stage; drawn (layout/pha_csa_lg.tcl) |
 | pha_gain | two-stage Miller non-inverting stage, gain 3.9 from 12/18 um rhigh units, R1 returned to VCMG, 112 kOhm and 0.25 pF lag at its input to match the LG channel's delay |
 | pha_buf | two-stage Miller unity buffer, NMOS input |
@@ -158,9 +158,9 @@ R7 of the review asks for one chain run within 150 s on one thread while eight r
 
 ## Layout
 
-pha_hgcore is drawn by layout/pha_hgcore.tcl from the kit's Magic device generators, and `make layout` writes build/layout/pha_hgcore.gds after a short KLayout step (layout/resistor_layers.py) adds the EXTBlock and nSD layers that Magic leaves off rhigh and rppd. The cell is 2035.9 x 461.5 um. A row of transistors sits under a channel of small nets, and the passives above it. vdd and vss run on 12 um TopMetal2 bands with their ports at the middle of the cell, and the currents of the input pairs (sp, sn, d1, d3, nb, fold) on TopMetal1 bands fed by metal3 and metal4 columns. vgh is a star at the middle of the split array's common end, with spokes to each input device, the clamp's drain, the feedback network and the C_in resistors beside it. The input pairs are interdigitated in common centroid (ABBA) with a dummy unit at each end, each in a ring of its own with gate bars of equal mean length. The split array is 50 interleaved rhigh units between two dummies in one ring, Cf_H and Rf_H sit side by side in their own ring, and the clamp with its limit and driver sits next to the output, its small nets run short on metal5. C_in and the vcm capacitor are thick-oxide gate-capacitor arrays, because cmim arrays would pass the kit's recommended 174,800 um2 of MIM per chip.
+pha_hgcore is drawn by layout/pha_hgcore.tcl from the kit's Magic device generators, and `make layout` writes build/layout/pha_hgcore.gds after a short KLayout step (layout/resistor_layers.py) adds the EXTBlock and nSD layers that Magic leaves off rhigh and rppd. The cell is 2032.7 x 461.5 um. A row of transistors sits under a channel of small nets, and the passives above it. vdd and vss run on 12 um TopMetal2 bands with their ports at the middle of the cell, and the currents of the input pairs (sp, sn, d1, d3, nb, fold) on TopMetal1 bands fed by metal3 and metal4 columns. vgh is a star at the middle of the split array's common end, with spokes to each input device, the clamp's drain, the feedback network and the C_in resistors beside it. The input pairs are interdigitated in common centroid (ABBA) with a dummy unit at each end, each in a ring of its own with gate bars of equal mean length. The split array is 50 interleaved rhigh units between two dummies in one ring, Cf_H and Rf_H sit side by side in their own ring, and the clamp with its limit and driver sits next to the output, its small nets run short on metal5. C_in and the vcm capacitor are thick-oxide gate-capacitor arrays, because cmim arrays would pass the kit's recommended 174,800 um2 of MIM per chip.
 
-`make layout` also extracts the GDS with Magic (capacitance only) and merges parallel fingers of equal length and nets into one device each (layout/merge_fingers.py), with a repeated schematic device kept as that many devices, because the kit's MOS model gives each instance its own gate resistance. The 1548 finger devices become 214. Every configuration that simulates the core names that netlist with signoff's extracted key, which checks it against the schematic and Magic's capacitance, so every row of signoff/pha.toml that simulates the core runs on its extraction. signoff/pha_hgcore.toml signs the drawn core off on its own: DRC, LVS, the HG loop's phase margin (pm_hg) and the peaking time (peaking_extracted), and a planted layout fault (tests/faults/layout_split_jumper.patch) that LVS must catch.
+`make layout` also extracts the GDS with Magic (capacitance only) and merges parallel fingers of equal length and nets into one device each (layout/merge_fingers.py), with a repeated schematic device kept as that many devices, because the kit's MOS model gives each instance its own gate resistance. The 1563 finger devices become 221. Every configuration that simulates the core names that netlist with signoff's extracted key, which checks it against the schematic and Magic's capacitance, so every row of signoff/pha.toml that simulates the core runs on its extraction. signoff/pha_hgcore.toml signs the drawn core off on its own: DRC, LVS, the HG loop's phase margin (pm_hg) and the peaking time (peaking_extracted), and a planted layout fault (tests/faults/layout_split_jumper.patch) that LVS must catch.
 
 The sign-off extracts capacitance only, so the wires are sized for their current and their resistance is measured once from an rc extraction (`make layout-rc`, doc/pha_hgcore_rc.rst): the split array's common end to the star 1.78 ohm, sp 1.95 ohm, supply drops of 0.68 mV on vdd and 1.22 mV on vss. The gate paths of the input pairs (6.46 and 5.09 ohm), cin (3.67 ohm) and sn (3.40 ohm) miss the 2 ohm bound of a signal path and are listed in signoff/pending.
 
