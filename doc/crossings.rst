@@ -7,7 +7,7 @@ Each block's short benches were run once, outside sign-off, at the crossings of 
 
     make crossings JOBS=8
 
-which ran ``signoff sim benches/crossings.toml impedance clamp stability startup peaking droop linearity --corner ss_cold_bcs,ff_hot_low,ff_hot_wcs,ff_hot_wcs_low,ss_bcs,tt_cold,tt_hot,ff_cold,ff_cold_low,ff_cold_typ,ss_hot --samples 0`` in 22.5 minutes with eight runs at once, on the extracted HG core (with the clamp driver's onset reference) and LG amplifier (with the eight-unit Rf_L), the other blocks as schematics. The noise and chain benches were not run at the crossings.
+which ran ``signoff sim benches/crossings.toml impedance clamp stability startup peaking droop linearity --corner ss_cold_bcs,ff_hot_low,ff_hot_wcs,ff_hot_wcs_low,ss_bcs,tt_cold,tt_hot,ff_cold,ff_cold_low,ff_cold_typ,ss_hot --samples 0`` (``make crossings JOBS=7``) in 50.4 minutes with seven runs at once, on the extracted HG core with the compensated clamp driver and the LG amplifier with the eight-unit Rf_L, the other blocks as schematics. Two of its runs stopped at their 30-minute time-out (below). The noise and chain benches were not run at the crossings.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -76,7 +76,7 @@ which ran ``signoff sim benches/crossings.toml impedance clamp stability startup
 Results
 -------
 
-Every crossing ran every bench to a figure. vcm and the master bias are the operating-point check's reading in the peaking run, and droop is at 85 C.
+Every crossing ran every bench to a figure except two. The clamp bench at ss_cold_bcs ran past its 30-minute time-out in both of its runs, in the DC sweep of its leakage points after the operating points of its 900 and 1000 MIP runs had fallen back to transient ones, and the stability bench there could not read the clamp loop at the pad current of bcs R_H, where the driver pair runs out of current; at 60 % of that current and at the edge's largest readable current (225 uA) the loop read 57.3 and 62.6 degrees. Both stand in signoff/pending (clamp_ss_cold_bcs). vcm and the master bias are the operating-point check's reading in the peaking run, and droop is at 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -124,132 +124,145 @@ Every crossing ran every bench to a figure. vcm and the master bias are the oper
      - 86
      - 66.7
      - 70.9
-     - 84.8
-     - 87.1
+     - 84.9
+     - 87.2
      - 68.6
      - 71.7
      - 78.2
-     - 61.0
-     - 63.9
+     - 61.1
+     - 64.0
      - 69.2
-     - 88.9
+     - 90.2
    * - vgh_peak_mv_1000
      - 10
-     - 6.5
-     - 9.1
-     - 5.8
-     - 6.2
-     - 8.3
-     - 5.3
-     - 7.6
-     - 6.7
+     - no value
+     - 9.5
      - 6.1
+     - 6.6
+     - 8.2
+     - 5.3
+     - 8.0
      - 5.8
-     - 7.2
+     - 6.0
+     - 4.8
+     - 7.5
    * - vgh_settled_mv_1000
      - 10
-     - 0.037
-     - 0.092
-     - 0.038
-     - 0.044
-     - 0.068
-     - 0.011
-     - 0.063
-     - 0.021
-     - 0.029
-     - 0.007
-     - 0.054
+     - no value
+     - 0.162
+     - 0.091
+     - 0.103
+     - 0.144
+     - 0.069
+     - 0.131
+     - 0.079
+     - 0.090
+     - 0.060
+     - 0.129
    * - iclamp_9mip_na
      - 1
-     - 2.1e-06
-     - 0.592
-     - 0.621
-     - 0.588
+     - no value
+     - 0.603
+     - 0.626
+     - 0.584
      - 0.00078
      - 4.6e-06
-     - 0.192
+     - 0.191
      - 1.9e-05
      - 1.7e-05
      - 1.9e-05
-     - 0.063
+     - 0.0628
    * - iclamp_10mip_na
      - 
-     - 2.1e-06
-     - 0.613
-     - 0.645
-     - 0.602
+     - no value
+     - 1.01
+     - 1.04
+     - 0.855
      - 0.00078
      - 4.6e-06
-     - 0.192
-     - 1.9e-05
-     - 1.7e-05
-     - 1.9e-05
-     - 0.063
+     - 0.203
+     - 5.7e-05
+     - 4e-05
+     - 4.5e-05
+     - 0.0628
    * - outh_dc_10mip_v (outh held at the 10 MIP peak)
      - 
-     - 0.256
+     - no value
+     - 0.254
+     - 0.236
+     - 0.236
      - 0.255
-     - 0.236
-     - 0.236
-     - 0.251
-     - 0.246
-     - 0.245
-     - 0.257
+     - 0.241
+     - 0.240
+     - 0.256
      - 0.256
      - 0.246
-     - 0.236
+     - 0.231
    * - vgh_mean_mv_50
      - 0.23
-     - 0.102
-     - 0.144
-     - 0.105
-     - 0.113
-     - 0.130
-     - 0.076
-     - 0.129
-     - 0.070
-     - 0.081
-     - 0.065
-     - 0.138
+     - no value
+     - 0.183
+     - 0.137
+     - 0.149
+     - 0.172
+     - 0.109
+     - 0.167
+     - 0.103
+     - 0.115
+     - 0.092
+     - 0.178
    * - vgh_mean_mv (900 MIP)
      - 3
-     - 0.113
-     - 0.185
-     - 0.128
-     - 0.147
+     - no value
+     - 0.322
+     - 0.221
+     - 0.264
+     - 0.280
+     - 0.178
+     - 0.288
+     - 0.169
+     - 0.191
      - 0.153
-     - 0.081
-     - 0.160
-     - 0.073
-     - 0.091
-     - 0.064
-     - 0.177
+     - 0.295
    * - pm_hg (deg)
      - 60
-     - 111.2
-     - 110.2
-     - 112.2
-     - 111.2
-     - 110.4
-     - 113.1
+     - 111.4
      - 110.5
-     - 114.6
-     - 113.1
-     - 115.0
-     - 109.7
+     - 112.4
+     - 111.4
+     - 110.7
+     - 113.3
+     - 110.8
+     - 114.9
+     - 113.4
+     - 115.1
+     - 109.9
    * - pm_hg_clamp (deg)
      - 45
+     - no value
+     - 60.5
+     - 68.5
+     - 69.4
+     - 64.3
+     - 68.5
+     - 67.4
+     - 75.2
+     - 76.8
+     - 69.8
+     - 54.5
+   * - pm_hg_clamp_low (deg)
+     - 45
+     - 57.3
+     - 58.7
+     - 60.6
+     - 63.2
+     - 58.4
+     - 60.3
      - 60.9
-     - 66.8
-     - 51.9
-     - 56.9
-     - 54.2
-     - 52.7
-     - 52.8
-     - 66.7
-     - 74.5
-     - 54.7
-     - 52.0
+     - 56.3
+     - 60.0
+     - 57.8
+     - 55.1
    * - pm_lg (deg)
      - 60
      - 86.4
@@ -291,82 +304,82 @@ Every crossing ran every bench to a figure. vcm and the master bias are the oper
      - 73.2
    * - startup time_us
      - 100
-     - 45.7
+     - 45.8
      - 37.2
      - 66.6
      - 61.9
-     - 40.0
-     - 67.4
-     - 48.6
-     - 54.8
+     - 40.1
+     - 67.5
+     - 48.7
+     - 54.9
      - 51.7
-     - 73.3
-     - 53.2
+     - 73.4
+     - 53.3
    * - peaking tp_us
      - 1.8 to 4.2
      - 2.28
      - 1.89
      - 3.28
-     - 3.28
+     - 3.29
      - 2.06
      - 3.11
-     - 2.56
-     - 2.27
+     - 2.55
+     - 2.28
      - 2.28
      - 3.10
      - 3.28
    * - droop_mv, at 85 C
      - 1
      - 0.007
-     - 0.011
-     - 0.014
+     - 0.010
+     - 0.015
      - 0.008
      - 0.010
      - 0.010
      - 0.010
      - 0.018
-     - 0.011
+     - 0.010
      - 0.015
      - 0.006
    * - inl_hg_pct_fs
      - 1
+     - 0.010
      - 0.015
-     - 0.022
-     - 0.020
-     - 0.031
-     - 0.011
-     - 0.015
-     - 0.020
+     - 0.018
      - 0.012
-     - 0.022
-     - 0.019
-     - 0.029
+     - 0.013
+     - 0.018
+     - 0.010
+     - 0.023
+     - 0.011
+     - 0.017
+     - 0.017
    * - inl_lg_pct_fs
      - 1.5
-     - 0.022
-     - 0.015
-     - 0.029
-     - 0.036
-     - 0.011
-     - 0.024
-     - 0.024
+     - 0.021
      - 0.013
-     - 0.022
-     - 0.026
-     - 0.050
+     - 0.028
+     - 0.036
+     - 0.010
+     - 0.023
+     - 0.023
+     - 0.014
+     - 0.021
+     - 0.024
+     - 0.049
    * - lg_ratio_error_pct
      - 1.8
-     - 0.98
-     - 1.08
+     - 0.94
+     - 1.24
      - 0.78
-     - 0.81
-     - 1.07
-     - 0.30
-     - 0.73
-     - 0.58
-     - 0.72
-     - 0.30
-     - 0.44
+     - 0.79
+     - 1.11
+     - 0.35
+     - 0.70
+     - 0.63
+     - 0.76
+     - 0.28
+     - 0.43
 
 The rows that carry a temperature of their own (inl_hg_fast_cold and clamp_leak_9mip_fast_cold at -40 C, droop at 85 C) ran the clamp, linearity and droop benches at each crossing's transistors, passives and supply at that temperature as well, which adds the crossings at -40 C below.
 
@@ -388,72 +401,72 @@ The rows that carry a temperature of their own (inl_hg_fast_cold and clamp_leak_
      - ss_hot
    * - iclamp_10mip_na
      - 
-     - 2.1e-06
-     - 1.7e-05
-     - 1.9e-05
-     - 1.7e-05
+     - no value
+     - 4e-05
+     - 3.7e-05
+     - 2.7e-05
      - 2.4e-06
      - 4.6e-06
      - 4.6e-06
-     - 1.9e-05
-     - 1.7e-05
-     - 1.9e-05
+     - 5.7e-05
+     - 4e-05
+     - 4.5e-05
      - 2e-06
    * - outh_dc_10mip_v
      - 
-     - 0.256
+     - no value
      - 0.256
      - 0.237
      - 0.237
      - 0.256
-     - 0.246
-     - 0.246
-     - 0.257
+     - 0.241
+     - 0.241
+     - 0.256
      - 0.256
      - 0.246
-     - 0.237
+     - 0.232
    * - vgh_peak_mv_1000
      - 10
-     - 6.5
-     - 6.1
+     - no value
+     - 6.0
+     - 4.1
+     - 4.5
+     - 6.4
      - 5.3
-     - 4.3
-     - 6.5
      - 5.3
-     - 5.3
-     - 6.7
-     - 6.1
      - 5.8
-     - 5.0
+     - 6.0
+     - 4.8
+     - 5.1
    * - inl_hg_pct_fs
      - 1
-     - 0.015
-     - 0.022
-     - 0.007
-     - 0.015
-     - 0.014
-     - 0.015
-     - 0.015
+     - 0.010
+     - 0.011
+     - 0.016
      - 0.012
-     - 0.022
-     - 0.019
+     - 0.018
+     - 0.018
+     - 0.018
      - 0.023
+     - 0.011
+     - 0.017
+     - 0.014
    * - lg_ratio_error_pct
      - 1.8
-     - 0.98
-     - 0.72
-     - 0.60
+     - 0.94
+     - 0.76
+     - 0.59
      - 0.55
-     - 0.85
-     - 0.30
-     - 0.30
-     - 0.58
-     - 0.72
-     - 0.30
-     - 0.33
+     - 0.81
+     - 0.35
+     - 0.35
+     - 0.63
+     - 0.76
+     - 0.28
+     - 0.35
 
-With outh held at its 10 MIP peak, the clamp carries at most 0.65 nA, the shunt's leakage at 85 C, and under 1 pA at 27 C and below, so it carries no current within the high-gain range at any crossing. The HG INL is at most 0.031 % FS.
+With outh held at its 9 MIP peak, the clamp carries at most 0.63 nA, the shunt's leakage at 85 C, and at its 10 MIP peak at most 1.04 nA (ff_hot_wcs), against 0.65 nA before the clamp loop was compensated; below 85 C it carries under 0.001 nA at 10 MIP. The HG INL is at most 0.023 % FS. The clamp loop reads at least 55.1 degrees from 1 to 60 % of each crossing's pad current (pm_hg_clamp_low).
 
-The input resistance misses its 86 ohm at ss_hot (ss transistors, wcs passives, 3.0 V, 85 C) with 88.9 ohm and at ff_hot_wcs_low with 87.1 ohm. The core before the onset reference read 88.9 and 87.1 ohm there as well (``signoff sim benches/crossings.toml impedance --corner ss_hot,ff_hot_wcs_low``), so both misses are the amplifier's own. They are listed in signoff/pending (zin_crossings).
+The input resistance misses its 86 ohm at ss_hot (ss transistors, wcs passives, 3.0 V, 85 C) with 90.2 ohm and at ff_hot_wcs_low with 87.2 ohm. The core before the onset reference read 88.9 and 87.1 ohm there (``signoff sim benches/crossings.toml impedance --corner ss_hot,ff_hot_wcs_low``), so both misses are the amplifier's own; the 1.3 ohm added at ss_hot by the compensated clamp driver was not traced. They are listed in signoff/pending (zin_crossings).
 
 pha_vref sets vcm from its own PTAT core on rppd and a diode with an rhigh divider, so the level does not follow the bias current and the threshold in the same direction. Over these crossings it spans 1.273 V (ff transistors at -40 C) to 1.486 V (ss transistors at 85 C), because a MOS-only reference scaled to 1.4 V carries about 60 mV of the threshold's process shift, and the level's slight PTAT slope partly cancels it at ss and -40 C and at ff and 85 C but adds to it at the other two. The operating-point window of every bench is 1.25 to 1.55 V, which holds every crossing and still stops a run left on a transient operating point.

@@ -104,19 +104,19 @@ Calibration and arithmetic
 
 Every reading is a difference from the zero-charge baseline of its range. In manual mode (manual high) the sequencer takes the range from man_range, so an acquisition with no charge gives the HG baseline with man_range low and the LG baseline with man_range high. The baselines move with temperature and supply (1.364 to 1.424 V for HG over the three corners), so they are taken at the operating point, for example between spills or every few seconds.
 
-The HG gain per MIP, G_HG in V per MIP, is taken at the operating point from a known charge, in the field from the MIP peak of the tile's spectrum read in HG. The range ratio R is a design constant, the HG gain over the LG gain, measured at typical and committed in benches/range_ratio.json: R = 97.34. It holds within 0.26 % over the corners. With b_HG and b_LG the baselines, a reading v in range r gives
+The HG gain per MIP, G_HG in V per MIP, is taken at the operating point from a known charge, in the field from the MIP peak of the tile's spectrum read in HG. The range ratio R is a design constant, the HG gain over the LG gain, measured at typical and committed in benches/range_ratio.json: R = 97.24. It holds within 0.26 % over the corners. With b_HG and b_LG the baselines, a reading v in range r gives
 
 ::
 
     charge in MIP = (v - b_HG) / G_HG             when range = 0
     charge in MIP = (v - b_LG) * R / G_HG         when range = 1
 
-Within the specification's accuracy these two lines are all the arithmetic: the whole circuit's readings of 0.1, 1, 5, 50 and 900 MIP, scaled this way, lie within 0.31 of their allowed error (3 % or 0.1 MIP, whichever is larger) at every corner and mismatch sample in the clean-clone CI run of commit e2603ac.
+Within the specification's accuracy these two lines are all the arithmetic: the whole circuit's readings of 0.1, 1, 5, 50 and 900 MIP, scaled this way, lie within 0.30 of their allowed error (3 % or 0.1 MIP, whichever is larger) at every corner and mismatch sample in the clean-clone CI run of commit 4d2c602.
 
 Electrical characteristics
 --------------------------
 
-Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Each figure names its bench in the clean-clone CI run of commit e2603ac (signoff/pha.toml unless another configuration is named) and whether it comes from the model or the circuit. Extracted blocks means the merged extractions of the drawn HG core and LG amplifier, with the other blocks as schematics.
+Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Each figure names its bench in the clean-clone CI run of commit 4d2c602 (signoff/pha.toml unless another configuration is named) and whether it comes from the model or the circuit. Extracted blocks means the merged extractions of the drawn HG core and LG amplifier, with the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -146,29 +146,29 @@ Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), 
    * - supply current from vdd
      - over one 1 MIP acquisition
      -
-     - 1.409
+     - 1.430
      - 1.5 (limit)
      - mA
      - supply, extracted blocks, tt only
    * - quiescent current of every block
      - each on its own meter
      -
-     - 1403
+     - 1424
      -
      - uA
      - supply_blocks, extracted blocks, tt only
    * - charge drawn from vdd by a 1000 MIP event
      -
      -
-     - 921
+     - 1404
      -
      - pC
      - supply, extracted blocks, tt only
    * - HG gain at aout
      - 1 MIP, manual HG
-     - 78.96
-     - 90.88
-     - 90.88
+     - 78.90
+     - 90.80
+     - 90.80
      - mV/MIP
      - range_ratio, extracted blocks
    * - LG gain at aout
@@ -178,17 +178,17 @@ Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), 
      - 0.934
      - mV/MIP
      - range_ratio, extracted blocks
-   * - range ratio against the typical 97.34
+   * - range ratio against the typical 97.24
      -
      - 0
      - 0
-     - 0.253
+     - 0.262
      - %
      - range_ratio, extracted blocks
    * - range ratio mismatch, sigma over mean
      - 8 samples at tt
      -
-     - 0.225
+     - 0.231
      -
      - %
      - mismatch, extracted blocks
@@ -208,8 +208,8 @@ Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), 
      - range_ratio, extracted blocks
    * - HG INL
      - 0.1 to 10 MIP
-     - 0.015
-     - 0.016
+     - 0.014
+     - 0.014
      - 0.023
      - % FS
      - linearity, extracted blocks
@@ -217,28 +217,28 @@ Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), 
      - 0.1 to 10 MIP, bcs passives, 3.6 V
      -
      -
-     - 0.012
+     - 0.023
      - % FS
      - linearity (row inl_hg_fast_cold), extracted blocks
    * - LG INL
      - 10 to 1000 MIP
-     - 0.020
-     - 0.020
+     - 0.019
+     - 0.019
      - 0.130
      - % FS
      - linearity, extracted blocks
    * - worst LG reading against the typical ratio
      - 12 to 1000 MIP
-     - 0.33
-     - 0.47
-     - 0.87
+     - 0.35
+     - 0.54
+     - 1.01
      - %
      - linearity, extracted blocks
    * - reading error of 0.1, 1, 5, 50 and 900 MIP
      - 8 mismatch samples, of max(3 %, 0.1 MIP)
-     - 0.19
-     - 0.19
-     - 0.31
+     - 0.22
+     - 0.22
+     - 0.30
      - of allowed
      - chain, extracted blocks with the sequencer RTL
    * - HG input noise
@@ -259,28 +259,28 @@ Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), 
      - 10 Hz to 100 kHz
      - 68.3
      - 74.6
-     - 82.7
+     - 82.8
      - ohm
      - impedance, extracted blocks
    * - vgh peak on a 1000 MIP edge
      - limit 10 mV
-     - 4.99
-     - 6.39
-     - 8.57
+     - 5.05
+     - 6.61
+     - 9.01
      - mV
      - clamp, extracted blocks
    * - vgh 3 us after a 1000 MIP charge
      -
-     - 0.006
-     - 0.035
-     - 0.082
+     - 0.072
+     - 0.098
+     - 0.146
      - mV
      - clamp, extracted blocks
    * - clamp current at the 9 MIP peak
      -
      - 0.000002
      - 0.003
-     - 0.63
+     - 0.66
      - nA
      - clamp, extracted blocks
    * - clamp current at the 9 MIP peak at ff, -40 C
@@ -299,18 +299,18 @@ Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), 
      - droop, extracted blocks
    * - start-up, every bias within 5 % and vcm settled
      - supply ramps of 1 us and 1 ms
-     - 39.9
+     - 40.0
      - 57.0
-     - 77.9
+     - 82.1
      - us
      - startup, extracted blocks
    * - phase margin, least of every loop
-     - clamp off / clamp at the 1000 MIP currents
-     - 67.2 / 51.1
-     - 75.3 / 52.3
+     - clamp off / clamp from 1 % of the 1000 MIP pad current to its edge
+     - 67.2 / 58.2
+     - 75.3 / 61.1
      -
      - deg
-     - stability, extracted blocks; HG loop 111.1 to 111.8, LG loop 86.8 to 87.2
+     - stability, extracted blocks; HG loop 111.4 to 112.0, LG loop 86.8 to 87.2
    * - recovery count
      - RTL parameter RECOVERY
      -
@@ -320,16 +320,16 @@ Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), 
      - rtl/pha_seq.sv, doc/recovery.rst
    * - 1 MIP after 1000 MIP at the end of the count
      - readings resolve 0.0001 MIP
-     - 0.0002
-     - 0.0002
+     - 0.0003
+     - 0.0003
      - 0.0019
      - MIP error
      - recovery (pha_recovery.toml), extracted blocks with the sequencer RTL
    * - model against transistors
      - 1 MIP (HG FS) / 100 MIP (LG FS), signed
-     - -0.092 / -0.145
-     - -0.029 / -0.033
-     - 0.065 / 0.146
+     - -0.089 / -0.150
+     - -0.030 / -0.036
+     - 0.062 / 0.144
      - % FS
      - model, model against the extracted blocks
    * - sequencer slack at 32 MHz, 5 % derate
@@ -344,7 +344,7 @@ Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), 
 Plots
 -----
 
-Every plot names its run. The INL and noise plots are drawn by ``make datasheet-plots`` (doc/plot_datasheet.py) from the clean-clone CI run of commit e2603ac, the waveforms by ``make chain-plot`` (doc/plot_chain.py) from a chain run at tt on the circuit and chain bench of commit 79f07eb, and the threshold plot by ``make model-threshold`` from the model at tt.
+Every plot names its run. The INL and noise plots are drawn by ``make datasheet-plots`` (doc/plot_datasheet.py) from the clean-clone CI run of commit 4d2c602, the waveforms by ``make chain-plot`` (doc/plot_chain.py) from a chain run at tt on the circuit and chain bench of commit 79f07eb, and the threshold plot by ``make model-threshold`` from the model at tt.
 
 .. figure:: chain_tt.png
 

@@ -128,7 +128,7 @@ Figures in R1 to C3 are on the schematic from the sign-off run of the first cut 
      - LG pulses read up to 2.3 % high at fast_hot at nominal.
      - serious
      - Rf_L from eight 1.4 um units, with under a third of the substrate capacitance of sixteen 2.5 um ones, the LG amplifier's reference filtered apart from vcm, and a lag at the gain stage's input that matches the two channels' delay; the linearity bench prints each LG reading's error against the typical ratio (row lg_ratio_error).
-     - linearity bench, row lg_ratio_error (1.8 %): 0.47, 0.33 and 0.87 % (clean-clone CI run of commit e2603ac).
+     - linearity bench, row lg_ratio_error (1.8 %): 0.54, 0.35 and 1.01 % (clean-clone CI run of commit 4d2c602).
    * - R18
      - The committed range ratio was stale and its two charges sat at different clk phases.
      - moderate
@@ -313,7 +313,7 @@ Figures in R1 to C3 are on the schematic from the sign-off run of the first cut 
 Error budget of the worst low-gain reading
 ------------------------------------------
 
-Each term is from the clean-clone CI run of commit e2603ac, on the extracted HG core and LG amplifier, except the mismatch term, which is from ``make mismatch-table``. The specification allows 3 %.
+Each term is from the clean-clone CI run of commit 4d2c602, on the extracted HG core and LG amplifier, except the mismatch term, which is from ``make mismatch-table`` on the core before the clamp loop was compensated and was not rerun; that CI run's 8 samples read 0.231 %. The specification allows 3 %.
 
 .. list-table::
    :header-rows: 1
@@ -324,11 +324,11 @@ Each term is from the clean-clone CI run of commit e2603ac, on the extracted HG 
      - run
    * - range ratio over the corners, nominal
      - 0.5 %
-     - 0.25 % (slow_cold), 0.24 % (fast_hot)
+     - 0.26 % (slow_cold), 0.23 % (fast_hot)
      - range_ratio bench, row range_ratio_corners
    * - mean vgh excursion, 50 and 900 MIP
      - 0.3 %
-     - 0.08 to 0.17 mV, under 0.23 %
+     - 0.115 to 0.276 mV, under 0.23 %
      - chain bench, rows vgh_mean_50 and vgh_mean_900
    * - mismatch of the range ratio, 3.5 sigma
      - 1.2 %
@@ -336,17 +336,17 @@ Each term is from the clean-clone CI run of commit e2603ac, on the extracted HG 
      - mismatch bench, row range_ratio_sigma
    * - unclamped split just above the range threshold
      - not budgeted
-     - every LG reading from 12 to 1000 MIP within 0.87 % of the typical ratio, corner terms included
+     - every LG reading from 12 to 1000 MIP within 1.01 % of the typical ratio, corner terms included
      - linearity bench, row lg_ratio_error
    * - whole reading, five pulses
      - 3 % or 0.1 MIP
-     - worst 0.31 of allowed (fast_hot sample 7)
+     - worst 0.30 of allowed (fast_hot sample 5)
      - chain bench, row accuracy
 
 Mismatch breakdown
 ------------------
 
-Spread of each block's gain over 24 mismatch samples at tt, on the extracted HG core and LG amplifier, from ``make mismatch-table`` (the mismatch bench, read by benches/mismatch_table.py). The range ratio's sigma row is judged on 8 samples, whose figure moves with each draw (0.17 to 0.28 % over the three groups of 8 here). The low-gain step is the largest term, Rf_L most of it (doc/failures.rst), and at 0.170 % it is over the 0.15 % that R16 asks of each term. The gain stage's term rose when its input lag was added; the lag's narrow rhigh and small cmim are the likely source, which was not separated.
+Spread of each block's gain over 24 mismatch samples at tt, on the extracted HG core before the clamp loop was compensated (not rerun since) and the LG amplifier, from ``make mismatch-table`` (the mismatch bench, read by benches/mismatch_table.py). The range ratio's sigma row is judged on 8 samples, whose figure moves with each draw (0.17 to 0.28 % over the three groups of 8 here). The low-gain step is the largest term, Rf_L most of it (doc/failures.rst), and at 0.170 % it is over the 0.15 % that R16 asks of each term. The gain stage's term rose when its input lag was added; the lag's narrow rhigh and small cmim are the likely source, which was not separated.
 
 .. list-table::
    :header-rows: 1

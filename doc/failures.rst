@@ -94,7 +94,7 @@ Clamp leakage read from a failed operating point
    With the new driver extracted, the clamp bench's fresh operating point at tight tolerances failed at fast_hot through gmin and source stepping and fell back to a transient one with outh at vss, and the bench printed 0.898 nA at 9 MIP. The leakage points are now reached by a DC sweep from the working operating point, and the run stops when outh at the 9 MIP point lies more than 10 mV from the transient's 9 MIP peak. On the failed point that check stopped the run (outh -1.448 V against 0.229 V, the same run's deck with the check added). The bench now reads 0.628 nA there, as the schematic does.
 
 Clamp loop ringing below its full current
-   The clamp loop's margin was set and read at the 1000 MIP pad current, where the shunt's current limit and the steered driver pair lower the loop's gain. Below that current the rectifier diode xdr1 and the replica xpr carried 1/16 and 1/8 of the shunt current, so the poles at r and e fell to 3 to 14 MHz at 1 to 3 % of the pad current while the loop's gain stayed at 16 times the pair's, and the crossover lay at 6 to 28 MHz. The new row pm_hg_clamp_low read -26.9, -36.8, -29.9, -0.2 and 24.4 degrees at 1, 3, 10, 30 and 60 % of the pad current on the extracted core at tt (``signoff sim signoff/pha.toml stability --corner tt``, commit 70613d2), and transients rang at 6 to 23 MHz. Attempts, on the schematic core at tt with Tian's two injections at fbc as the bench takes them (a deck outside the project): 50 to 100 kOhm from r to vss or from e to vdd, at best 20 degrees at 10 %; no derivative capacitor, 7 degrees at 10 %; a doubled shunt resistor; 92 ohm in series with C_in; replicas of a quarter and a half of the shunt over 4.2 to 16.8 kOhm, each under 25 degrees at some point. The fix has five parts. xpr is as wide as the shunt over its 2.1 kOhm, so the chain's gain is lowest at small currents and grows towards the pad current. xdn is three times xdr1 and the pair's tails carry 36 uA, because with 28 uA outh railed at the slow_cold pad current. xka keeps 4 uA in xdr1 from just below the onset and xke returns 1.25 times its copy to e, so r stays fast. 150 kOhm from e to vdd (xre) is a floor under the conductance of e just above the onset, where e carries tens of nA: without it the loop read 33.7 to 43.8 degrees with 0.15 to 0.5 uA in the shunt at tt to fast_hot, although 52 degrees at 1 %. The derivative capacitor is 2.4 pF. The keep-alive moved r's step of about 0.45 V to the top of the high-gain range, and through the drain of xdp2 the step reached vcm, which the amplifier carries to outh about 56 times: the 10 MIP point read 4.2 mV high and the HG INL 0.236 % FS at tt (``signoff sim signoff/pha.toml linearity --corner tt``). The cascode xdpc now holds that drain, and the same run reads 0.014 % FS. xre's share of the onset falls with heat and lowered the onset by up to 9 mV at 85 C, so xof is now 2.4 times xod and xdof carries 14.2 uA. DC sweeps of the onset on the schematic core alone over tt, ss and ff, 3.0 and 3.6 V, -40, 27 and 85 C and the three passive corners (the deck outside the project) read 0.277 to 0.344 V, against 0.274 to 0.349 V before. On the extracted core that deck reads at least 58 degrees from 0.65 to 100 % of the pad current at tt, slow_cold and fast_hot, and the stability bench reads 61.1 degrees for pm_hg_clamp_low at tt. The core draws about 21 uA more, and supply_budget reads 1424 of 1440 uA.
+   The clamp loop's margin was set and read at the 1000 MIP pad current, where the shunt's current limit and the steered driver pair lower the loop's gain. Below that current the rectifier diode xdr1 and the replica xpr carried 1/16 and 1/8 of the shunt current, so the poles at r and e fell to 3 to 14 MHz at 1 to 3 % of the pad current while the loop's gain stayed at 16 times the pair's, and the crossover lay at 6 to 28 MHz. The new row pm_hg_clamp_low read -26.9, -36.8, -29.9, -0.2 and 24.4 degrees at 1, 3, 10, 30 and 60 % of the pad current on the extracted core at tt (``signoff sim signoff/pha.toml stability --corner tt``, commit 70613d2), and transients rang at 6 to 23 MHz. Attempts, on the schematic core at tt with Tian's two injections at fbc as the bench takes them (a deck outside the project): 50 to 100 kOhm from r to vss or from e to vdd, at best 20 degrees at 10 %; no derivative capacitor, 7 degrees at 10 %; a doubled shunt resistor; 92 ohm in series with C_in; replicas of a quarter and a half of the shunt over 4.2 to 16.8 kOhm, each under 25 degrees at some point. The fix has five parts. xpr is as wide as the shunt over its 2.1 kOhm, so the chain's gain is lowest at small currents and grows towards the pad current. xdn is three times xdr1 and the pair's tails carry 36 uA, because with 28 uA outh railed at the slow_cold pad current. xka keeps 4 uA in xdr1 from just below the onset and xke returns 1.25 times its copy to e, so r stays fast. 150 kOhm from e to vdd (xre) is a floor under the conductance of e just above the onset, where e carries tens of nA: without it the loop read 33.7 to 43.8 degrees with 0.15 to 0.5 uA in the shunt at tt to fast_hot, although 52 degrees at 1 %. The derivative capacitor is 2.4 pF. The keep-alive moved r's step of about 0.45 V to the top of the high-gain range, and through the drain of xdp2 the step reached vcm, which the amplifier carries to outh about 56 times: the 10 MIP point read 4.2 mV high and the HG INL 0.236 % FS at tt (``signoff sim signoff/pha.toml linearity --corner tt``). The cascode xdpc now holds that drain, and the same run reads 0.014 % FS. xre's share of the onset falls with heat and lowered the onset by up to 9 mV at 85 C, so xof is now 2.4 times xod and xdof carries 14.2 uA. DC sweeps of the onset on the schematic core alone over tt, ss and ff, 3.0 and 3.6 V, -40, 27 and 85 C and the three passive corners (the deck outside the project) read 0.277 to 0.344 V, against 0.274 to 0.349 V before. On the extracted core that deck reads at least 58 degrees from 0.65 to 100 % of the pad current at tt, slow_cold and fast_hot, and the stability bench reads 61.1 degrees for pm_hg_clamp_low at tt. The core draws about 21 uA more, and supply_budget reads 1424 of 1440 uA. While the clamp conducts, the replica carries about as much current as the shunt, so a 1000 MIP event draws 1404 pC from vdd at tt against 921 pC before (supply bench), and the 1000 MIP edge peak at fast_hot rose from 8.57 to 9.01 mV (clean-clone CI run of commit 4d2c602).
 
 Tail gate line too slow at start-up
    The tail's new gate line (1.5 Mohm and 17.8 pF, 27 us) held the tail current more than 5 % off for 115 us after a 1 us ramp at slow_cold. A pmos switch joins vbpt to vbp until about 1 nA into 2.4 pF lifts its gate, some milliseconds after power-up, so the filter is kept whole. A smaller resistor was rejected because its noise and the bias's both rise.

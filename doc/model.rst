@@ -108,7 +108,7 @@ The three chain runs are pha_analog with the sources of benches/analog.inc at 0,
 
 The bench's command takes 29 to 35 s a corner with at most two ngspice runs at once (csa.sp takes about 17 s at tt, a chain run up to 24 s), and ``signoff sim`` takes 70 to 80 s a corner in all on this machine beside other work.
 
-.. list-table:: Model against transistors (extracted HG core and LG amplifier, other blocks schematic), ``signoff sim signoff/pha.toml model --corner tt,slow_cold,fast_hot`` on the circuit with the onset reference
+.. list-table:: Model against transistors (extracted HG core and LG amplifier, other blocks schematic), the model bench of the clean-clone CI run of commit 4d2c602, on the circuit with the compensated clamp driver
    :header-rows: 1
 
    * - figure
@@ -118,23 +118,23 @@ The bench's command takes 29 to 35 s a corner with at most two ngspice runs at o
      - fast_hot
    * - err_1mip_pct_fs (model_1mip)
      - -1 to +1 % FS
-     - -0.029
-     - +0.065
-     - -0.092
+     - -0.030
+     - +0.062
+     - -0.089
    * - err_100mip_pct_fs (model_100mip)
      - -1 to +1 % FS
-     - -0.033
-     - +0.146
-     - -0.145
+     - -0.036
+     - +0.144
+     - -0.150
    * - err_base_hg_mv / err_base_lg_mv (zero charge)
      -
      - +0.234 / +0.002
      - +0.340 / -0.000
-     - +0.149 / -0.002
+     - +0.142 / -0.002
    * - HG / LG full scale, V
      -
-     - 0.908 / 0.933
-     - 0.784 / 0.803
+     - 0.907 / 0.933
+     - 0.783 / 0.803
      - 0.810 / 0.832
    * - R_H, kOhm / R_L, kOhm
      -
@@ -148,9 +148,9 @@ The bench's command takes 29 to 35 s a corner with at most two ngspice runs at o
      - 60.9 / 0.599
    * - RIN_H / RIN_H_CLAMP, Ohm
      -
-     - 48.4 / 0.20
-     - 46.6 / 0.20
-     - 51.7 / 0.26
+     - 51.9 / 0.81
+     - 51.0 / 0.66
+     - 54.4 / 1.04
    * - RIN_L, kOhm
      -
      - 3.31
@@ -173,9 +173,9 @@ The bench's command takes 29 to 35 s a corner with at most two ngspice runs at o
      - 27.3
    * - X_CLAMP, V
      -
-     - 0.325
-     - 0.345
-     - 0.307
+     - 0.373
+     - 0.389
+     - 0.358
    * - GAIN / TAU_GAIN, ns / XG_MAX, V
      -
      - 3.894 / 40.9 / 1.880

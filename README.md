@@ -31,40 +31,41 @@ Each feedback amplifier brings its feedback return out on a pin of its own (fb, 
 
 ## Results
 
-Figures are from the clean-clone CI run of commit e2603ac (`bash .ci/run`, which runs `signoff run` on signoff/pha.toml, signoff/pha_recovery.toml, signoff/pha_hgcore.toml and signoff/pha_csa_lg.toml, each ending in SIGNOFF PASS), which the datasheet also quotes; the commits after it change documents only. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Every figure is on the merged extractions of the two drawn blocks (the HG core and the LG amplifier) with the other blocks as schematics, except the model rows, which compare the model with them. Mismatch rows are the worst of 8 samples. The two rows at ff transistors and -40 C run the fast_hot corner (bcs passives, 3.6 V) at -40 C and stand in its column. The limit column gives the specification's limit, or the architecture's budget for a row of the project's own.
+Figures are from the clean-clone CI run of commit 4d2c602 (`bash .ci/run`, which runs `signoff run` on signoff/pha.toml, signoff/pha_recovery.toml, signoff/pha_hgcore.toml and signoff/pha_csa_lg.toml, each ending in SIGNOFF PASS), which the datasheet also quotes; the commits after it change documents only. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Every figure is on the merged extractions of the two drawn blocks (the HG core and the LG amplifier) with the other blocks as schematics, except the model rows, which compare the model with them. Mismatch rows are the worst of 8 samples. The two rows at ff transistors and -40 C run the fast_hot corner (bcs passives, 3.6 V) at -40 C and stand in its column. The limit column gives the specification's limit, or the architecture's budget for a row of the project's own.
 
 | figure | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
 | whole-circuit error, five pulses, nominal (function_typ) | at most 1 of allowed | 0.12 | | | pha.toml, chain |
-| worst error with mismatch, 8 samples (accuracy) | at most 1 | 0.19 | 0.26 | 0.31 | pha.toml, chain |
+| worst error with mismatch, 8 samples (accuracy) | at most 1 | 0.22 | 0.26 | 0.30 | pha.toml, chain |
 | pulses in the wrong range, 8 samples (range_select) | 0 | 0 | 0 | 0 | pha.toml, chain |
-| HG INL, 0.1 to 10 MIP | at most 1 % FS | 0.016 | 0.023 | 0.015 | pha.toml, linearity |
-| HG INL at ff, bcs passives, 3.6 V, -40 C (inl_hg_fast_cold) | at most 1 % FS | | | 0.012 | pha.toml, linearity |
-| LG INL, 10 to 1000 MIP | at most 1.5 % FS | 0.020 | 0.130 | 0.023 | pha.toml, linearity |
-| worst LG reading against the typical ratio (lg_ratio_error) | at most 1.8 % | 0.47 | 0.33 | 0.87 | pha.toml, linearity |
-| range ratio against the typical constant (range_ratio_corners) | at most 0.5 % | 0.00 | 0.25 | 0.24 | pha.toml, range_ratio |
-| range ratio mismatch, sigma over mean (range_ratio_sigma) | at most 0.35 % | 0.225 | | | pha.toml, mismatch |
+| HG INL, 0.1 to 10 MIP | at most 1 % FS | 0.014 | 0.014 | 0.023 | pha.toml, linearity |
+| HG INL at ff, bcs passives, 3.6 V, -40 C (inl_hg_fast_cold) | at most 1 % FS | | | 0.023 | pha.toml, linearity |
+| LG INL, 10 to 1000 MIP | at most 1.5 % FS | 0.019 | 0.130 | 0.024 | pha.toml, linearity |
+| worst LG reading against the typical ratio (lg_ratio_error) | at most 1.8 % | 0.54 | 0.35 | 1.01 | pha.toml, linearity |
+| range ratio against the typical constant (range_ratio_corners) | at most 0.5 % | 0.00 | 0.26 | 0.23 | pha.toml, range_ratio |
+| range ratio mismatch, sigma over mean (range_ratio_sigma) | at most 0.35 % | 0.231 | | | pha.toml, mismatch |
 | HG noise, .noise estimate referred to the held value | at most 6.4 fC (stretch 4.0) | 4.47 | 4.39 | 5.73 | pha.toml, noise; stretch missed |
 | peaking time at the HG hold capacitor | 1.8 to 4.2 us | 2.79 | 4.02 | 1.89 | pha.toml and pha_hgcore.toml, peaking |
 | hold droop over 20 us at 85 C, mV | at most 1 mV | 0.010 | 0.006 | 0.018 | pha.toml, droop |
-| supply current over one 1 MIP acquisition | at most 1.5 mA | 1.409 | | | pha.toml, supply |
-| quiescent current of every block (supply_budget) | at most 1440 uA | 1403 | | | pha.toml, supply_blocks |
-| phase margin, HG loop, clamp off | at least 60 deg | 111.8 | 111.6 | 111.1 | pha.toml and pha_hgcore.toml, stability |
-| phase margin, clamp loop at the 1000 MIP pad current and edge (pm_hg_clamp) | at least 45 deg | 52.3 | 51.1 | 61.2 | pha.toml, stability |
+| supply current over one 1 MIP acquisition | at most 1.5 mA | 1.430 | | | pha.toml, supply |
+| quiescent current of every block (supply_budget) | at most 1440 uA | 1424 | | | pha.toml, supply_blocks |
+| phase margin, HG loop, clamp off | at least 60 deg | 112.0 | 111.7 | 111.4 | pha.toml and pha_hgcore.toml, stability |
+| phase margin, clamp loop at the 1000 MIP pad current and edge (pm_hg_clamp) | at least 45 deg | 68.0 | 62.9 | 69.9 | pha.toml, stability |
+| phase margin, clamp loop at 1, 3, 10, 30 and 60 % of the 1000 MIP pad current, lowest (pm_hg_clamp_low) | at least 45 deg | 61.1 | 62.1 | 58.2 | pha.toml, stability |
 | phase margin, LG loop | at least 60 deg | 87.1 | 87.2 | 86.8 | pha.toml and pha_csa_lg.toml, stability |
 | phase margin, gain stage / worst buffer | at least 60 deg | 79.9 / 75.3 | 86.6 / 86.8 | 73.9 / 67.2 | pha.toml, stability |
-| start-up, slowest reference within 5 % | at most 100 us | 57.0 | 77.9 | 39.9 | pha.toml, startup |
-| input resistance at vgh, 10 Hz to 100 kHz | below 86 ohm | 74.6 | 82.7 | 68.3 | pha.toml, impedance |
-| vgh peak on a 1000 MIP edge (vgh_clamp_peak) | within 10 mV | 6.39 | 4.99 | 8.57 | pha.toml, clamp |
-| clamp current at the 9 MIP peak | under 1 nA | 0.003 | 0.000002 | 0.63 | pha.toml, clamp |
+| start-up, slowest reference within 5 % | at most 100 us | 57.0 | 82.1 | 40.0 | pha.toml, startup |
+| input resistance at vgh, 10 Hz to 100 kHz | below 86 ohm | 74.6 | 82.8 | 68.3 | pha.toml, impedance |
+| vgh peak on a 1000 MIP edge (vgh_clamp_peak) | within 10 mV | 6.61 | 5.05 | 9.01 | pha.toml, clamp |
+| clamp current at the 9 MIP peak | under 1 nA | 0.003 | 0.000002 | 0.66 | pha.toml, clamp |
 | clamp current at the 9 MIP peak, ff, bcs passives, 3.6 V, -40 C (clamp_leak_9mip_fast_cold) | under 1 nA | | | 0.00002 | pha.toml, clamp |
-| mean vgh excursion over 3 us, 50 / 900 MIP, 8 samples | under 0.23 / 3 mV | 0.104 / 0.125 | 0.097 / 0.107 | 0.134 / 0.170 | pha.toml, chain |
-| model against transistors, 1 MIP / 100 MIP, signed | -1 to +1 % FS | -0.029 / -0.033 | 0.065 / 0.146 | -0.092 / -0.145 | pha.toml, model |
+| mean vgh excursion over 3 us, 50 / 900 MIP, 8 samples | under 0.23 / 3 mV | 0.139 / 0.232 | 0.125 / 0.202 | 0.173 / 0.276 | pha.toml, chain |
+| model against transistors, 1 MIP / 100 MIP, signed | -1 to +1 % FS | -0.030 / -0.036 | 0.062 / 0.144 | -0.089 / -0.150 | pha.toml, model |
 | valid rises from ignored trigs (recovery_ignored) | 0 | 0 | 0 | 0 | pha_recovery.toml, recovery |
-| 1 MIP one count after 1000 MIP (recovery_error) | at most 0.1 MIP | 0.0002 | 0.0003 | 0.0019 | pha_recovery.toml, recovery |
+| 1 MIP one count after 1000 MIP (recovery_error) | at most 0.1 MIP | 0.0003 | 0.0003 | 0.0019 | pha_recovery.toml, recovery |
 | sequencer bench failures / unknown outputs after reset | 0 | 0 / 0 | | | pha.toml, logic |
 | sequencer slack at 32 MHz, setup / hold, slow and fast corners | at least 0 ns | 8.51 / 0.318, 9.01 / 0.134 ns | | | pha.toml, flow |
-| typical range ratio (HG over LG gain) | | 97.34 | | | make range-ratio |
+| typical range ratio (HG over LG gain) | | 97.24 | | | make range-ratio |
 
 The range ratio is a design constant measured at tt from a clamped 100 MIP pulse in manual low gain against the 1 MIP high-gain gain, both at one clk phase, and committed in benches/range_ratio.json. A tt row compares it with a fresh run, so a stale constant fails CI. Every reading is scaled by its own corner's 1 MIP gain and by that constant. The rows that are unmet stand in signoff/pending with their analysis.
 
@@ -154,7 +155,7 @@ Charge is fed as a current pulse of 5 ns rise into the 680 pF, the logic pins th
 
 ## Run time
 
-R7 of the review asks for one chain run within 150 s on one thread while eight run at once. In the clean-clone CI run of commit e2603ac each run wrote ngspice's own counts (`rusage`) to usage.txt in its run folder: the 25 chain runs took 260 to 509 s of analysis time, at nice 10 beside the recovery configuration's three runs (up to eleven simulations on 8 cores), and the recovery runs 1,308 to 1,345 s (210,624 to 211,091 time points). The whole run on a clean clone took 49.5 minutes (2,971 s) on 8 cores: the tests and `make -j2 layout` about 4 minutes, pha.toml's spec 2,024 s and its faults 729 s, the longest of them the doubled Cf_L on the linearity bench (444 s at tt). On the same machine the same day, a chain run at tt with one mismatch sample beside three other simulations took 291 s (37,787 time points), and a recovery run at tt beside three others did not end within 30 minutes, so its bench's time-out is 45 minutes. Both aims are missed and stay open in signoff/pending (chain_run_time, ci_run_time) with their attempts.
+R7 of the review asks for one chain run within 150 s on one thread while eight run at once. In the clean-clone CI run of commit 4d2c602 each run wrote ngspice's own counts (`rusage`) to usage.txt in its run folder: the 25 chain runs took 221 to 465 s of analysis time, at nice 10 beside the recovery configuration's three runs (up to eleven simulations on 8 cores), and the recovery runs 1,183 to 1,210 s (209,451 to 209,481 time points). The whole run on a clean clone took 43.7 minutes (2,622 s) on 8 cores: pha.toml's spec 1,708 s and its faults 730 s. In the run of commit e2603ac, a chain run at tt with one mismatch sample beside three other simulations took 291 s (37,787 time points), and a recovery run at tt beside three others did not end within 30 minutes, so its bench's time-out is 45 minutes. Both aims are missed and stay open in signoff/pending (chain_run_time, ci_run_time) with their attempts.
 
 ## Layout
 
