@@ -238,15 +238,15 @@ XRF3 f3 vgh vss rhigh w=2.5u l=97.8u b=0
 * fast edge.
 * The poles at r and e fall with the current through them. xka keeps 4u in the
 * rectifier diode from just below the onset, so r stays fast at small shunt
-* currents, and xke returns 1.25 times its copy in xdn to e, which holds e at vdd
-* until the pair's current passes the onset. r steps by about 0.45 v where xdr1
+* currents, and xke with xre returns 1.25 times its copy in xdn to e, which
+* holds e at vdd until the pair's current passes the onset. r steps by about 0.45 v where xdr1
 * starts to conduct, at the top of the high-gain range at ff. Through the drain
 * of xdp2 the step would reach vcm, which the amplifier carries to outh 56 times,
 * so the cascode xdpc holds that drain. xpr is as wide as the shunt, so e
 * carries as much current as the shunt at small currents and the loop's gain is
 * lowest there; its 2.1k against the shunt's 280 ohm lets the shunt take more than
 * the replica's current as the current grows.
-XDT1 s1 vbp vdd vdd sg13_hv_pmos w=72u l=1u ng=4 ad=21.6p as=21.6p pd=146.4u ps=146.4u ; 36u, r reaches about 30u at the pad current
+XDT1 s1 vbp vdd vdd sg13_hv_pmos w=72u l=1u ng=4 ad=21.6p as=21.6p pd=146.4u ps=146.4u ; 36u, the rectifier carries 25 to 53u at the pad current
 XDT2 s2 vbp vdd vdd sg13_hv_pmos w=72u l=1u ng=4 ad=21.6p as=21.6p pd=146.4u ps=146.4u ; 36u
 XDRA s1 sm vss rppd w=1u l=26.9u b=0 ; 7k, rppd like the bias and onset references
 XDRB sm s2 vss rppd w=1u l=26.9u b=0 ; 7k
