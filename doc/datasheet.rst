@@ -36,8 +36,8 @@ Pins
      - held output of the selected range, for an ADC with a 10 pF sampling load through 1 kOhm
    * - vth
      - analog in
-     - 2.12 V
-     - range threshold, from the microcontroller
+     - b_HG + 8 G_HG, 2.13 V at typical
+     - range threshold, from the microcontroller: 80 % of the HG full scale above the HG baseline, from the baseline b_HG and the gain per MIP G_HG taken at the operating point (Calibration and arithmetic)
    * - clk
      - 1.2 V in
      - 32 MHz
@@ -102,7 +102,7 @@ clk must run at 32 MHz from the first trig until valid and through the recovery 
 Calibration and arithmetic
 --------------------------
 
-Every reading is a difference from the zero-charge baseline of its range. In manual mode (manual high) the sequencer takes the range from man_range, so an acquisition with no charge gives the HG baseline with man_range low and the LG baseline with man_range high. The baselines move with temperature and supply (1.364 to 1.424 V for HG over the three corners), so they are taken at the operating point, for example between spills or every few seconds.
+Every reading is a difference from the zero-charge baseline of its range. In manual mode (manual high) the sequencer takes the range from man_range, so an acquisition with no charge gives the HG baseline with man_range low and the LG baseline with man_range high. The baselines move with temperature and supply (1.364 to 1.424 V for HG over the three corners), so they are taken at the operating point, for example between spills or every few seconds. They are taken only once pha_vref's fast-start switch has opened, 3 to 4 ms after power-up: until then the switch joins vcm to its level ahead of the filter, vcm moves again when it opens, and 1 mV of LG baseline is about 1 MIP.
 
 The HG gain per MIP, G_HG in V per MIP, is taken at the operating point from a known charge, in the field from the MIP peak of the tile's spectrum read in HG. The range ratio R is a design constant, the HG gain over the LG gain, measured at typical and committed in benches/range_ratio.json: R = 97.24. It holds within 0.26 % over the corners. With b_HG and b_LG the baselines, a reading v in range r gives
 
@@ -110,6 +110,8 @@ The HG gain per MIP, G_HG in V per MIP, is taken at the operating point from a k
 
     charge in MIP = (v - b_HG) / G_HG             when range = 0
     charge in MIP = (v - b_LG) * R / G_HG         when range = 1
+
+The range threshold comes from the same figures: the microcontroller sets vth to b_HG + 8 G_HG, 80 % of the HG full scale of 10 MIP above the HG baseline, from the baseline and gain taken at the operating point, and sets it again whenever it takes them. At typical that is 1.403 V + 8 x 90.80 mV = 2.13 V (range_ratio bench, clean-clone CI run of commit 4d2c602). The benches hold vth at 2.12 V at every corner.
 
 Within the specification's accuracy these two lines are all the arithmetic: the whole circuit's readings of 0.1, 1, 5, 50 and 900 MIP, scaled this way, lie within 0.30 of their allowed error (3 % or 0.1 MIP, whichever is larger) at every corner and mismatch sample in the clean-clone CI run of commit 4d2c602.
 
@@ -297,7 +299,7 @@ Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), 
      - 0.018
      - mV
      - droop, extracted blocks
-   * - start-up, every bias within 5 % and vcm settled
+   * - start-up, every bias and vcm within 5 %
      - supply ramps of 1 us and 1 ms
      - 40.0
      - 57.0

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. A second reading of the plan added S1 to S3, and simulation of the first cut added C1 to C3. A review of the first cut and of the revised plan added R11 to R32, the work on the corners added R33 to R35, the run time of CI added R36, and a review of the built design, its layout and its extraction added T1 to T10, a review of the project's own checks and the second drawn block added T11 to T15, ff transistors at -40 C added T16, and the clamp loop below its full current added T17. Each case is kept here with its severity, the fix or the reason for none, and the test or run that covers it.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. A second reading of the plan added S1 to S3, and simulation of the first cut added C1 to C3. A review of the first cut and of the revised plan added R11 to R32, the work on the corners added R33 to R35, the run time of CI added R36, and a review of the built design, its layout and its extraction added T1 to T10, a review of the project's own checks and the second drawn block added T11 to T15, ff transistors at -40 C added T16, the clamp loop below its full current added T17, and the range threshold away from typical added T18. Each case is kept here with its severity, the fix or the reason for none, and the test or run that covers it.
 
-Figures in R1 to C3 are on the schematic from the sign-off run of the first cut (commit c04a12f), and some were superseded by the redesign that R11 to R32 record. Figures in R11 to R35 are on the schematic from ``signoff run signoff/pha.toml`` of this revision, and on the extracted core from ``signoff run signoff/pha_hgcore.toml``, unless another run is named. They are not rerun here: the figures of this revision's design are in the README, those in T1 to T10 are on the extracted core from the clean-clone CI run of commit 398a540, and those in T11 to T17 from the runs they name, unless another run is named.
+Figures in R1 to C3 are on the schematic from the sign-off run of the first cut (commit c04a12f), and some were superseded by the redesign that R11 to R32 record. Figures in R11 to R35 are on the schematic from ``signoff run signoff/pha.toml`` of this revision, and on the extracted core from ``signoff run signoff/pha_hgcore.toml``, unless another run is named. They are not rerun here: the figures of this revision's design are in the README, those in T1 to T10 are on the extracted core from the clean-clone CI run of commit 398a540, and those in T11 to T18 from the runs they name, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -208,7 +208,7 @@ Figures in R1 to C3 are on the schematic from the sign-off run of the first cut 
      - At the crossings ss/bcs and ff/wcs vcm left 1.30 to 1.50 V (1.213 to 1.620 V), because pha_vref's level followed the bias current and a threshold in the same direction, and every bench stopped at its operating-point check.
      - serious
      - pha_vref takes its level from its own weak-inversion PTAT core on rppd, an rppd resistor and a diode with an rhigh divider, rather than from pha_bias's current as the plan had it. An NMOS switch across the filters for the first 3 to 4 ms replaces the timed fast start.
-     - crossing run in doc/crossings.rst: vcm 1.352 to 1.443 V at the sign-off corners and crossings; startup bench, row startup: 26.9, 41.4 and 27.1 us. ff at -40 C and ss at 85 C, which the specification does not list, give 1.274 and 1.486 V (doc/crossings.rst).
+     - crossing run in doc/crossings.rst: vcm 1.352 to 1.443 V at the sign-off corners and the other crossings; startup bench, row startup: 26.9, 41.4 and 27.1 us. ff at -40 C and ss at 85 C, inside the specified supply and temperature ranges, give 1.273 to 1.290 V and 1.486 V (doc/crossings.rst).
    * - R34
      - One slow_cold mismatch run stopped with 'timestep too small' 0.3 ns into the strobe's fall, so accuracy and range_select had no figure there.
      - serious for the rows it voids
@@ -309,6 +309,11 @@ Figures in R1 to C3 are on the schematic from the sign-off run of the first cut 
      - serious
      - Shunt-sized replica, rectifier keep-alive, 150 kOhm at e, driver cascode.
      - pm_hg_clamp_low: -36.8 at tt before the fix (70613d2).
+   * - T18
+     - vth held at 2.12 V latches 50 MIP in HG at ff, 3.6 V, -40 C.
+     - serious
+     - vth = b_HG + 8 G_HG, taken at the operating point.
+     - None in CI; benches hold 2.12 V. Run outside the project.
 
 Error budget of the worst low-gain reading
 ------------------------------------------

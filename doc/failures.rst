@@ -22,7 +22,7 @@ pha_vref mismatch
    A 0.95/1.5 um diode gave a VCM sigma of 8.9 mV. A 3.2/6 um diode gives 6.2 mV. In the PTAT version a 0.5 um divider gave 6.5 mV, and 2 um units give 3.7 mV over 16 seeds at tt.
 
 vcm left its window at the crossings
-   pha_vref set vcm from the threshold-referenced bias current through rhigh and a diode. With ss transistors and bcs rhigh both terms rose, and with ff and wcs both fell, so vcm spanned 1.213 to 1.620 V at the crossings (startup bench, crossings.toml). pha_vref now has its own weak-inversion PTAT core on rppd, copied into an rppd resistor and a diode with an rhigh divider. The divider takes a third of the output current, so the diode current hardly moves with the resistor corner, and vcm spans 1.352 to 1.443 V at the sign-off corners and crossings. Attempts, with vcm at the worst crossings: a moderate-inversion core on rhigh with the divider on the diode gave 1.335 to 1.521 V, because both the core's difference and the diode followed 1/R; a core at 0.02 uA per square left the start-up leg on at tt and -40 C; the core and rb on rppd with the rhigh divider gave 1.335 to 1.437 V but moved 14 mV from 3.0 to 3.6 V at ff and 85 C until a stacked copy device held the core's drains equal; a 6 uA output took 55 us to settle, and 10 uA takes 26 us.
+   pha_vref set vcm from the threshold-referenced bias current through rhigh and a diode. With ss transistors and bcs rhigh both terms rose, and with ff and wcs both fell, so vcm spanned 1.213 to 1.620 V at the crossings (startup bench, crossings.toml). pha_vref now has its own weak-inversion PTAT core on rppd, copied into an rppd resistor and a diode with an rhigh divider. The divider takes a third of the output current, so the diode current hardly moves with the resistor corner, and vcm spans 1.352 to 1.443 V at the sign-off corners and at the crossings of that run (ff at -40 C and ss at 85 C, run later, give 1.273 to 1.290 V and 1.486 V, doc/crossings.rst). Attempts, with vcm at the worst crossings: a moderate-inversion core on rhigh with the divider on the diode gave 1.335 to 1.521 V, because both the core's difference and the diode followed 1/R; a core at 0.02 uA per square left the start-up leg on at tt and -40 C; the core and rb on rppd with the rhigh divider gave 1.335 to 1.437 V but moved 14 mV from 3.0 to 3.6 V at ff and 85 C until a stacked copy device held the core's drains equal; a 6 uA output took 55 us to settle, and 10 uA takes 26 us.
 
 Noise of the new vcm core
    The PTAT core raised noise_hg to 4.579 fC at tt. A 2 MOhm and 26 pF pole ahead of the main filter and larger mirror devices bring it to 4.501 fC.
@@ -317,3 +317,6 @@ Buffer fault voided by the drawn low-gain amplifier
 
 Recovery runs past their time-out
    The clean-clone CI run of commit f48afbd failed: all three recovery runs were still running at the bench's 30-minute time-out. Their time points had not changed (a chain run at tt, one sample: 37,787 time points against 37,823 on the netlists before the onset reference), each point took about 6 % longer with the added devices (291 against 274 s), and the machine took about 1.6 times as long a point as in the run that doc/recovery.rst records: the recovery run of the earlier netlists took 1,712 s at tt beside three other simulations, against 1,046 s there, and the present one had not ended within 30 minutes. The bench's time-out is now 45 minutes, and .ci/run runs pha.toml at nice 10 so that the three recovery runs keep a core each. In the clean-clone CI run of commit e2603ac they took 1,308 to 1,345 s of analysis time.
+
+Range threshold held at one voltage
+   The pin tables gave vth as 2.12 V, about 7.9 MIP at typical, and did not say how the microcontroller sets it when the HG baseline and gain move with the corner (1.364 to 1.424 V and 78.90 to 90.80 mV per MIP over the sign-off corners, range_ratio bench, clean-clone CI run of commit 4d2c602). With vth held at 2.12 V, a 50 MIP pulse was latched in the HG range at ff transistors, 3.6 V and -40 C in the whole circuit with the sequencer, and with vth at 80 % of that corner's HG full scale it landed in the LG range. That run is not one of the project's benches and was not repeated for this note. The pin tables and the calibration text now set vth to b_HG + 8 G_HG from the baseline and gain taken at the operating point, 2.13 V at typical. The benches still hold vth at 2.12 V at every corner, and the sign-off corners hold no ff at -40 C, so no CI run covers the case (review row T18).

@@ -54,7 +54,7 @@ Figures are from the clean-clone CI run of commit 4d2c602 (`bash .ci/run`, which
 | phase margin, clamp loop at 1, 3, 10, 30 and 60 % of the 1000 MIP pad current, lowest (pm_hg_clamp_low) | at least 45 deg | 61.1 | 62.1 | 58.2 | pha.toml, stability |
 | phase margin, LG loop | at least 60 deg | 87.1 | 87.2 | 86.8 | pha.toml and pha_csa_lg.toml, stability |
 | phase margin, gain stage / worst buffer | at least 60 deg | 79.9 / 75.3 | 86.6 / 86.8 | 73.9 / 67.2 | pha.toml, stability |
-| start-up, slowest reference within 5 % | at most 100 us | 57.0 | 82.1 | 40.0 | pha.toml, startup |
+| start-up, every bias and vcm within 5 % | at most 100 us | 57.0 | 82.1 | 40.0 | pha.toml, startup |
 | input resistance at vgh, 10 Hz to 100 kHz | below 86 ohm | 74.6 | 82.8 | 68.3 | pha.toml, impedance |
 | vgh peak on a 1000 MIP edge (vgh_clamp_peak) | within 10 mV | 6.61 | 5.05 | 9.01 | pha.toml, clamp |
 | clamp current at the 9 MIP peak | under 1 nA | 0.003 | 0.000002 | 0.66 | pha.toml, clamp |
@@ -105,7 +105,7 @@ Two commands, from the project's root:
 |---|---|---|---|
 | pad | analog in | 1.40 V quiescent, down to 0.46 V at 1000 MIP | anode node with the external 680 pF |
 | aout | analog out | 1.40 V baseline to 2.30 V at full scale | to the ADC, 10 pF sampling load |
-| vth | analog in | 2.12 V at typical | range threshold |
+| vth | analog in | b_HG + 8 G_HG, 2.13 V at typical | range threshold: 80 % of the HG full scale above the HG baseline, from the HG baseline b_HG and gain per MIP G_HG taken at the operating point (doc/datasheet.rst) |
 | clk | 1.2 V in | 32 MHz | sequencer clock, may stop between acquisitions |
 | rst_n | 1.2 V in | low active | sequencer reset |
 | trig | 1.2 V in | high during an acquisition | starts the count, and its fall releases the hold |
@@ -151,7 +151,7 @@ After a large charge the pad and the clamp take tens of microseconds to recover,
 | logic | command (verif/logic.sh): the sequencer's reset test and its self-checking bench around the model, in Icarus | reset_unknowns, failures |
 | flow | command (flow/run.sh): pha_seq through the kit's stock OpenROAD flow at 32 MHz, then OpenSTA at the slow and fast corners with a 5 % derate | route_violations, setup_*_ns, hold_*_ns |
 
-Charge is fed as a current pulse of 5 ns rise into the 680 pF, the logic pins through 50 Ohm with 1 ns edges (clk 14.6 ns in the chain and recovery benches, where its edges set the run time), vth through 5 kOhm. The ADC load is 10 pF reset to 0 V while valid is low and charged through 1 kOhm when it rises. Every bench checks vcm (1.25 to 1.55 V) and the master bias (6 to 16 uA) before it measures and stops otherwise (benches/oppoint.inc). The benches carry `.options rshunt` (100 Gohm to 10 Tohm) because the comparator's latch tail floats while strobe is low and leaves the operating point singular.
+Charge is fed as a current pulse of 5 ns rise into the 680 pF, the logic pins through 50 Ohm with 1 ns edges (clk 14.6 ns in the chain and recovery benches, where its edges set the run time), vth from 2.12 V through 5 kOhm at every corner. The ADC load is 10 pF reset to 0 V while valid is low and charged through 1 kOhm when it rises. Every bench checks vcm (1.25 to 1.55 V) and the master bias (6 to 16 uA) before it measures and stops otherwise (benches/oppoint.inc). The benches carry `.options rshunt` (100 Gohm to 10 Tohm) because the comparator's latch tail floats while strobe is low and leaves the operating point singular.
 
 ## Run time
 
