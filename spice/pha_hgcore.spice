@@ -286,8 +286,8 @@ XOF r oc vss vss sg13_hv_nmos w=24u l=4u ng=2 ad=7.2p as=7.2p pd=49.2u ps=49.2u 
 
 * shunt clamp from vdd into vgh and its replica diode xpr
 XRPR vdd pe vss rppd w=1u l=8u b=0 ; 2.1k
-* xpz holds e at vdd until xdn pulls more than 0.1u, which keeps the leakage of
-* xdn at 85 c out of the shunt
+* xpz adds 0.1u to xke's 11.7u pull-up on e and is redundant beside it; it is
+* still drawn
 XPZ e vbp vdd vdd sg13_hv_pmos w=1u l=5u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; 0.1u
 XPR e e pe vdd sg13_hv_pmos w=80u l=0.5u ng=8 ad=24p as=24p pd=164u ps=164u ; the shunt's size
 XRS vdd cls vss rppd w=4u l=4u b=0 ; 280 ohm, 84 mv at 300 ua
