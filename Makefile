@@ -87,7 +87,7 @@ recovery-sweep: rtl $(NETLISTS)
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout layout-latchup
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/pha_recovery.toml
 	$(SIGNOFF) run signoff/pha_hgcore.toml
@@ -131,6 +131,14 @@ $(CORE_NETLIST): layout/pha_hgcore.tcl layout/resistor_layers.py layout/extract.
 
 $(LG_NETLIST): layout/pha_csa_lg.tcl layout/resistor_layers.py layout/extract.tcl layout/merge_fingers.py spice/pha_csa_lg.spice
 	$(MAKE) layout-lg
+
+# every part of each diffusion within 20 um of its tie (LU.a, LU.b): the
+# kit's deck, which the sign-off runs, flags only a diffusion that no part of
+# reaches a tie
+.PHONY: layout-latchup
+layout-latchup: $(NETLISTS)
+	$(KLAYOUT_PYTHON) layout/latchup.py build/layout/pha_hgcore.gds pha_hgcore
+	$(KLAYOUT_PYTHON) layout/latchup.py build/layout/pha_csa_lg.gds pha_csa_lg
 
 # wire resistance of the drawn core from one rc extraction, for doc/pha_hgcore_rc.rst
 .PHONY: layout-rc

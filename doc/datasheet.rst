@@ -370,7 +370,7 @@ Every plot names its run. The INL and noise plots are drawn by ``make datasheet-
 
 .. figure:: pha_hgcore_layout.png
 
-   The drawn high-gain core (``make layout-plot``), 2032.7 x 461.5 um.
+   The drawn high-gain core (``make layout-plot``), 2032.7 x 436.8 um.
 
 .. figure:: pha_csa_lg_layout.png
 

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. A second reading of the plan added S1 to S3, and simulation of the first cut added C1 to C3. A review of the first cut and of the revised plan added R11 to R32, the work on the corners added R33 to R35, the run time of CI added R36, and a review of the built design, its layout and its extraction added T1 to T10, a review of the project's own checks and the second drawn block added T11 to T15, ff transistors at -40 C added T16, the clamp loop below its full current added T17, and the range threshold away from typical added T18. Each case is kept here with its severity, the fix or the reason for none, and the test or run that covers it.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. A second reading of the plan added S1 to S3, and simulation of the first cut added C1 to C3. A review of the first cut and of the revised plan added R11 to R32, the work on the corners added R33 to R35, the run time of CI added R36, and a review of the built design, its layout and its extraction added T1 to T10, a review of the project's own checks and the second drawn block added T11 to T15, ff transistors at -40 C added T16, the clamp loop below its full current added T17, the range threshold away from typical added T18, and the reach of a diffusion to its tie added T19. Each case is kept here with its severity, the fix or the reason for none, and the test or run that covers it.
 
-Figures in R1 to C3 are on the schematic from the sign-off run of the first cut (commit c04a12f), and some were superseded by the redesign that R11 to R32 record. Figures in R11 to R35 are on the schematic from ``signoff run signoff/pha.toml`` of this revision, and on the extracted core from ``signoff run signoff/pha_hgcore.toml``, unless another run is named. They are not rerun here: the figures of this revision's design are in the README, those in T1 to T10 are on the extracted core from the clean-clone CI run of commit 398a540, and those in T11 to T18 from the runs they name, unless another run is named.
+Figures in R1 to C3 are on the schematic from the sign-off run of the first cut (commit c04a12f), and some were superseded by the redesign that R11 to R32 record. Figures in R11 to R35 are on the schematic from ``signoff run signoff/pha.toml`` of this revision, and on the extracted core from ``signoff run signoff/pha_hgcore.toml``, unless another run is named. They are not rerun here: the figures of this revision's design are in the README, those in T1 to T10 are on the extracted core from the clean-clone CI run of commit 398a540, and those in T11 to T19 from the runs they name, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -314,6 +314,11 @@ Figures in R1 to C3 are on the schematic from the sign-off run of the first cut 
      - serious
      - vth = b_HG + 8 G_HG, taken at the operating point.
      - None in CI; benches hold 2.12 V. Run outside the project.
+   * - T19
+     - 50 um nmos input fingers: a strip 25.73 um from the substrate ring (LU.b, 20 um). Sign-off DRC passed.
+     - serious
+     - 25 um fingers; the script refuses over 30 um.
+     - make layout-latchup in CI: 13.23 um, and 25.73 um failed on 379c6c0; tests/test_latchup.py.
 
 Error budget of the worst low-gain reading
 ------------------------------------------

@@ -183,6 +183,9 @@ cmim clamped to 30 um
 Latch-up spacing
    50 um PMOS fingers left diffusion over 20 um from the well tie (LU.a). PMOS fingers are at most 30 um, and the input pair uses 25 um fingers.
 
+Substrate reach of the nmos input pair
+   The nmos input pair had 50 um fingers, so a strip along its middle lay 25.73 um from its substrate ring, over the 20 um of LU.b. The sign-off's DRC passed it: the kit's deck flags only a diffusion that no part of reaches a tie, and the pair's edges lie 0.73 um from the ring. Both input pairs now have 25 um fingers (160 in each nmos device), the script refuses fingers over 30 um in either kind, and the clamp group starts 6.6 um further along the row, so that its columns clear the stubs of cb1 and cb2 that the longer pair moved it under. layout/latchup.py measures every part of each diffusion, and CI runs it (review row T19).
+
 Metal2 notches and open gates
    A 0.4 um via pad between the generator's gate-bar vias left 0.1 um notches (M2.b), and on two-finger devices the gate riser fell beyond the last finger. The gate bar now runs past the ring and the gate rises there.
 

@@ -9,7 +9,7 @@ The figures below come from ``make layout-rc``, which runs::
 
 The configuration extracts the core with ``parasitics = "rc"`` (15,000 wire resistors, Magic's contact resistance included), and layout/rc_record.py solves the resistance of each net's wires and simulates the operating point of the rc netlist at tt in the high-gain loop of benches/stability_hg.inc (vgh 1.4006 V, sp 1.981 V, sn 0.627 V).
 
-The figures were made by that command on the layout with the clamp driver's keep-alive, output cascode and shunt-sized replica (2032.7 x 461.5 um), drawn by ``make layout``. Magic's extraction tables give gate poly, diffusion and the rppd heads' poly no sheet resistance, so the figures hold metal, vias and contacts only.
+The figures were made by that command on the layout with 25 um fingers in both input pairs (2032.7 x 436.8 um), drawn by ``make layout``. Magic's extraction tables give gate poly, diffusion and the rppd heads' poly no sheet resistance, so the figures hold metal, vias and contacts only.
 
 A path between two groups of terminals is given as the power that one ampere dissipates in the wires when it enters evenly at one group and leaves evenly at the other, which is the series resistance that the path adds. The terminals are where Magic places the devices, so each figure includes the contacts between a device's metal and that point.
 
@@ -30,9 +30,9 @@ A path between two groups of terminals is given as the power that one ampere dis
      - 2 ohm
      - 6.46 ohm
    * - gate path of the nmos pair (xm3)
-     - the star, the 80 gate fingers of xm3 evenly
+     - the star, the 160 gate fingers of xm3 evenly
      - 2 ohm
-     - 5.09 ohm
+     - 6.45 ohm
    * - cin
      - the four rppd ends, the 400 gate fingers of xci
      - 2 ohm
@@ -44,25 +44,25 @@ A path between two groups of terminals is given as the power that one ampere dis
    * - sn
      - the drain fingers of xmnt, the source fingers of xm3 and xm4
      - 2 ohm
-     - 3.40 ohm
+     - 3.36 ohm
    * - drop on vdd
      - the vdd port, the source of each device (largest)
      - 5 mV
-     - 0.69 mV
+     - 0.72 mV
    * - drop on vss
      - the vss port, the source of each device (largest)
      - 5 mV
-     - 1.22 mV
+     - 1.28 mV
 
-The star to a single gate finger is given beside the gate paths for information. It is 47.2 ohm on average and 57.7 ohm at most for xm1, and 30.8 and 36.7 ohm for xm3. It is not the series resistance of the input device, because the fingers share the bars in parallel.
+The star to a single gate finger is given beside the gate paths for information. It is 47.2 ohm on average and 57.7 ohm at most for xm1, and 35.5 and 46.4 ohm for xm3. It is not the series resistance of the input device, because the fingers share the bars in parallel.
 
 The common end, sp and both supplies hold their bounds. The gate paths, cin and sn do not.
 
-The gate paths run through gate bars of metal3, each half of a 428 um (xm1) or 228 um (xm3) device long, a metal2 drop and a via to each finger. Because the gates draw no current, this resistance does not move the split between R_H and R_L, but it adds thermal noise at the input. The tap of each input device, where metal5 meets its bars, were widened to 6 um along the bars, because Magic counts 9 ohm for each via cut. That took the gate paths from 9.49 and 8.13 ohm to the figures above. The bars themselves have not been changed, and the rest of the figure has not been split into its parts. About 40 ohm of each finger's own figure lies in the link at the finger (its drop, vias and gate contact), which the 240 or 80 fingers share in parallel.
+The gate paths run through gate bars of metal3, each half of a 428 um (xm1) or 449 um (xm3) device long, a metal2 drop and a via to each finger. Because the gates draw no current, this resistance does not move the split between R_H and R_L, but it adds thermal noise at the input. The tap of each input device, where metal5 meets its bars, were widened to 6 um along the bars, because Magic counts 9 ohm for each via cut. That took the gate paths from 9.49 and 8.13 ohm to 6.46 and 5.09 ohm, when xm3 had 80 fingers of 50 um; its 160 fingers of 25 um, on bars twice as long, give the 6.45 ohm above. The bars themselves have not been changed, and the rest of the figure has not been split into its parts. About 40 ohm of each finger's own figure lies in the link at the finger (its drop, vias and gate contact), which the 240 or 160 fingers share in parallel.
 
 In the extraction of the layout before the current limit was added, about 2.4 ohm of cin lay in four links near 12.5 ohm from one node to the four rppd terminals. Magic gives the heads' poly no resistance, so these links are the cut resistance of the heads' poly contacts (15 ohm a cut in Magic's table) and their via1 (9 ohm a cut), with the metal between them. The kit's rppd generator draws these cuts across the full width of each head, so more cuts need wider or more units. How much of this the rppd model's end resistance already holds has not been checked.
 
-The strap on xmnt brought sn from 4.95 ohm to 3.56 ohm with four fingers and three drain columns. Eight fingers of 5 um give five drain columns and take sn to 3.40 ohm. Sixteen fingers of 2.5 um failed DRC on metal2 spacing (M2.b, 15 places along the device), and the cause was not traced.
+The strap on xmnt brought sn from 4.95 ohm to 3.56 ohm with four fingers and three drain columns. Eight fingers of 5 um give five drain columns and took sn to 3.40 ohm, and it reads 3.36 ohm with the 25 um fingers of xm3 and xm4. Sixteen fingers of 2.5 um failed DRC on metal2 spacing (M2.b, 15 places along the device), and the cause was not traced.
 
 Wiring capacitance of the fold and the clamp driver
 ---------------------------------------------------

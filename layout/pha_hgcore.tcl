@@ -32,7 +32,8 @@ set channel_gap 4.5
 set track_pitch 1.0
 set device_gap 3.0
 
-# no point of a pmos diffusion may lie over 20 um from its well tie (LU.a)
+# no point of a diffusion may lie over 20 um from its tie: a pmos's from its
+# well tie (LU.a), an nmos's from the substrate ring of its group (LU.b)
 set max_finger 30.0
 
 # the lower supply bands are drawn on TopMetal1 as well, under their vias;
@@ -175,7 +176,7 @@ proc strip_via {x y1 y2} {
 # in the middle, each on its own metal2 bar; every terminal rises to the channel
 proc mos {name type w l nf drain gate source bulk {spread 0}} {
     global row_top cursor_lower device_gap max_finger lowest
-    while {[string match *pmos $type] && $w > $nf * $max_finger} {set nf [expr {2 * $nf}]}
+    while {$w > $nf * $max_finger} {set nf [expr {2 * $nf}]}
     set finger [expr {double($w) / $nf}]
     set parameters [list w $finger l $l nf $nf guard 1 topc 1 botc 0 conn_gates 1 \
         viagate 100 set_y_to_guard 0.6]
@@ -260,9 +261,10 @@ proc mos {name type w l nf drain gate source bulk {spread 0}} {
 # band rises on columns spread along the device, clear of the middle, where
 # the two gate taps rise side by side on metal5.
 proc quad {name type w l units a_drain a_gate b_drain b_gate source bulk} {
-    global row_top cursor_lower device_gap lowest
+    global row_top cursor_lower device_gap lowest max_finger
     set nf [expr {4 * $units + 4}]
     set finger [expr {double($w) / (2 * $units)}]
+    if {$finger > $max_finger} {error "quad $name: $finger um fingers, over $max_finger um"}
     set parameters [list w $finger l $l nf $nf guard 1 topc 0 botc 1 conn_gates 0 \
         viagate 100 viasrc 0 viadrn 0 set_y_to_guard 0.6]
     lassign [generate [string range $type end-3 end]_$name $type $parameters] ring extent
@@ -661,7 +663,8 @@ proc split_array {w l} {
 
 load pha_hgcore -silent
 
-# input quad, pmos then nmos: units of two fingers per device
+# input quad, pmos then nmos: units of two fingers per device, 25 um fingers
+# in both, within max_finger
 group quadp {
     quad quadp sg13_hv_pmos 6000 0.5 120 d1 vgh_p nb vcm sp sp
 }
@@ -675,7 +678,7 @@ group tails {
 }
 
 group quadn {
-    quad quadn sg13_hv_nmos 4000 1 40 d3 vgh_n nb vcm sn vss
+    quad quadn sg13_hv_nmos 4000 1 80 d3 vgh_n nb vcm sn vss
 }
 
 # bias mirrors
@@ -713,7 +716,11 @@ group classab {
     mos mrf sg13_hv_nmos 3 1 1 outh vbnc fr vss
 }
 
-# clamp shunt and its current limit, its replica and driver, next to the output
+# clamp shunt and its current limit, its replica and driver, next to the output;
+# 6.6 um more ahead of it puts the lim, cls and vgh_c columns of xml and xmcl
+# between the metal5 stubs that fall from cb1 and cb2 to the sn band (clear
+# from 6.25 to 7.0 um)
+set cursor_lower [expr {$cursor_lower + 6.6}]
 group clamp {
     set clamp_x $cursor_lower
     mos ml sg13_hv_pmos 320 0.5 80 lim ld cls vdd 1

@@ -138,7 +138,8 @@ def paths(resistors, devices):
     heads = [n for d in units for n in d.nodes[:2] if net_of(n) == "vgh"]
     figures["r_common_end_ohm"] = effective_resistance(resistors, "vgh", heads, ["vgh"])
     star = Network(resistors, "vgh", "vgh")
-    for side, model, w, l in (("p", pmos, 25.0, 0.5), ("n", nmos, 50.0, 1.0)):
+    # the input pairs' fingers, 25 um in both as layout/pha_hgcore.tcl draws them
+    for side, model, w, l in (("p", pmos, 25.0, 0.5), ("n", nmos, 25.0, 1.0)):
         gates = terminals(select(devices, model, w, l), 1, "vgh")
         figures[f"r_gate_{side}_ohm"] = effective_resistance(resistors, "vgh", ["vgh"], gates)
         spread = [star.two_point(node) for node in gates]
@@ -155,7 +156,7 @@ def paths(resistors, devices):
     pair = channel_terminals([d for d in select(devices, pmos, 25.0, 0.5) if net_of(d.nodes[1]) != "sp"], "sp")
     figures["r_sp_ohm"] = effective_resistance(resistors, "sp", tail, pair)
     tail = channel_terminals([d for d in select(devices, nmos, 5.0, 1.0) if net_of(d.nodes[1]) == "nb"], "sn")
-    pair = channel_terminals([d for d in select(devices, nmos, 50.0, 1.0) if net_of(d.nodes[1]) != "sn"], "sn")
+    pair = channel_terminals([d for d in select(devices, nmos, 25.0, 1.0) if net_of(d.nodes[1]) != "sn"], "sn")
     figures["r_sn_ohm"] = effective_resistance(resistors, "sn", tail, pair)
     return figures
 

@@ -80,13 +80,14 @@ Two commands, from the project's root:
     make chain      # the whole circuit at typical, with its five readings
     make test       # the tests of the measurement code
 
-`make chain` runs the chain bench at tt without mismatch: pha_top with the sequencer RTL, two baselines, a 1 MIP calibration and pulses of 0.1, 1, 5, 50 and 900 MIP. It prints each reading in MIP (`read_p5_mip` and so on), `error_ratio` and `range_errors`, and exits 0 when its rows hold. CI runs `bash .ci/run`, which installs pytest, runs `make test` and `make layout`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
+`make chain` runs the chain bench at tt without mismatch: pha_top with the sequencer RTL, two baselines, a 1 MIP calibration and pulses of 0.1, 1, 5, 50 and 900 MIP. It prints each reading in MIP (`read_p5_mip` and so on), `error_ratio` and `range_errors`, and exits 0 when its rows hold. CI runs `bash .ci/run`, which installs pytest, runs `make test`, `make layout` and `make layout-latchup`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
 `signoff` is a required tool: it supplies the kit's corner headers and mismatch, runs every bench at the corners of the locked limits and judges each figure, and for the drawn blocks runs DRC, LVS and extraction. There are four configurations: signoff/pha.toml holds every locked row of the specification, signoff/pha_recovery.toml the recovery bench's rows on the same cells and netlists (so that its long runs start beside pha.toml's), and signoff/pha_hgcore.toml and signoff/pha_csa_lg.toml sign the two drawn blocks off on their own. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. While items stay in signoff/pending the verdict is `SIGNOFF OPEN`.
 
 | target | what it does |
 |---|---|
 | `make layout` | draws pha_hgcore in Magic, adds the resistor layers in KLayout (build/layout/pha_hgcore.gds), extracts it with Magic and merges its fingers (build/layout/pha_hgcore_merged.spice), and does the same for pha_csa_lg; `make layout-hgcore` and `make layout-lg` build one each, and `make -j2 layout` both at once |
+| `make layout-latchup` | the distance from every part of each diffusion of the two drawn blocks to its tie, against the kit's 20 um (LU.a, LU.b) |
 | `make layout-rc` | the rc extraction of the drawn core and its wire resistances, recorded in doc/pha_hgcore_rc.rst |
 | `make layout-plot` | doc/pha_hgcore_layout.png from the drawn layout |
 | `make layout-lg-plot` | doc/pha_csa_lg_layout.png from the drawn layout |
@@ -159,11 +160,13 @@ R7 of the review asks for one chain run within 150 s on one thread while eight r
 
 ## Layout
 
-pha_hgcore is drawn by layout/pha_hgcore.tcl from the kit's Magic device generators, and `make layout` writes build/layout/pha_hgcore.gds after a short KLayout step (layout/resistor_layers.py) adds the EXTBlock and nSD layers that Magic leaves off rhigh and rppd. The cell is 2032.7 x 461.5 um. A row of transistors sits under a channel of small nets, and the passives above it. vdd and vss run on 12 um TopMetal2 bands with their ports at the middle of the cell, and the currents of the input pairs (sp, sn, d1, d3, nb, fold) on TopMetal1 bands fed by metal3 and metal4 columns. vgh is a star at the middle of the split array's common end, with spokes to each input device, the clamp's drain, the feedback network and the C_in resistors beside it. The input pairs are interdigitated in common centroid (ABBA) with a dummy unit at each end, each in a ring of its own with gate bars of equal mean length. The split array is 50 interleaved rhigh units between two dummies in one ring, Cf_H and Rf_H sit side by side in their own ring, and the clamp with its limit and driver sits next to the output, its small nets run short on metal5. C_in and the vcm capacitor are thick-oxide gate-capacitor arrays, because cmim arrays would pass the kit's recommended 174,800 um2 of MIM per chip.
+pha_hgcore is drawn by layout/pha_hgcore.tcl from the kit's Magic device generators, and `make layout` writes build/layout/pha_hgcore.gds after a short KLayout step (layout/resistor_layers.py) adds the EXTBlock and nSD layers that Magic leaves off rhigh and rppd. The cell is 2032.7 x 436.8 um. A row of transistors sits under a channel of small nets, and the passives above it. vdd and vss run on 12 um TopMetal2 bands with their ports at the middle of the cell, and the currents of the input pairs (sp, sn, d1, d3, nb, fold) on TopMetal1 bands fed by metal3 and metal4 columns. vgh is a star at the middle of the split array's common end, with spokes to each input device, the clamp's drain, the feedback network and the C_in resistors beside it. The input pairs are interdigitated in common centroid (ABBA) with a dummy unit at each end, each in a ring of its own with gate bars of equal mean length, and both have 25 um fingers, so that no part of their diffusion lies over 20 um from the ring (LU.a, LU.b). The split array is 50 interleaved rhigh units between two dummies in one ring, Cf_H and Rf_H sit side by side in their own ring, and the clamp with its limit and driver sits next to the output, its small nets run short on metal5. C_in and the vcm capacitor are thick-oxide gate-capacitor arrays, because cmim arrays would pass the kit's recommended 174,800 um2 of MIM per chip.
 
-`make layout` also extracts the GDS with Magic (capacitance only) and merges parallel fingers of equal length and nets into one device each (layout/merge_fingers.py), with a repeated schematic device kept as that many devices, because the kit's MOS model gives each instance its own gate resistance. The 1563 finger devices become 221. Every configuration that simulates the core names that netlist with signoff's extracted key, which checks it against the schematic and Magic's capacitance, so every row of signoff/pha.toml that simulates the core runs on its extraction. signoff/pha_hgcore.toml signs the drawn core off on its own: DRC, LVS, the HG loop's phase margin (pm_hg) and the peaking time (peaking_extracted), and a planted layout fault (tests/faults/layout_split_jumper.patch) that LVS must catch.
+`make layout` also extracts the GDS with Magic (capacitance only) and merges parallel fingers of equal length and nets into one device each (layout/merge_fingers.py), with a repeated schematic device kept as that many devices, because the kit's MOS model gives each instance its own gate resistance. The 1723 finger devices become 221. Every configuration that simulates the core names that netlist with signoff's extracted key, which checks it against the schematic and Magic's capacitance, so every row of signoff/pha.toml that simulates the core runs on its extraction. signoff/pha_hgcore.toml signs the drawn core off on its own: DRC, LVS, the HG loop's phase margin (pm_hg) and the peaking time (peaking_extracted), and a planted layout fault (tests/faults/layout_split_jumper.patch) that LVS must catch.
 
-The sign-off extracts capacitance only, so the wires are sized for their current and their resistance is measured once from an rc extraction (`make layout-rc`, doc/pha_hgcore_rc.rst): the split array's common end to the star 1.78 ohm, sp 1.95 ohm, supply drops of 0.68 mV on vdd and 1.22 mV on vss. The gate paths of the input pairs (6.46 and 5.09 ohm), cin (3.67 ohm) and sn (3.40 ohm) miss the 2 ohm bound of a signal path and are listed in signoff/pending.
+The kit's rules LU.a and LU.b ask that any part of a P+ diffusion in NWell, or of an N+ diffusion in PWell, lie within 20 um of its tie. The kit's KLayout deck, which the sign-off's DRC runs, flags only a diffusion that no part of reaches within 20 um of a tie, so a wide device whose edge lies near its ring passes there however far its middle lies. `make layout-latchup` (layout/latchup.py), which CI runs after the layout and which fails CI on a miss, measures every part. On the layout that this revision draws it reads 13.23 um for the farthest P+ part in both blocks, and for the farthest N+ part 13.23 um in pha_hgcore and 10.73 um in pha_csa_lg. On the core of commit 379c6c0, whose nmos input pair had 50 um fingers, it read 25.73 um for a strip of 187.0 x 11.5 um along the middle of that pair, and failed, while the sign-off's DRC passed. tests/test_latchup.py draws small layouts that it must fail (50 um diffusions in a ring, nmos and pmos, and one with no tie) and pass (25 um).
+
+The sign-off extracts capacitance only, so the wires are sized for their current and their resistance is measured once from an rc extraction (`make layout-rc`, doc/pha_hgcore_rc.rst): the split array's common end to the star 1.78 ohm, sp 1.95 ohm, supply drops of 0.72 mV on vdd and 1.28 mV on vss. The gate paths of the input pairs (6.46 and 6.45 ohm), cin (3.67 ohm) and sn (3.36 ohm) miss the 2 ohm bound of a signal path and are listed in signoff/pending.
 
 ![drawn pha_hgcore](doc/pha_hgcore_layout.png)
 
