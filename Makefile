@@ -133,8 +133,8 @@ $(LG_NETLIST): layout/pha_csa_lg.tcl layout/resistor_layers.py layout/extract.tc
 	$(MAKE) layout-lg
 
 # every part of each diffusion within 20 um of its tie (LU.a, LU.b): the
-# kit's deck, which the sign-off runs, flags only a diffusion that no part of
-# reaches a tie
+# kit's main deck, which the sign-off runs, flags under LU.b only an N+
+# diffusion that no part of reaches a tie
 .PHONY: layout-latchup
 layout-latchup: $(NETLISTS)
 	$(KLAYOUT_PYTHON) layout/latchup.py build/layout/pha_hgcore.gds pha_hgcore

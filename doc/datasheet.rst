@@ -104,21 +104,21 @@ Calibration and arithmetic
 
 Every reading is a difference from the zero-charge baseline of its range. In manual mode (manual high) the sequencer takes the range from man_range, so an acquisition with no charge gives the HG baseline with man_range low and the LG baseline with man_range high. The baselines move with temperature and supply (1.364 to 1.424 V for HG over the three corners), so they are taken at the operating point, for example between spills or every few seconds. They are taken only once pha_vref's fast-start switch has opened, 3 to 4 ms after power-up: until then the switch joins vcm to its level ahead of the filter, vcm moves again when it opens, and 1 mV of LG baseline is about 1 MIP.
 
-The HG gain per MIP, G_HG in V per MIP, is taken at the operating point from a known charge, in the field from the MIP peak of the tile's spectrum read in HG. The range ratio R is a design constant, the HG gain over the LG gain, measured at typical and committed in benches/range_ratio.json: R = 97.24. It holds within 0.26 % over the corners. With b_HG and b_LG the baselines, a reading v in range r gives
+The HG gain per MIP, G_HG in V per MIP, is taken at the operating point from a known charge, in the field from the MIP peak of the tile's spectrum read in HG. The range ratio R is a design constant, the HG gain over the LG gain, measured at typical and committed in benches/range_ratio.json: R = 97.24. It holds within 0.29 % over the corners. With b_HG and b_LG the baselines, a reading v in range r gives
 
 ::
 
     charge in MIP = (v - b_HG) / G_HG             when range = 0
     charge in MIP = (v - b_LG) * R / G_HG         when range = 1
 
-The range threshold comes from the same figures: the microcontroller sets vth to b_HG + 8 G_HG, 80 % of the HG full scale of 10 MIP above the HG baseline, from the baseline and gain taken at the operating point, and sets it again whenever it takes them. At typical that is 1.403 V + 8 x 90.80 mV = 2.13 V (range_ratio bench, clean-clone CI run of commit 4d2c602). The benches hold vth at 2.12 V at every corner.
+The range threshold comes from the same figures: the microcontroller sets vth to b_HG + 8 G_HG, 80 % of the HG full scale of 10 MIP above the HG baseline, from the baseline and gain taken at the operating point, and sets it again whenever it takes them. At typical that is 1.403 V + 8 x 90.80 mV = 2.13 V (range_ratio bench, clean-clone CI run of commit fdc8457). The benches hold vth at 2.12 V at every corner.
 
-Within the specification's accuracy these two lines are all the arithmetic: the whole circuit's readings of 0.1, 1, 5, 50 and 900 MIP, scaled this way, lie within 0.30 of their allowed error (3 % or 0.1 MIP, whichever is larger) at every corner and mismatch sample in the clean-clone CI run of commit 4d2c602.
+Within the specification's accuracy these two lines are all the arithmetic: the whole circuit's readings of 0.1, 1, 5, 50 and 900 MIP, scaled this way, lie within 0.30 of their allowed error (3 % or 0.1 MIP, whichever is larger) at every corner and mismatch sample in the clean-clone CI run of commit fdc8457.
 
 Electrical characteristics
 --------------------------
 
-Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Each figure names its bench in the clean-clone CI run of commit 4d2c602 (signoff/pha.toml unless another configuration is named) and whether it comes from the model or the circuit. Extracted blocks means the merged extractions of the drawn HG core and LG amplifier, with the other blocks as schematics.
+Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Each figure names its bench in the clean-clone CI run of commit fdc8457 (signoff/pha.toml unless another configuration is named) and whether it comes from the model or the circuit. Extracted blocks means the merged extractions of the drawn HG core and LG amplifier, with the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -168,7 +168,7 @@ Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), 
      - supply, extracted blocks, tt only
    * - HG gain at aout
      - 1 MIP, manual HG
-     - 78.90
+     - 78.91
      - 90.80
      - 90.80
      - mV/MIP
@@ -182,15 +182,15 @@ Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), 
      - range_ratio, extracted blocks
    * - range ratio against the typical 97.24
      -
-     - 0
-     - 0
-     - 0.262
+     - 0.011
+     - 0.011
+     - 0.287
      - %
      - range_ratio, extracted blocks
    * - range ratio mismatch, sigma over mean
      - 8 samples at tt
      -
-     - 0.231
+     - 0.230
      -
      - %
      - mismatch, extracted blocks
@@ -226,14 +226,14 @@ Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), 
      - 10 to 1000 MIP
      - 0.019
      - 0.019
-     - 0.130
+     - 0.064
      - % FS
      - linearity, extracted blocks
    * - worst LG reading against the typical ratio
      - 12 to 1000 MIP
-     - 0.35
+     - 0.36
      - 0.54
-     - 1.01
+     - 1.12
      - %
      - linearity, extracted blocks
    * - reading error of 0.1, 1, 5, 50 and 900 MIP
@@ -246,8 +246,8 @@ Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), 
    * - HG input noise
      - .noise estimate, referred to the held value
      - 4.39
-     - 4.47
-     - 5.73
+     - 4.48
+     - 5.74
      - fC rms
      - noise, extracted blocks
    * - peaking time at the HG hold capacitor
@@ -261,19 +261,19 @@ Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), 
      - 10 Hz to 100 kHz
      - 68.3
      - 74.6
-     - 82.8
+     - 82.7
      - ohm
      - impedance, extracted blocks
    * - vgh peak on a 1000 MIP edge
      - limit 10 mV
-     - 5.05
-     - 6.61
-     - 9.01
+     - 5.06
+     - 6.62
+     - 9.02
      - mV
      - clamp, extracted blocks
    * - vgh 3 us after a 1000 MIP charge
      -
-     - 0.072
+     - 0.071
      - 0.098
      - 0.146
      - mV
@@ -294,25 +294,25 @@ Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), 
      - clamp (row clamp_leak_9mip_fast_cold), extracted blocks
    * - hold droop over 20 us
      - 85 C, ADC load
-     - 0.006
+     - 0.005
      - 0.010
-     - 0.018
+     - 0.019
      - mV
      - droop, extracted blocks
    * - start-up, every bias and vcm within 5 %
      - supply ramps of 1 us and 1 ms
-     - 40.0
-     - 57.0
-     - 82.1
+     - 39.9
+     - 56.9
+     - 81.8
      - us
      - startup, extracted blocks
    * - phase margin, least of every loop
      - clamp off / clamp from 1 % of the 1000 MIP pad current to its edge
-     - 67.2 / 58.2
-     - 75.3 / 61.1
+     - 67.2 / 58.7
+     - 75.3 / 61.7
      -
      - deg
-     - stability, extracted blocks; HG loop 111.4 to 112.0, LG loop 86.8 to 87.2
+     - stability, extracted blocks; HG loop 111.4 to 111.9, LG loop 86.8 to 87.2
    * - recovery count
      - RTL parameter RECOVERY
      -
@@ -330,8 +330,8 @@ Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), 
    * - model against transistors
      - 1 MIP (HG FS) / 100 MIP (LG FS), signed
      - -0.089 / -0.150
-     - -0.030 / -0.036
-     - 0.062 / 0.144
+     - -0.029 / -0.036
+     - 0.063 / 0.145
      - % FS
      - model, model against the extracted blocks
    * - sequencer slack at 32 MHz, 5 % derate
@@ -346,7 +346,7 @@ Min and max are the extremes over the three sign-off corners: tt (3.3 V, 27 C), 
 Plots
 -----
 
-Every plot names its run. The INL and noise plots are drawn by ``make datasheet-plots`` (doc/plot_datasheet.py) from the clean-clone CI run of commit 4d2c602, the waveforms by ``make chain-plot`` (doc/plot_chain.py) from a chain run at tt on the circuit and chain bench of commit 79f07eb, and the threshold plot by ``make model-threshold`` from the model at tt.
+Every plot names its run. The INL and noise plots are drawn by ``make datasheet-plots`` (doc/plot_datasheet.py) from the clean-clone CI run of commit fdc8457, the waveforms by ``make chain-plot`` (doc/plot_chain.py) from a chain run at tt on the circuit and chain bench of commit 79f07eb, and the threshold plot by ``make model-threshold`` from the model at tt.
 
 .. figure:: chain_tt.png
 

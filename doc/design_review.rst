@@ -323,7 +323,7 @@ Figures in R1 to C3 are on the schematic from the sign-off run of the first cut 
 Error budget of the worst low-gain reading
 ------------------------------------------
 
-Each term is from the clean-clone CI run of commit 4d2c602, on the extracted HG core and LG amplifier, except the mismatch term, which is from ``make mismatch-table`` on the core before the clamp loop was compensated and was not rerun; that CI run's 8 samples read 0.231 %. The specification allows 3 %.
+Each term is from the clean-clone CI run of commit fdc8457, on the extracted HG core and LG amplifier, except the mismatch term, which is from ``make mismatch-table`` on the core before the clamp loop was compensated and was not rerun; that CI run's 8 samples read 0.230 %. The specification allows 3 %.
 
 .. list-table::
    :header-rows: 1
@@ -334,11 +334,11 @@ Each term is from the clean-clone CI run of commit 4d2c602, on the extracted HG 
      - run
    * - range ratio over the corners, nominal
      - 0.5 %
-     - 0.26 % (slow_cold), 0.23 % (fast_hot)
+     - 0.29 % (slow_cold), 0.24 % (fast_hot)
      - range_ratio bench, row range_ratio_corners
    * - mean vgh excursion, 50 and 900 MIP
      - 0.3 %
-     - 0.115 to 0.276 mV, under 0.23 %
+     - 0.116 to 0.275 mV, under 0.23 %
      - chain bench, rows vgh_mean_50 and vgh_mean_900
    * - mismatch of the range ratio, 3.5 sigma
      - 1.2 %
@@ -346,7 +346,7 @@ Each term is from the clean-clone CI run of commit 4d2c602, on the extracted HG 
      - mismatch bench, row range_ratio_sigma
    * - unclamped split just above the range threshold
      - not budgeted
-     - every LG reading from 12 to 1000 MIP within 1.01 % of the typical ratio, corner terms included
+     - every LG reading from 12 to 1000 MIP within 1.12 % of the typical ratio, corner terms included
      - linearity bench, row lg_ratio_error
    * - whole reading, five pulses
      - 3 % or 0.1 MIP

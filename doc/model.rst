@@ -108,7 +108,7 @@ The three chain runs are pha_analog with the sources of benches/analog.inc at 0,
 
 The bench's command takes 29 to 35 s a corner with at most two ngspice runs at once (csa.sp takes about 17 s at tt, a chain run up to 24 s), and ``signoff sim`` takes 70 to 80 s a corner in all on this machine beside other work.
 
-.. list-table:: Model against transistors (extracted HG core and LG amplifier, other blocks schematic), the model bench of the clean-clone CI run of commit 4d2c602, on the circuit with the compensated clamp driver
+.. list-table:: Model against transistors (extracted HG core and LG amplifier, other blocks schematic), the model bench of the clean-clone CI run of commit fdc8457, on the circuit with 25 um fingers in the nmos input pair
    :header-rows: 1
 
    * - figure
@@ -118,19 +118,19 @@ The bench's command takes 29 to 35 s a corner with at most two ngspice runs at o
      - fast_hot
    * - err_1mip_pct_fs (model_1mip)
      - -1 to +1 % FS
-     - -0.030
-     - +0.062
+     - -0.029
+     - +0.063
      - -0.089
    * - err_100mip_pct_fs (model_100mip)
      - -1 to +1 % FS
      - -0.036
-     - +0.144
+     - +0.145
      - -0.150
    * - err_base_hg_mv / err_base_lg_mv (zero charge)
      -
-     - +0.234 / +0.002
-     - +0.340 / -0.000
-     - +0.142 / -0.002
+     - +0.236 / +0.005
+     - +0.344 / -0.001
+     - +0.140 / -0.007
    * - HG / LG full scale, V
      -
      - 0.907 / 0.933
@@ -148,8 +148,8 @@ The bench's command takes 29 to 35 s a corner with at most two ngspice runs at o
      - 60.9 / 0.599
    * - RIN_H / RIN_H_CLAMP, Ohm
      -
-     - 51.9 / 0.81
-     - 51.0 / 0.66
+     - 51.8 / 0.81
+     - 50.9 / 0.65
      - 54.4 / 1.04
    * - RIN_L, kOhm
      -
@@ -158,9 +158,9 @@ The bench's command takes 29 to 35 s a corner with at most two ngspice runs at o
      - 3.24
    * - CF_H, pF / RF_H, kOhm
      -
-     - 6.296 / 220.1
-     - 6.881 / 320.2
-     - 5.739 / 144.3
+     - 6.302 / 220.1
+     - 6.886 / 320.2
+     - 5.746 / 144.3
    * - CF_L, pF / RF_L, kOhm
      -
      - 1.569 / 881.4
@@ -195,7 +195,7 @@ The bench's command takes 29 to 35 s a corner with at most two ngspice runs at o
      -
      - 1.4066 / 1.3965
      - 1.4298 / 1.4229
-     - 1.3665 / 1.3482
+     - 1.3664 / 1.3483
 
 The leg currents of the split run add up to the pad current within 0.04 % at every corner (split_closure), which checks R_H and R_L against the feedback resistors.
 

@@ -2,9 +2,11 @@
 
 The kit's rules LU.a and LU.b ask that any portion of P+Activ inside NWell
 lie within 20 um of an nSD-NWell tie, and any portion of N+Activ inside PWell
-within 20 um of a pSD-PWell tie. The kit's KLayout deck, which the sign-off
-runs, flags only a diffusion that no part of reaches a tie: a wide device
-whose edge lies near its ring passes there however far its middle lies.
+within 20 um of a pSD-PWell tie. The kit's main KLayout deck, which the
+sign-off runs, checks LU.b only per diffusion: it flags an N+ diffusion that no
+part of reaches a tie, so a wide device whose edge lies near its ring passes
+there however far its middle lies. Its extra rules check LU.a part by part
+inside the well; this script measures both rules in the same way.
 
 Here each tie is grown by a 64-sided polygon inscribed in a circle of radius
 r, and what it covers is taken away from the diffusion; what is left lies more

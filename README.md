@@ -31,36 +31,36 @@ Each feedback amplifier brings its feedback return out on a pin of its own (fb, 
 
 ## Results
 
-Figures are from the clean-clone CI run of commit 4d2c602 (`bash .ci/run`, which runs `signoff run` on signoff/pha.toml, signoff/pha_recovery.toml, signoff/pha_hgcore.toml and signoff/pha_csa_lg.toml, each ending in SIGNOFF PASS), which the datasheet also quotes; the commits after it change documents, one plot, the pending list and comments in spice/pha_hgcore.spice only. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Every figure is on the merged extractions of the two drawn blocks (the HG core and the LG amplifier) with the other blocks as schematics, except the model rows, which compare the model with them. Mismatch rows are the worst of 8 samples. The two rows at ff transistors and -40 C run the fast_hot corner (bcs passives, 3.6 V) at -40 C and stand in its column. The limit column gives the specification's limit, or the architecture's budget for a row of the project's own.
+Figures are from the clean-clone CI run of commit fdc8457 (`bash .ci/run`, which runs `make layout-latchup` and `signoff run` on signoff/pha.toml, signoff/pha_recovery.toml, signoff/pha_hgcore.toml and signoff/pha_csa_lg.toml, each ending in SIGNOFF PASS), which the datasheet also quotes; the commit after it changes documents, the INL plot drawn from that run, the pending list, and comments in .ci/run, the Makefile and layout/latchup.py only. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Every figure is on the merged extractions of the two drawn blocks (the HG core and the LG amplifier) with the other blocks as schematics, except the model rows, which compare the model with them. Mismatch rows are the worst of 8 samples. The two rows at ff transistors and -40 C run the fast_hot corner (bcs passives, 3.6 V) at -40 C and stand in its column. The limit column gives the specification's limit, or the architecture's budget for a row of the project's own.
 
 | figure | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
 | whole-circuit error, five pulses, nominal (function_typ) | at most 1 of allowed | 0.12 | | | pha.toml, chain |
-| worst error with mismatch, 8 samples (accuracy) | at most 1 | 0.22 | 0.26 | 0.30 | pha.toml, chain |
+| worst error with mismatch, 8 samples (accuracy) | at most 1 | 0.22 | 0.25 | 0.30 | pha.toml, chain |
 | pulses in the wrong range, 8 samples (range_select) | 0 | 0 | 0 | 0 | pha.toml, chain |
-| HG INL, 0.1 to 10 MIP | at most 1 % FS | 0.014 | 0.014 | 0.023 | pha.toml, linearity |
+| HG INL, 0.1 to 10 MIP | at most 1 % FS | 0.014 | 0.015 | 0.023 | pha.toml, linearity |
 | HG INL at ff, bcs passives, 3.6 V, -40 C (inl_hg_fast_cold) | at most 1 % FS | | | 0.023 | pha.toml, linearity |
-| LG INL, 10 to 1000 MIP | at most 1.5 % FS | 0.019 | 0.130 | 0.024 | pha.toml, linearity |
-| worst LG reading against the typical ratio (lg_ratio_error) | at most 1.8 % | 0.54 | 0.35 | 1.01 | pha.toml, linearity |
-| range ratio against the typical constant (range_ratio_corners) | at most 0.5 % | 0.00 | 0.26 | 0.23 | pha.toml, range_ratio |
-| range ratio mismatch, sigma over mean (range_ratio_sigma) | at most 0.35 % | 0.231 | | | pha.toml, mismatch |
-| HG noise, .noise estimate referred to the held value | at most 6.4 fC (stretch 4.0) | 4.47 | 4.39 | 5.73 | pha.toml, noise; stretch missed |
+| LG INL, 10 to 1000 MIP | at most 1.5 % FS | 0.019 | 0.064 | 0.024 | pha.toml, linearity |
+| worst LG reading against the typical ratio (lg_ratio_error) | at most 1.8 % | 0.54 | 0.36 | 1.12 | pha.toml, linearity |
+| range ratio against the typical constant (range_ratio_corners) | at most 0.5 % | 0.01 | 0.29 | 0.24 | pha.toml, range_ratio |
+| range ratio mismatch, sigma over mean (range_ratio_sigma) | at most 0.35 % | 0.230 | | | pha.toml, mismatch |
+| HG noise, .noise estimate referred to the held value | at most 6.4 fC (stretch 4.0) | 4.48 | 4.39 | 5.74 | pha.toml, noise; stretch missed |
 | peaking time at the HG hold capacitor | 1.8 to 4.2 us | 2.79 | 4.02 | 1.89 | pha.toml and pha_hgcore.toml, peaking |
-| hold droop over 20 us at 85 C, mV | at most 1 mV | 0.010 | 0.006 | 0.018 | pha.toml, droop |
+| hold droop over 20 us at 85 C, mV | at most 1 mV | 0.010 | 0.005 | 0.019 | pha.toml, droop |
 | supply current over one 1 MIP acquisition | at most 1.5 mA | 1.430 | | | pha.toml, supply |
 | quiescent current of every block (supply_budget) | at most 1440 uA | 1424 | | | pha.toml, supply_blocks |
-| phase margin, HG loop, clamp off | at least 60 deg | 112.0 | 111.7 | 111.4 | pha.toml and pha_hgcore.toml, stability |
-| phase margin, clamp loop at the 1000 MIP pad current and edge (pm_hg_clamp) | at least 45 deg | 68.0 | 62.9 | 69.9 | pha.toml, stability |
-| phase margin, clamp loop at 1, 3, 10, 30 and 60 % of the 1000 MIP pad current, lowest (pm_hg_clamp_low) | at least 45 deg | 61.1 | 62.1 | 58.2 | pha.toml, stability |
+| phase margin, HG loop, clamp off | at least 60 deg | 111.9 | 111.6 | 111.4 | pha.toml and pha_hgcore.toml, stability |
+| phase margin, clamp loop at the 1000 MIP pad current and edge (pm_hg_clamp) | at least 45 deg | 68.6 | 63.2 | 70.4 | pha.toml, stability |
+| phase margin, clamp loop at 1, 3, 10, 30 and 60 % of the 1000 MIP pad current, lowest (pm_hg_clamp_low) | at least 45 deg | 61.7 | 62.6 | 58.7 | pha.toml, stability |
 | phase margin, LG loop | at least 60 deg | 87.1 | 87.2 | 86.8 | pha.toml and pha_csa_lg.toml, stability |
 | phase margin, gain stage / worst buffer | at least 60 deg | 79.9 / 75.3 | 86.6 / 86.8 | 73.9 / 67.2 | pha.toml, stability |
-| start-up, every bias and vcm within 5 % | at most 100 us | 57.0 | 82.1 | 40.0 | pha.toml, startup |
-| input resistance at vgh, 10 Hz to 100 kHz | below 86 ohm | 74.6 | 82.8 | 68.3 | pha.toml, impedance |
-| vgh peak on a 1000 MIP edge (vgh_clamp_peak) | within 10 mV | 6.61 | 5.05 | 9.01 | pha.toml, clamp |
+| start-up, every bias and vcm within 5 % | at most 100 us | 56.9 | 81.8 | 39.9 | pha.toml, startup |
+| input resistance at vgh, 10 Hz to 100 kHz | below 86 ohm | 74.6 | 82.7 | 68.3 | pha.toml, impedance |
+| vgh peak on a 1000 MIP edge (vgh_clamp_peak) | within 10 mV | 6.62 | 5.06 | 9.02 | pha.toml, clamp |
 | clamp current at the 9 MIP peak | under 1 nA | 0.003 | 0.000002 | 0.66 | pha.toml, clamp |
 | clamp current at the 9 MIP peak, ff, bcs passives, 3.6 V, -40 C (clamp_leak_9mip_fast_cold) | under 1 nA | | | 0.00002 | pha.toml, clamp |
-| mean vgh excursion over 3 us, 50 / 900 MIP, 8 samples | under 0.23 / 3 mV | 0.139 / 0.232 | 0.125 / 0.202 | 0.173 / 0.276 | pha.toml, chain |
-| model against transistors, 1 MIP / 100 MIP, signed | -1 to +1 % FS | -0.030 / -0.036 | 0.062 / 0.144 | -0.089 / -0.150 | pha.toml, model |
+| mean vgh excursion over 3 us, 50 / 900 MIP, 8 samples | under 0.23 / 3 mV | 0.139 / 0.230 | 0.125 / 0.203 | 0.173 / 0.275 | pha.toml, chain |
+| model against transistors, 1 MIP / 100 MIP, signed | -1 to +1 % FS | -0.029 / -0.036 | 0.063 / 0.145 | -0.089 / -0.150 | pha.toml, model |
 | valid rises from ignored trigs (recovery_ignored) | 0 | 0 | 0 | 0 | pha_recovery.toml, recovery |
 | 1 MIP one count after 1000 MIP (recovery_error) | at most 0.1 MIP | 0.0003 | 0.0003 | 0.0019 | pha_recovery.toml, recovery |
 | sequencer bench failures / unknown outputs after reset | 0 | 0 / 0 | | | pha.toml, logic |
@@ -156,7 +156,7 @@ Charge is fed as a current pulse of 5 ns rise into the 680 pF, the logic pins th
 
 ## Run time
 
-R7 of the review asks for one chain run within 150 s on one thread while eight run at once. In the clean-clone CI run of commit 4d2c602 each run wrote ngspice's own counts (`rusage`) to usage.txt in its run folder: the 25 chain runs took 221 to 465 s of analysis time, at nice 10 beside the recovery configuration's three runs (up to eleven simulations on 8 cores), and the recovery runs 1,183 to 1,210 s (209,451 to 209,481 time points). The whole run on a clean clone took 43.7 minutes (2,622 s) on 8 cores: pha.toml's spec 1,708 s and its faults 730 s. In the run of commit e2603ac, a chain run at tt with one mismatch sample beside three other simulations took 291 s (37,787 time points), and a recovery run at tt beside three others did not end within 30 minutes, so its bench's time-out is 45 minutes. Both aims are missed and stay open in signoff/pending (chain_run_time, ci_run_time) with their attempts.
+R7 of the review asks for one chain run within 150 s on one thread while eight run at once. In the clean-clone CI run of commit fdc8457 each run wrote ngspice's own counts (`rusage`) to usage.txt in its run folder: the 25 chain runs took 280 to 577 s of analysis time, at nice 10 beside the recovery configuration's three runs (up to eleven simulations on 8 cores), and the recovery runs 1,458 to 1,467 s (209,448 to 209,482 time points, about as many as the 209,451 to 209,481 that took 1,183 to 1,210 s in the run of commit 4d2c602). The whole run on a clean clone took 53.7 minutes (3,222 s) on 8 cores: pha.toml's spec 2,118 s and its faults 826 s, against 43.7 minutes in the run of commit 4d2c602. In the run of commit e2603ac, a chain run at tt with one mismatch sample beside three other simulations took 291 s (37,787 time points), and a recovery run at tt beside three others did not end within 30 minutes, so its bench's time-out is 45 minutes. Both aims are missed and stay open in signoff/pending (chain_run_time, ci_run_time) with their attempts.
 
 ## Layout
 
@@ -164,7 +164,7 @@ pha_hgcore is drawn by layout/pha_hgcore.tcl from the kit's Magic device generat
 
 `make layout` also extracts the GDS with Magic (capacitance only) and merges parallel fingers of equal length and nets into one device each (layout/merge_fingers.py), with a repeated schematic device kept as that many devices, because the kit's MOS model gives each instance its own gate resistance. The 1723 finger devices become 221. Every configuration that simulates the core names that netlist with signoff's extracted key, which checks it against the schematic and Magic's capacitance, so every row of signoff/pha.toml that simulates the core runs on its extraction. signoff/pha_hgcore.toml signs the drawn core off on its own: DRC, LVS, the HG loop's phase margin (pm_hg) and the peaking time (peaking_extracted), and a planted layout fault (tests/faults/layout_split_jumper.patch) that LVS must catch.
 
-The kit's rules LU.a and LU.b ask that any part of a P+ diffusion in NWell, or of an N+ diffusion in PWell, lie within 20 um of its tie. The kit's KLayout deck, which the sign-off's DRC runs, flags only a diffusion that no part of reaches within 20 um of a tie, so a wide device whose edge lies near its ring passes there however far its middle lies. `make layout-latchup` (layout/latchup.py), which CI runs after the layout and which fails CI on a miss, measures every part. On the layout that this revision draws it reads 13.23 um for the farthest P+ part in both blocks, and for the farthest N+ part 13.23 um in pha_hgcore and 10.73 um in pha_csa_lg. On the core of commit 379c6c0, whose nmos input pair had 50 um fingers, it read 25.73 um for a strip of 187.0 x 11.5 um along the middle of that pair, and failed, while the sign-off's DRC passed. tests/test_latchup.py draws small layouts that it must fail (50 um diffusions in a ring, nmos and pmos, and one with no tie) and pass (25 um).
+The kit's rules LU.a and LU.b ask that any part of a P+ diffusion in NWell, or of an N+ diffusion in PWell, lie within 20 um of its tie. The kit's main KLayout deck, which the sign-off's DRC runs, checks LU.b only per diffusion: it flags an N+ diffusion that no part of reaches within 20 um of a tie, so a wide device whose edge lies near its ring passes there however far its middle lies. Its extra rules, which the sign-off also runs, check LU.a part by part. `make layout-latchup` (layout/latchup.py), which CI runs after the layout and which fails CI on a miss, measures every part for both rules. On the layout that this revision draws it reads 13.23 um for the farthest P+ part in both blocks, and for the farthest N+ part 13.23 um in pha_hgcore and 10.73 um in pha_csa_lg. On the core of commit 379c6c0, whose nmos input pair had 50 um fingers, it read 25.73 um for a strip of 187.0 x 11.5 um along the middle of that pair, and failed, while the sign-off's DRC passed. tests/test_latchup.py draws small layouts that it must fail (50 um diffusions in a ring, nmos and pmos, and one with no tie) and pass (25 um).
 
 The sign-off extracts capacitance only, so the wires are sized for their current and their resistance is measured once from an rc extraction (`make layout-rc`, doc/pha_hgcore_rc.rst): the split array's common end to the star 1.78 ohm, sp 1.95 ohm, supply drops of 0.72 mV on vdd and 1.28 mV on vss. The gate paths of the input pairs (6.46 and 6.45 ohm), cin (3.67 ohm) and sn (3.36 ohm) miss the 2 ohm bound of a signal path and are listed in signoff/pending.
 
